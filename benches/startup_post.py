@@ -1,0 +1,32 @@
+"""Start-up time, from the supply ramp's start to the amplitude settling within 2%."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from oralo import oscillator, waveform  # noqa: E402
+
+CODES = (0, 15)
+
+
+def main():
+    run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    times = []
+    for code in CODES:
+        run = oscillator.Run(run_dir / f"startup_{code}.raw")
+        settled, amplitude = waveform.settling_time(run.time, run.drain_differential(), tolerance=0.02)
+        times.append(settled)
+        print(f"startup_code{code}_ns = {settled * 1e9:.2f}")
+        print(f"amplitude_code{code}_v = {amplitude:.4f}")
+    print(f"startup_ns = {max(times) * 1e9:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, KeyError, ValueError) as error:
+        print(f"startup post failed: {error}", file=sys.stderr)
+        sys.exit(1)

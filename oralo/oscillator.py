@@ -1,0 +1,100 @@
+"""Figures of one transient run of the whole oscillator."""
+
+from pathlib import Path
+
+import numpy as np
+
+from oralo import netlist, rawfile, waveform
+
+LOW_VOLTAGE_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+PAIR = {"xmn1": ("dp", -1), "xmn2": ("dn", -1), "xmp1": ("dp", 1), "xmp2": ("dn", 1)}
+
+
+def run_netlist(run_dir):
+    """The deck signoff ran, with its local includes read in."""
+    run_dir = Path(run_dir)
+    deck = run_dir / "run.sp"
+    if not deck.exists():
+        raise FileNotFoundError(f"{deck} is missing")
+    text = []
+    for line in deck.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and (run_dir / words[1]).exists():
+            text.append((run_dir / words[1]).read_text())
+        else:
+            text.append(line)
+    return netlist.Netlist("\n".join(text))
+
+
+class Run:
+    def __init__(self, path, dut="xdut"):
+        self.vectors = rawfile.read(path)
+        self.time = rawfile.vector(self.vectors, "time")
+        self.dut = dut
+        if len(self.time) < 100:
+            raise waveform.MeasureError(f"{path}: too few points")
+
+    def node(self, name):
+        if name in ("0", "gnd"):
+            return np.zeros_like(self.time)
+        return rawfile.vector(self.vectors, name)
+
+    def inner(self, name):
+        return self.node(f"{self.dut}.{name}")
+
+    def drain_differential(self):
+        return self.inner("dp") - self.inner("dn")
+
+    def frequency(self):
+        f, _ = waveform.frequency(self.time, self.drain_differential(), self.time[0], self.time[-1], level=0.0)
+        return f
+
+    def output_swing(self):
+        return min(waveform.peak_to_peak(self.time, self.node(out), self.time[0], self.time[-1])
+                   for out in ("outp", "outn"))
+
+    def supply_power(self, source="vsupply", supply="vsrc"):
+        current = -rawfile.vector(self.vectors, f"i({source})")
+        return float(np.trapezoid(current * self.node(supply), self.time) / (self.time[-1] - self.time[0]))
+
+    def head_vds_min(self, supply="vddc"):
+        return float(np.min(self.node(supply) - self.inner("vtop")))
+
+    def stress(self, net):
+        """Largest |Vgs| or |Vgd| over every sg13_lv device, and where it was."""
+        worst, where = 0.0, None
+        for path, _, nodes, _ in net.devices(LOW_VOLTAGE_MOS):
+            drain, gate, source = (self.node(n) for n in nodes[:3])
+            peak = max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)))
+            if peak > worst:
+                worst, where = float(peak), path
+        if where is None:
+            raise waveform.MeasureError("no sg13_lv device found in the netlist")
+        return worst, where
+
+    def pair_current(self, side):
+        """Channel current the pair sends into one drain node (NMOS sinks, PMOS sources)."""
+        total = np.zeros_like(self.time)
+        for device, (node, sign) in PAIR.items():
+            if node != side:
+                continue
+            kind = "nmos" if device.startswith("xmn") else "pmos"
+            name = f"i(@n.{self.dut}.xpair.{device}.nsg13_lv_{kind}[ids])"
+            total += sign * rawfile.vector(self.vectors, name)
+        return total
+
+    def drain_impedance(self, order):
+        """Drain impedance the pair sees at a harmonic, from its own channel current.
+
+        The kit's PSP reports ids as drain-to-source current in an NMOS and
+        source-to-drain current in a PMOS, so the NMOS takes current from its
+        drain node and the PMOS gives current to it.
+        """
+        voltage = self.drain_differential()
+        current = (self.pair_current("dp") - self.pair_current("dn")) / 2
+        _, edges = waveform.frequency(self.time, voltage, self.time[0], self.time[-1], level=0.0)
+        v = waveform.harmonic(self.time, voltage, edges, order)
+        i = waveform.harmonic(self.time, current, edges, order)
+        if abs(i) == 0:
+            raise waveform.MeasureError("no pair current at that harmonic")
+        return v / i

@@ -1,0 +1,146 @@
+import numpy as np
+import pytest
+
+from oralo import netlist, oscillator, waveform
+from rawwrite import write_raw
+
+import importlib.util
+from pathlib import Path
+
+NETLIST = """
+.subckt pair dp dn gp gn vtop vss
+xmn1 dp gn vss vss sg13_lv_nmos w=1u l=0.13u
+xmp1 dp gn vtop vtop sg13_lv_pmos w=1u l=0.13u
+.ends
+.subckt top dp dn gp gn vtop vss
+xpair dp dn gp gn vtop vss pair
+xh vtop 0 vdd vdd sg13_hv_pmos w=1u l=1u
+.ends
+xdut d1 d2 g1 g2 vt 0 top
+"""
+
+F0 = 2.4e9
+
+
+def load(tmp_path, vectors):
+    path = tmp_path / "run.raw"
+    write_raw(path, vectors)
+    return oscillator.Run(path)
+
+
+def base(time):
+    omega = 2 * np.pi * F0
+    return {"time": time, "v(d1)": 0.45 + 0.35 * np.cos(omega * time),
+            "v(g1)": 0.45 + 0.84 * np.cos(omega * time), "v(vt)": np.full_like(time, 0.9)}
+
+
+def test_flattening_names_nets_as_ngspice():
+    found = list(netlist.Netlist(NETLIST).devices(oscillator.LOW_VOLTAGE_MOS))
+    assert [(p, n) for p, _, n, _ in found] == [
+        ("xdut.xpair.xmn1", ["d1", "g2", "0", "0"]), ("xdut.xpair.xmp1", ["d1", "g2", "vt", "vt"])]
+
+
+def test_inner_nets_get_the_instance_prefix():
+    text = ".subckt a p\nx1 p q 0 0 sg13_lv_nmos w=1u\n.ends\nxtop n a\n"
+    (path, _, nodes, _), = netlist.Netlist(text).devices(oscillator.LOW_VOLTAGE_MOS)
+    assert nodes == ["n", "xtop.q", "0", "0"]
+
+
+@pytest.mark.parametrize("gate_peak, pmos_worst", [(1.3, False), (0.2, True)])
+def test_stress_picks_the_worst_device_in_either_order(tmp_path, gate_peak, pmos_worst):
+    time = np.linspace(0, 10 / F0, 2001)
+    omega = 2 * np.pi * F0
+    vectors = base(time)
+    # nmos: gate g2 against ground; pmos: gate g2 against vt = 0.9
+    vectors["v(g2)"] = gate_peak * (0.5 + 0.5 * np.cos(omega * time))
+    vectors["v(g2)"] = vectors["v(g2)"] if not pmos_worst else -0.7 + 0.1 * np.cos(omega * time)
+    vectors["v(d1)"] = np.full_like(time, 0.45)
+    run = load(tmp_path, vectors)
+    worst, where = run.stress(netlist.Netlist(NETLIST))
+    if pmos_worst:
+        assert where == "xdut.xpair.xmp1"
+        assert worst == pytest.approx(0.9 + 0.8, rel=1e-3)
+    else:
+        assert where == "xdut.xpair.xmn1"
+        assert worst == pytest.approx(1.3, rel=1e-3)
+
+
+def test_stress_fails_on_a_missing_net(tmp_path):
+    time = np.linspace(0, 10 / F0, 2001)
+    run = load(tmp_path, base(time))
+    with pytest.raises(Exception):
+        run.stress(netlist.Netlist(NETLIST))
+
+
+def pair_vectors(time, impedance_3f0):
+    """Drains driven by pair currents through a known impedance at f0 and 3 f0."""
+    omega = 2 * np.pi * F0
+    r1 = 400.0
+    i1, i3 = 1e-3, 0.2e-3
+    vd = r1 * i1 * np.cos(omega * time) + np.real(impedance_3f0 * i3 * np.exp(3j * omega * time))
+    current = i1 * np.cos(omega * time) + i3 * np.cos(3 * omega * time)
+    vectors = {"time": time, "v(xdut.dp)": 0.45 + vd / 2, "v(xdut.dn)": 0.45 - vd / 2}
+    # the pair sends +current into dp; each device also carries 0.7 mA of bias that cancels
+    for device, node in (("xmn1", "dp"), ("xmn2", "dn"), ("xmp1", "dp"), ("xmp2", "dn")):
+        share = (current if node == "dp" else -current) / 2
+        if device.startswith("xmn"):
+            vectors[f"i(@n.xdut.xpair.{device}.nsg13_lv_nmos[ids])"] = 0.7e-3 - share
+        else:
+            vectors[f"i(@n.xdut.xpair.{device}.nsg13_lv_pmos[ids])"] = 0.7e-3 + share
+    return vectors
+
+
+@pytest.mark.parametrize("phase_deg", [-10.0, 25.0])
+def test_drain_impedance_phase_and_sign(tmp_path, phase_deg):
+    time = np.linspace(0, 20 / F0, 20 * 600 + 1)
+    target = 550.0 * np.exp(1j * np.radians(phase_deg))
+    run = load(tmp_path, pair_vectors(time, target))
+    assert abs(run.drain_impedance(1)) == pytest.approx(400.0, rel=1e-3)
+    assert np.angle(run.drain_impedance(1), deg=True) == pytest.approx(0.0, abs=0.1)
+    z3 = run.drain_impedance(3)
+    assert abs(z3) == pytest.approx(550.0, rel=1e-2)
+    assert np.angle(z3, deg=True) == pytest.approx(phase_deg, abs=0.5)
+
+
+def test_supply_power_of_a_constant_draw(tmp_path):
+    time = np.linspace(0, 10e-9, 1001)
+    vectors = base(time)
+    vectors["v(vsrc)"] = np.full_like(time, 1.2)
+    vectors["i(vsupply)"] = np.full_like(time, -2e-3)
+    assert load(tmp_path, vectors).supply_power() == pytest.approx(2.4e-3, rel=1e-9)
+
+
+def load_bench(name):
+    path = Path(__file__).resolve().parent.parent / "benches" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1]])
+def test_pushing_takes_the_steeper_side_in_any_order(order):
+    pushing = load_bench("pushing_post")
+    volts = np.array([1.08, 1.20, 1.32])
+    hertz = np.array([2.430e9, 2.436e9, 2.448e9])
+    assert pushing.slope(volts[order], hertz[order]) == pytest.approx(100.0, rel=1e-6)
+    assert pushing.slope(volts[order], -hertz[order]) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_pushing_needs_distinct_supplies():
+    pushing = load_bench("pushing_post")
+    with pytest.raises(ValueError):
+        pushing.slope([1.2, 1.2], [2.4e9, 2.5e9])
+
+
+def test_missing_run_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        oscillator.Run(tmp_path / "none.raw")
+    with pytest.raises(FileNotFoundError):
+        oscillator.run_netlist(tmp_path)
+
+
+def test_oscillator_frequency_of_drains(tmp_path):
+    time = np.linspace(0, 20 / F0, 20 * 300 + 1)
+    run = load(tmp_path, pair_vectors(time, 500.0))
+    assert run.frequency() == pytest.approx(F0, rel=1e-5)
