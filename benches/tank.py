@@ -15,11 +15,11 @@ from oralo import netlist, rawfile, tank, waveform  # noqa: E402
 DRIVE_HZ = 2.45e9
 PERIODS = 12
 MEASURED = 4
-COMMON_MODE = 0.43
+COMMON_MODE = 0.44
 DRAIN_PEAK = 0.35
-GATE_PEAK = 0.84
+GATE_PEAK = 0.92
 GATE_STEP = 1.15
-HEAD_CURRENT = 1.42e-3
+HEAD_CURRENT = 1.2e-3
 VTUNE_CENTRE = 0.6
 VTUNE_ENDS = (0.1, 1.0)
 TANK_NODES = {"dp", "dn", "gp", "gn"}

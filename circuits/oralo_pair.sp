@@ -1,11 +1,12 @@
 * complementary cross-coupled pair, gates driven from the gate winding
 .subckt oralo_pair dp dn gp gn vtop vss
 
-* nmos, 6 fingers of 2 um: about 25 fF of gate per node with the pmos below keeps the gate node under 90 fF
-xmn1 dp gn vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-xmn2 dn gp vss vss sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* nmos, 8 fingers of 2.25 um: wide enough to hold the drain common mode near 0.41 v
+xmn1 dp gn vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=4.095p ad=3.42p ps=26.14u pd=21.04u
+xmn2 dn gp vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=4.095p ad=3.42p ps=26.14u pd=21.04u
 
-* pmos 2.33 times the nmos, first cut for equal rising and falling drain edges
-xmp1 dp gn vtop vtop sg13_lv_pmos w=28u l=0.13u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
-xmp2 dn gp vtop vtop sg13_lv_pmos w=28u l=0.13u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u
+* pmos 2.9 times the nmos keeps vtop near 0.82 v, so the head keeps 0.25 v at 1.08 v supply
+* together about 80 ff per gate node, inside the 90 ff budget
+xmp1 dp gn vtop vtop sg13_lv_pmos w=52u l=0.13u ng=24 as=10.53p ad=9.88p ps=66.05u pd=61.12u
+xmp2 dn gp vtop vtop sg13_lv_pmos w=52u l=0.13u ng=24 as=10.53p ad=9.88p ps=66.05u pd=61.12u
 .ends oralo_pair
