@@ -4,7 +4,7 @@ PYTHON ?= build/venv/bin/python
 CONFIG := signoff/oralo.toml
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: venv sim unit test signoff pending clean
+.PHONY: venv sim unit test signoff pending record clean
 
 venv: build/venv/.done
 
@@ -14,7 +14,7 @@ build/venv/.done: requirements.txt
 	touch $@
 
 sim: venv
-	signoff sim $(CONFIG) tuning --corner tt | grep -E '^tuning|f_code|swing_code|power_code|head_vds|z3_phase' | tr ',' '\n' | grep -E 'f_low|f_mid|f_high|swing_ratio|power_mw|vgs_peak|head_vds_min'
+	signoff sim $(CONFIG) tuning --corner tt | sed -n 1p | tr ',' '\n' | sed 's/^ *//; s/^tuning tt: //' | grep -E '^(f_low_ghz|f_mid_ghz|f_high_ghz|swing_ratio|power_mw)='
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +24,11 @@ signoff: venv
 
 pending:
 	@cat signoff/pending
+
+record:
+	{ echo '# Sign-off table of the last whole run'; echo; \
+	  echo 'Copied by `make record` from build/signoff/oralo/spec/table.md, which `signoff run signoff/oralo.toml` wrote.'; echo; \
+	  cat build/signoff/oralo/spec/table.md; } > runs/signoff_table.md
 
 test: unit signoff pending
 

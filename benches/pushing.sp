@@ -14,21 +14,21 @@ reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save vsrc vddc xdut.dp xdut.dn i(vsupply)
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write pushing_0.raw
 alterparam vdd=1.20
 reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save vsrc vddc xdut.dp xdut.dn i(vsupply)
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write pushing_1.raw
 alterparam vdd=1.32
 reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save vsrc vddc xdut.dp xdut.dn i(vsupply)
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write pushing_2.raw
 .endc
 .end

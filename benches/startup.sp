@@ -3,8 +3,9 @@ ORALO start-up bench, codes 0 and 15, from the tank's own thermal noise
 .include benches/fixture.sp
 
 * the tank's thermal noise as a seeded random current across the drains
-* held 10 ps a sample, so its density is 2 sigma^2 10p up to well past 3 f0
-.param sigma=0 thold=10p
+* held 50 ps a sample, so its density is 2 sigma^2 50p, within 0.2 db of flat at the carrier
+* every new sample is a breakpoint, and 10 ps holds made the run four times slower
+.param sigma=0 thold=50p
 inoise xdut.dn xdut.dp dc 0 ac 1 trrandom(2 {thold} 0 {sigma} 0)
 
 .option method=gear reltol=1e-4
@@ -22,7 +23,7 @@ alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 noise v(xdut.dp, xdut.dn) inoise lin 1 2.2g 2.2g
 let density = inoise_spectrum
-let deviation = density / sqrt(2 * 10e-12)
+let deviation = density / sqrt(2 * 50e-12)
 let density_pa = density * 1e12
 echo "noise_density_code0_pa = $&density_pa"
 alterparam sigma = $&deviation
@@ -43,7 +44,7 @@ alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 noise v(xdut.dp, xdut.dn) inoise lin 1 2.75g 2.75g
 let density = inoise_spectrum
-let deviation = density / sqrt(2 * 10e-12)
+let deviation = density / sqrt(2 * 50e-12)
 let density_pa = density * 1e12
 echo "noise_density_code15_pa = $&density_pa"
 alterparam sigma = $&deviation

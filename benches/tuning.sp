@@ -17,7 +17,7 @@ reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write tuning_0.raw
 alterparam b0=1
 alterparam b1=1
@@ -27,7 +27,7 @@ reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write tuning_3.raw
 alterparam b0=1
 alterparam b1=1
@@ -37,7 +37,7 @@ reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write tuning_7.raw
 alterparam b0=0
 alterparam b1=0
@@ -47,7 +47,7 @@ reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write tuning_8.raw
 alterparam b0=1
 alterparam b1=1
@@ -57,7 +57,7 @@ reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write tuning_11.raw
 alterparam b0=1
 alterparam b1=1
@@ -67,7 +67,7 @@ reset
 alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 3p 150n 130n 3p
+tran 4p 150n 130n 4p
 write tuning_15.raw
 .endc
 .end
