@@ -1,4 +1,8 @@
-"""Start-up time, from the supply ramp's start to the amplitude settling within 2%."""
+"""Start-up time, from the supply ramp's start to the amplitude settling within 2%.
+
+startup_ns is printed only when both codes settle, so a code that does not start
+fails the rows as not measured.
+"""
 
 import os
 import sys
@@ -16,11 +20,16 @@ def main():
     times = []
     for code in CODES:
         run = oscillator.Run(run_dir / f"startup_{code}.raw")
-        settled, amplitude = waveform.settling_time(run.time, run.drain_differential(), tolerance=0.02)
+        try:
+            settled, amplitude = waveform.settling_time(run.time, run.drain_differential(), tolerance=0.02)
+        except waveform.MeasureError as error:
+            print(f"# code {code} gave no start-up time: {error}")
+            continue
         times.append(settled)
         print(f"startup_code{code}_ns = {settled * 1e9:.2f}")
         print(f"amplitude_code{code}_v = {amplitude:.4f}")
-    print(f"startup_ns = {max(times) * 1e9:.2f}")
+    if len(times) == len(CODES):
+        print(f"startup_ns = {max(times) * 1e9:.2f}")
     return 0
 
 

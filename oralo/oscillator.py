@@ -7,6 +7,8 @@ import numpy as np
 from oralo import netlist, rawfile, waveform
 
 LOW_VOLTAGE_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+# the drains swing about 0.7 V differential, so a run below 0.1 V is not oscillating
+LEAST_OSCILLATION = 0.1
 PAIR = {"xmn1": ("dp", -1), "xmn2": ("dn", -1), "xmp1": ("dp", 1), "xmp2": ("dn", 1)}
 
 
@@ -45,7 +47,14 @@ class Run:
     def drain_differential(self):
         return self.inner("dp") - self.inner("dn")
 
+    def oscillating(self):
+        """Raise unless the drains swing; every figure of a run needs this."""
+        peak = float(np.max(np.abs(self.drain_differential())))
+        if peak < LEAST_OSCILLATION:
+            raise waveform.MeasureError(f"no oscillation: the drains reach only {peak:.2g} V differential")
+
     def frequency(self):
+        self.oscillating()
         f, _ = waveform.frequency(self.time, self.drain_differential(), self.time[0], self.time[-1], level=0.0)
         return f
 
@@ -90,6 +99,7 @@ class Run:
         source-to-drain current in a PMOS, so the NMOS takes current from its
         drain node and the PMOS gives current to it.
         """
+        self.oscillating()
         voltage = self.drain_differential()
         current = (self.pair_current("dp") - self.pair_current("dn")) / 2
         _, edges = waveform.frequency(self.time, voltage, self.time[0], self.time[-1], level=0.0)

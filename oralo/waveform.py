@@ -68,11 +68,12 @@ def cycle_amplitudes(time, signal):
     return np.array(result).reshape(-1, 2)
 
 
-def settling_time(time, signal, tolerance=0.02, final_window=20e-9):
+def settling_time(time, signal, tolerance=0.02, final_window=20e-9, least=0.01):
     """Time after which every cycle's amplitude stays within tolerance of the final one.
 
     The final amplitude is the mean over the last final_window of the run. A run
-    whose amplitude is still drifting over that window raises.
+    whose final amplitude is below least (volts) did not start, and one whose
+    amplitude still drifts over that window raises.
     """
     cycles = cycle_amplitudes(time, signal)
     if len(cycles) < 10:
@@ -81,8 +82,8 @@ def settling_time(time, signal, tolerance=0.02, final_window=20e-9):
     if last.sum() < 4:
         raise MeasureError("too few cycles in the final window")
     final = cycles[last, 1].mean()
-    if final <= 0:
-        raise MeasureError("zero final amplitude")
+    if final < least:
+        raise MeasureError(f"final amplitude {final:.2g} V: the oscillator did not start")
     if np.ptp(cycles[last, 1]) > tolerance * final:
         raise MeasureError("amplitude still moves in the final window: run too short")
     outside = np.nonzero(np.abs(cycles[:, 1] - final) > tolerance * final)[0]

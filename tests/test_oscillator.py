@@ -144,3 +144,12 @@ def test_oscillator_frequency_of_drains(tmp_path):
     time = np.linspace(0, 20 / F0, 20 * 300 + 1)
     run = load(tmp_path, pair_vectors(time, 500.0))
     assert run.frequency() == pytest.approx(F0, rel=1e-5)
+
+
+def test_a_run_that_only_rings_gives_no_frequency(tmp_path):
+    # 5 mV of residual ringing crosses zero like an oscillator but is not one
+    time = np.linspace(0, 20 / F0, 20 * 300 + 1)
+    ringing = 0.005 * np.sin(2 * np.pi * 3.1e9 * time)
+    run = load(tmp_path, {"time": time, "v(xdut.dp)": 0.5 + ringing / 2, "v(xdut.dn)": 0.5 - ringing / 2})
+    with pytest.raises(waveform.MeasureError, match="no oscillation"):
+        run.frequency()

@@ -54,6 +54,13 @@ def test_settling_fails_on_a_run_that_is_too_short():
         waveform.settling_time(time, signal)
 
 
+def test_settling_fails_on_noise_alone():
+    time = np.linspace(0, 100e-9, 100 * 500 + 1)
+    noise = 1e-4 * np.random.default_rng(1).standard_normal(len(time))
+    with pytest.raises(waveform.MeasureError, match="did not start"):
+        waveform.settling_time(time, noise)
+
+
 def test_settling_fails_without_oscillation():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(waveform.MeasureError):
