@@ -26,8 +26,9 @@ pending:
 	@cat signoff/pending
 
 record:
+	$(PYTHON) tools/record_run.py
 	{ echo '# Sign-off table of the last whole run'; echo; \
-	  echo 'Copied by `make record` from build/signoff/oralo/spec/table.md, which `signoff run signoff/oralo.toml` wrote.'; echo; \
+	  echo 'Copied by `make record` from build/signoff/oralo/spec/table.md, which the last whole `signoff run signoff/oralo.toml` wrote.'; echo; \
 	  cat build/signoff/oralo/spec/table.md; } > runs/signoff_table.md
 
 test: unit signoff pending

@@ -35,12 +35,12 @@ The plan was reviewed twice before any circuit existed, each time by reading and
    * - 5
      - With Q set by series resistance the drain impedance rises with frequency (301, 374 and 475 Ω), so a fixed current overstresses the pair at code 15.
      - serious
-     - The head current is stepped by code3 and code2.
+     - The head current is stepped by code3 and code2. Start-up at code 0 on ss_hot takes 97 ns.
      - rows vgs_peak and vgs_peak_step_tops; startup at codes 0 and 15
    * - 6
      - The head source has 0.06 to 0.18 V of Vds on the slow corners and leaves saturation.
      - serious
-     - A low-Vdsat long-L head and a pair wide enough to keep vtop low.
+     - A long-L head and a pair wide enough to keep vtop low. The head's Vdsat is 0.14 to 0.15 V at tt, not 0.1 V, because a head sized for 0.1 V could not settle within 60 ns on the 50 uA diode. At ss_cold the pair cannot carry the head current at its DC point at all, and codes 0 to 8 do not start (doc/notes/pair-cold-start.md).
      - head_vds_min_v printed by the tuning bench at every corner; row pushing
    * - 7
      - The head source's noise reaches the tank unfiltered, and a filter slow enough for the flicker band breaks start-up.
@@ -65,12 +65,12 @@ The plan was reviewed twice before any circuit existed, each time by reading and
    * - R1
      - The varactor on the drain winding alone has little leverage, and tuning towards either end of vtune pulls the upper resonance off 3f0 (ratios of 2.84 and 3.23 at the ends of the fine range on a lumped tank).
      - serious
-     - The varactor is split between both windings in the ratio X, with ports gp and gn added. Its gate group is sized on large-signal capacitance, because the gate swing averages the C-V curve over a wider range.
+     - The case held. Solved on the tank bench's block matrices at tt and code 8 (a one-off run outside CI), a drain-only varactor needs 205 fF per node of swing for the same 80.5 MHz range, and the ratio then runs from 2.90 to 3.26 between the ends of vtune. The varactor is split between both windings in the ratio X, with ports gp and gn added, and the same solve gives 3.048 to 3.054. Its gate group is sized on large-signal capacitance, because the gate swing averages the C-V curve over a wider range.
      - rows aux_ratio_tuned_low and aux_ratio_tuned_high (tank bench, vtune 0.1 V and 1.0 V, all 16 codes)
    * - R2
      - The head current depends on code3 and code2 only, so the top code of each current step has up to 10 % more swing than the codes 0, 8 and 15 that the vgs_peak row measures.
      - serious
-     - The tuning bench also runs codes 3, 7 and 11, and the step currents are set for the top code of each step.
+     - The case held. With the first step currents the tuning bench at tt gave 1.38 V at code 3 against 1.30 V at code 0, and 1.33 V at code 11 against 1.23 V at code 8. The tuning bench now also runs codes 3, 7 and 11, and the step currents are set for 0.35 V of drain swing at the top code of each step.
      - row vgs_peak_step_tops
    * - R3
      - Phase noise and the 1/f^3 corner are judged at code 8 only, where the PMOS-to-NMOS ratio nulls the ISF's DC term.

@@ -1,0 +1,90 @@
+"""Write runs/figures.md from the figures each bench printed in the last signoff run."""
+
+import re
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = ROOT / "build" / "signoff" / "oralo" / "spec"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+LOGS = {"tuning": "post.log", "startup": "post.log", "pushing": "post.log", "tank": "command.log"}
+FIGURES = [
+    ("tuning", "f_code0_ghz", "frequency at code 0 (GHz)"),
+    ("tuning", "f_code8_ghz", "frequency at code 8 (GHz)"),
+    ("tuning", "f_code15_ghz", "frequency at code 15 (GHz)"),
+    ("tuning", "swing_ratio", "least output swing over codes 0, 8, 15 (share of vdd)"),
+    ("tuning", "vgs_peak_v", "peak abs Vgs or Vgd, codes 0, 8, 15 (V)"),
+    ("tuning", "vgs_peak_tops_v", "peak abs Vgs or Vgd, codes 3, 7, 11 (V)"),
+    ("tuning", "power_mw", "supply power at code 8 (mW)"),
+    ("tuning", "head_vds_min_v", "least Vds of the head source (V)"),
+    ("tuning", "z3_phase_code8_deg", "drain impedance phase at 3f0, code 8 (deg)"),
+    ("tuning", "z3_mag_code8_ohm", "drain impedance at 3f0, code 8 (ohm)"),
+    ("startup", "startup_code0_ns", "start-up at code 0 (ns)"),
+    ("startup", "startup_code15_ns", "start-up at code 15 (ns)"),
+    ("pushing", "pushing_mhz_per_v", "supply pushing at code 8 (MHz/V)"),
+    ("tank", "aux_ratio_min", "least upper-resonance ratio, vtune 0.6 V"),
+    ("tank", "aux_ratio_max", "largest upper-resonance ratio, vtune 0.6 V"),
+    ("tank", "aux_ratio_tune_min", "least ratio, vtune 0.1 V and 1.0 V"),
+    ("tank", "aux_ratio_tune_max", "largest ratio, vtune 0.1 V and 1.0 V"),
+    ("tank", "tank_f8_ghz", "tank-bench carrier at code 8 (GHz)"),
+]
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
+
+
+def printed(path):
+    if not path.exists():
+        return {}
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            values[match.group(1)] = match.group(2)
+    return values
+
+
+def seconds(folder):
+    starts = [folder / name for name in ("run.log.cmd", "command.log.cmd") if (folder / name).exists()]
+    ends = [folder / name for name in ("run.log", "post.log", "command.log") if (folder / name).exists()]
+    if not starts or not ends:
+        return None
+    return max(p.stat().st_mtime for p in ends) - starts[0].stat().st_mtime
+
+
+def main():
+    if not SPEC.is_dir():
+        print(f"no run under {SPEC}", file=sys.stderr)
+        return 1
+    found = {(bench, corner): printed(SPEC / bench / corner / log)
+             for bench, log in LOGS.items() for corner in CORNERS}
+    if not any(found.values()):
+        print("the run printed no figures", file=sys.stderr)
+        return 1
+    stamp = datetime.fromtimestamp((SPEC / "table.md").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+    lines = ["# Figures of the last whole run", "",
+             f"Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at {stamp}. Every figure is from the schematic. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.", "",
+             "| Figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for bench, name, label in FIGURES:
+        cells = [found[bench, corner].get(name, "") for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + " |")
+
+    lines += ["", "## Run times", "",
+              "Each run is one ngspice process on one thread, so its wall time, taken from its run folder's file times, stands for its CPU time while no more runs than cores were going (8 on this machine). The tuning run covers six codes, the startup run two codes, the pushing run three supplies, and the tank run its block simulations.", "",
+              "| Bench | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
+    for bench in LOGS:
+        cells = []
+        for corner in CORNERS:
+            value = seconds(SPEC / bench / corner)
+            cells.append("" if value is None else f"{value:.0f} s")
+        lines.append(f"| {bench} | " + " | ".join(cells) + " |")
+    samples = [seconds(folder) for folder in sorted((SPEC / "startup").glob("tt_sample_*"))]
+    samples = [value for value in samples if value is not None]
+    if samples:
+        lines += ["", f"The {len(samples)} mismatch samples of the startup bench at tt took {min(samples):.0f} to {max(samples):.0f} s each, {sum(samples) / 60:.1f} minutes in all."]
+    (ROOT / "runs" / "figures.md").write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
