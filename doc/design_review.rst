@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3, which were then worked through with the first circuits. Every test or run named below exists in the project unless it is listed as pending.
+The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3. R1 and R2 were then worked through with the first circuits, and R3 waits for the model. Every test or run named below exists in the project unless it is listed as pending.
 
 .. list-table::
    :header-rows: 1

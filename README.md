@@ -82,6 +82,8 @@ The phase-noise model, the layouts of the pair, bank and varactor, the datasheet
 
 The `.noise` that sizes the start-up noise runs at the deck's operating point at t = 0, where the supply is still off, so it is the noise of the unpowered circuit. It reads 5.0 to 5.1 pA/√Hz at tt and 14 to 21 pA/√Hz at ss_hot and ff_hot. Why the unpowered circuit is that much noisier when hot was not examined, and a larger injected noise shortens the growth from noise, so the start-up times at the hot corners may be optimistic by a few nanoseconds.
 
+The tuning and pushing decks start the oscillator with a 50 uA, 200 ps current kick across the drains just after the supply ramp, and measure over 130 to 150 ns. The startup deck has no kick and starts from the injected noise alone.
+
 Every bench feeds vdd through 2 Ω and 1 nH, ibias from a 50 uA source with 1 MΩ in parallel, vtune from 0.6 V through a loop-filter impedance, and the codes through 1 kΩ. Each output carries 50 fF. The measurement scripts under `oralo/` and `benches/` are tested under `tests/`.
 
 The kit's varicap model has a well-to-substrate diode whose built-in potential falls below zero above about 50 C, so every bench holds that one junction at 27 C (doc/notes/varactor-well-diode-hot.md).
