@@ -3,9 +3,11 @@ ORALO start-up bench, codes 0 and 15, from the tank's own thermal noise
 .include benches/fixture.sp
 
 * the tank's thermal noise as a seeded random current across the drains
-* held 50 ps a sample, so its density is 2 sigma^2 50p, within 0.2 db of flat at the carrier
+* each sample is held for thold, so its density is 2 sigma^2 thold
+* 50 ps keeps the density within 0.2 db of flat at the carrier
 * every new sample is a breakpoint, and 10 ps holds made the run four times slower
 .param sigma=0 thold=50p
+.csparam hold={thold}
 inoise xdut.dn xdut.dp dc 0 ac 1 trrandom(2 {thold} 0 {sigma} 0)
 
 .option method=gear reltol=1e-4
@@ -23,7 +25,7 @@ alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 noise v(xdut.dp, xdut.dn) inoise lin 1 2.2g 2.2g
 let density = inoise_spectrum
-let deviation = density / sqrt(2 * 50e-12)
+let deviation = density / sqrt(2 * hold)
 let density_pa = density * 1e12
 echo "noise_density_code0_pa = $&density_pa"
 alterparam sigma = $&deviation
@@ -44,7 +46,7 @@ alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
 alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
 noise v(xdut.dp, xdut.dn) inoise lin 1 2.75g 2.75g
 let density = inoise_spectrum
-let deviation = density / sqrt(2 * 50e-12)
+let deviation = density / sqrt(2 * hold)
 let density_pa = density * 1e12
 echo "noise_density_code15_pa = $&density_pa"
 alterparam sigma = $&deviation

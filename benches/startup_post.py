@@ -21,7 +21,8 @@ def main():
     for code in CODES:
         run = oscillator.Run(run_dir / f"startup_{code}.raw")
         try:
-            settled, amplitude = waveform.settling_time(run.time, run.drain_differential(), tolerance=0.02)
+            settled, amplitude = waveform.settling_time(
+                run.time, run.drain_differential(), oscillator.LEAST_OSCILLATION, tolerance=0.02)
         except waveform.MeasureError as error:
             print(f"# code {code} gave no start-up time: {error}")
             continue

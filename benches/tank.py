@@ -1,6 +1,7 @@
 """Tank bench: both resonances of the loaded tank at every code, from block simulations."""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -53,7 +54,7 @@ def deck(title, body, runs, workdir):
         result = subprocess.run(["ngspice", "-b", str(name)], cwd=workdir, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=600)
     text = log.read_text(errors="replace")
-    if result.returncode != 0 or "error" in text.lower() and "no error" not in text.lower():
+    if result.returncode != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
         raise RuntimeError(f"{name.name} failed, see {log}")
     for _, raw in runs:
         if not (workdir / raw).exists():

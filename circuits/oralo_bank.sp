@@ -6,7 +6,7 @@
 xfixd1 dp dn cap_cmim w=6.64u l=6.64u
 xfixd2 dn dp cap_cmim w=6.64u l=6.64u
 * gate 40 ff differential, small because the pair's gates add about 80 ff per node
-* it sets the upper resonance at three times the carrier with the pair's cgd across the windings
+* it sets the upper resonance near three times the carrier (3.05 on the tank bench) with the pair's cgd across the windings
 xfixg1 gp gn cap_cmim w=3.58u l=3.58u
 xfixg2 gn gp cap_cmim w=3.58u l=3.58u
 

@@ -68,7 +68,7 @@ def cycle_amplitudes(time, signal):
     return np.array(result).reshape(-1, 2)
 
 
-def settling_time(time, signal, tolerance=0.02, final_window=20e-9, least=0.01):
+def settling_time(time, signal, least, tolerance=0.02, final_window=20e-9):
     """Time after which every cycle's amplitude stays within tolerance of the final one.
 
     The final amplitude is the mean over the last final_window of the run. A run

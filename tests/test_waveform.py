@@ -41,7 +41,7 @@ def test_settling_of_a_known_envelope():
     time = np.linspace(0, 200e-9, 200 * 500 + 1)
     envelope = 0.5 * (1 - np.exp(-time / tau))
     signal = envelope * np.sin(2 * np.pi * 2.4e9 * time)
-    settled, final = waveform.settling_time(time, signal, tolerance=0.02)
+    settled, final = waveform.settling_time(time, signal, 0.1, tolerance=0.02)
     assert final == pytest.approx(0.5, rel=5e-3)
     assert settled == pytest.approx(tau * np.log(50), abs=0.5e-9)
 
@@ -51,20 +51,20 @@ def test_settling_fails_on_a_run_that_is_too_short():
     time = np.linspace(0, 100e-9, 100 * 500 + 1)
     signal = (1 - np.exp(-time / tau)) * np.sin(2 * np.pi * 2.4e9 * time)
     with pytest.raises(waveform.MeasureError):
-        waveform.settling_time(time, signal)
+        waveform.settling_time(time, signal, 0.1)
 
 
 def test_settling_fails_on_noise_alone():
     time = np.linspace(0, 100e-9, 100 * 500 + 1)
     noise = 1e-4 * np.random.default_rng(1).standard_normal(len(time))
     with pytest.raises(waveform.MeasureError, match="did not start"):
-        waveform.settling_time(time, noise)
+        waveform.settling_time(time, noise, 0.1)
 
 
 def test_settling_fails_without_oscillation():
     time = np.linspace(0, 100e-9, 1001)
     with pytest.raises(waveform.MeasureError):
-        waveform.settling_time(time, np.zeros_like(time))
+        waveform.settling_time(time, np.zeros_like(time), 0.1)
 
 
 def test_raw_round_trip(tmp_path):
