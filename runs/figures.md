@@ -1,6 +1,6 @@
 # Figures of the last whole run
 
-Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 06:14 UTC. Every figure is from the schematic. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
+Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 06:31 UTC. Every figure is from the schematic. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -29,9 +29,9 @@ Each run is one ngspice process on one thread, so its wall time, taken from its 
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | 282 s | 203 s | 247 s | 264 s | 255 s |
-| startup | 185 s | 161 s | 185 s | 215 s | 196 s |
-| pushing | 125 s | 113 s | 130 s | 133 s | 131 s |
-| tank | 23 s | 25 s | 25 s | 25 s | 25 s |
+| tuning | 289 s | 227 s | 269 s | 260 s | 257 s |
+| startup | 179 s | 154 s | 174 s | 212 s | 197 s |
+| pushing | 125 s | 109 s | 124 s | 125 s | 126 s |
+| tank | 23 s | 23 s | 24 s | 23 s | 22 s |
 
-The 8 mismatch samples of the startup bench at tt took 174 to 208 s each, 24.5 minutes in all.
+The 8 mismatch samples of the startup bench at tt took 181 to 204 s each, 25.8 minutes in all.
