@@ -2,9 +2,12 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= build/venv/bin/python
 CONFIG := signoff/oralo.toml
+CONFIGS := $(CONFIG) signoff/oralo_pair.toml signoff/oralo_bank.toml signoff/oralo_varactor.toml
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON)
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: venv sim unit test signoff pending record clean
+.PHONY: venv sim unit layout layout-pair layout-bank layout-varactor plots test signoff pending record codestep crossings clean
 
 venv: build/venv/.done
 
@@ -14,13 +17,41 @@ build/venv/.done: requirements.txt
 	touch $@
 
 sim: venv
-	signoff sim $(CONFIG) tuning --corner tt | sed -n 1p | tr ',' '\n' | sed 's/^ *//; s/^tuning tt: //' | grep -E '^(f_low_ghz|f_mid_ghz|f_high_ghz|swing_ratio|power_mw)='
+	signoff sim $(CONFIG) tuning --corner tt | $(PYTHON) tools/sim_figures.py
 
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
-	signoff run $(CONFIG) | tee build/signoff.log
+layout: layout-pair layout-bank layout-varactor
+
+layout-pair:
+	$(MAGIC) layout/oralo_pair.tcl
+	$(KLAYOUT_PYTHON) layout/pair_extblock.py build/layout/oralo_pair.magic.gds build/layout/oralo_pair.gds
+
+layout-bank:
+	$(MAGIC) layout/oralo_bank.tcl
+	$(KLAYOUT_PYTHON) layout/rhigh_implants.py build/layout/oralo_bank.magic.gds build/layout/oralo_bank.gds
+
+layout-varactor:
+	$(MAGIC) layout/oralo_varactor.tcl
+	$(KLAYOUT_PYTHON) layout/varactor_extracted.py
+
+plots: layout
+	for cell in oralo_pair oralo_bank oralo_varactor; do \
+	  $(KLAYOUT_PYTHON) tools/plot_layout.py build/layout/$$cell.gds doc/layout/$$cell.png; done
+
+# every configuration is run whole, and the first failure is reported after all have run
+signoff: venv layout
+	status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; done; exit $$status
+
+codestep: venv
+	signoff sim tools/codestep.toml codestep --corner tt
+	$(PYTHON) tools/record_codestep.py
+
+crossings: venv
+	for bench in tuning startup common_mode tank pair_block; do \
+	  signoff sim tools/crossings.toml $$bench | tee build/crossings-$$bench.log; done
 
 pending:
 	@cat signoff/pending

@@ -32,6 +32,7 @@ def main():
         frequencies.append(frequency)
         print(f"supply{index}_v = {supply:.4f}")
         print(f"f_supply{index}_ghz = {frequency / 1e9:.5f}")
+        print(f"drift_supply{index}_mhz_per_ns = {run.drift() / 1e15:.4f}")
     print(f"pushing_mhz_per_v = {slope(supplies, frequencies):.2f}")
     return 0
 

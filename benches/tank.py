@@ -24,6 +24,36 @@ HEAD_CURRENT = 1.2e-3
 VTUNE_CENTRE = 0.6
 VTUNE_ENDS = (0.1, 1.0)
 TANK_NODES = {"dp", "dn", "gp", "gn"}
+MIM_STEP = 1.05
+SHARE_CODES = (0, 8, 15)
+
+
+def mim_parameters():
+    """The corner's MIM capacitance parameters, read from the kit's library that the header names."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    match = re.search(r"^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", header, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise RuntimeError("the simulation header names no capacitor corner")
+    library, section = Path(match.group(1)), match.group(2)
+    text = library.read_text()
+    body = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not body:
+        raise RuntimeError(f"{library} has no section {section}")
+    values = {}
+    for name in ("cap_carea", "cap_cpara"):
+        found = re.search(rf"^\.param\s+{name}\s*=\s*([0-9.eE+\-*]+)\s*$", body.group(1), re.MULTILINE)
+        if not found:
+            raise RuntimeError(f"{library} section {section} sets no {name}")
+        value = 1.0
+        for factor in found.group(1).split("*"):
+            value *= float(factor)
+        values[name] = value
+    return values
+
+
+def mim_scaled(values):
+    """Lines that raise every MIM and wire capacitance by MIM_STEP; alters after them must be repeated."""
+    return [f"alterparam {name} = {value * MIM_STEP:.6g}" for name, value in values.items()] + ["reset"]
 
 
 def drive_lines(drain_peak, gate_peak):
@@ -109,26 +139,51 @@ def wire_lines():
     return lines
 
 
+def mos_shares(nominal, raised):
+    """Share of each winding's capacitance that does not follow the MIM corner.
+
+    nominal and raised are the loaded tank's matrices at the corner's MIM
+    capacitance and with it raised by MIM_STEP; the diagonal is the winding's own.
+    """
+    shares = []
+    for index in range(2):
+        mim = (raised[index, index] / nominal[index, index] - 1) / (MIM_STEP - 1)
+        shares.append(1 - mim)
+    return tuple(shares)
+
+
 def main():
     workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     pair_body = drive_lines(DRAIN_PEAK, GATE_PEAK) + [
-        f"ihead 0 vtop dc {HEAD_CURRENT}", "cvtop vtop 0 1p", "xdut dp dn gp gn vtop 0 oralo_pair"]
+        f"ihead 0 vtop dc {HEAD_CURRENT}", "cvtop vtop 0 1p", f"vct ct 0 {COMMON_MODE}",
+        "xdut dp dn gp gn ct ct vtop 0 oralo_pair"]
     gate_high = f"alter @vgp[sin] = [ {COMMON_MODE} {GATE_PEAK * GATE_STEP} {DRIVE_HZ} 0 0 90 ]"
     gate_low = f"alter @vgn[sin] = [ {COMMON_MODE} {GATE_PEAK * GATE_STEP} {DRIVE_HZ} 0 0 270 ]"
-    deck("pair tank loading", pair_body, [([], "pair_a.raw"), ([gate_high, gate_low], "pair_b.raw")], workdir)
-    drives, charges = zip(*(fundamental_charges(workdir / raw) for raw in ("pair_a.raw", "pair_b.raw")))
-    pair = tank.charge_matrix(np.array(drives).T, np.array(charges).T)
+    mim = mim_scaled(mim_parameters())
+    deck("pair tank loading", pair_body, [([], "pair_a.raw"), ([gate_high, gate_low], "pair_b.raw"),
+                                          (mim, "pair_a_mim.raw"), ([gate_high, gate_low], "pair_b_mim.raw")], workdir)
+
+    def pair_matrix(suffix):
+        drives, charges = zip(*(fundamental_charges(workdir / f"pair_{run}{suffix}.raw") for run in "ab"))
+        return tank.charge_matrix(np.array(drives).T, np.array(charges).T)
+
+    pair, pair_mim = pair_matrix(""), pair_matrix("_mim")
 
     bank_body = drive_lines(DRAIN_PEAK, GATE_PEAK) + [f"vdd vdd 0 {vdd}"] + [
         f"vc{bit} c{bit} 0 dc 0" for bit in range(4)] + ["xdut dp dn gp gn c0 c1 c2 c3 vdd 0 oralo_bank"]
     bank_runs = []
+    def code_lines(code):
+        return [f"alter vc{bit} = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+
     for code in range(16):
-        alters = [f"alter vc{bit} = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
-        bank_runs.append((alters, f"bank_{code}.raw"))
+        bank_runs.append((code_lines(code), f"bank_{code}.raw"))
+    for index, code in enumerate(SHARE_CODES):
+        bank_runs.append(((mim if index == 0 else []) + code_lines(code), f"bank_{code}_mim.raw"))
     deck("bank tank loading", bank_body, bank_runs, workdir)
     bank = [diagonal(workdir / f"bank_{code}.raw") for code in range(16)]
+    bank_mim = {code: diagonal(workdir / f"bank_{code}_mim.raw") for code in SHARE_CODES}
 
     settings = (VTUNE_CENTRE,) + VTUNE_ENDS
     varactor_body = drive_lines(DRAIN_PEAK, GATE_PEAK) + [
@@ -138,13 +193,16 @@ def main():
     hold = [f"alter @d.xdut.{group}.dsubw[temp] = 27" for group in ("xvard", "xvarg")]
     varactor_runs = [([f"alter vvt = {v}"], f"varactor_{index}.raw") for index, v in enumerate(settings)]
     varactor_runs[0] = (hold + varactor_runs[0][0], varactor_runs[0][1])
+    varactor_runs.append((mim + hold + [f"alter vvt = {VTUNE_CENTRE}"], "varactor_mim.raw"))
     deck("varactor tank loading", varactor_body, varactor_runs, workdir)
     varactor = [diagonal(workdir / f"varactor_{index}.raw") for index in range(len(settings))]
+    varactor_mim = diagonal(workdir / "varactor_mim.raw")
 
     load_body = drive_lines(DRAIN_PEAK, GATE_PEAK) + [
         f"vdd vdd 0 {vdd}", "xdut dp dn op on vdd 0 oralo_buffer", "cop op 0 50f", "con on 0 50f"] + wire_lines()
-    deck("loads tank loading", load_body, [([], "loads.raw")], workdir)
+    deck("loads tank loading", load_body, [([], "loads.raw"), (mim, "loads_mim.raw")], workdir)
     loads = diagonal(workdir / "loads.raw")
+    loads_mim = diagonal(workdir / "loads_mim.raw")
 
     inductance = netlist.inductance_matrix(
         netlist.Netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()), "oralo_xfmr", [("dp", "dn"), ("gp", "gn")])
@@ -155,6 +213,16 @@ def main():
             total = pair + bank[code] + varactor[index] + loads
             carrier, upper, gain = tank.resonances(inductance, total)
             table[vtune, code] = (carrier, upper / carrier, gain)
+
+    gaps = []
+    for code in SHARE_CODES:
+        nominal = pair + bank[code] + varactor[0] + loads
+        raised = pair_mim + bank_mim[code] + varactor_mim + loads_mim
+        drain, gate = mos_shares(nominal, raised)
+        gaps.append(abs(drain - gate))
+        print(f"mos_share_drain_code{code}_pct = {100 * drain:.2f}")
+        print(f"mos_share_gate_code{code}_pct = {100 * gate:.2f}")
+    print(f"mos_share_gap_pct = {100 * max(gaps):.2f}")
 
     centre = [table[VTUNE_CENTRE, code][1] for code in range(16)]
     ends = [table[v, code][1] for v in VTUNE_ENDS for code in range(16)]

@@ -2,72 +2,50 @@ ORALO tuning bench, codes 0, 3, 7, 8, 11, 15 at vtune 0.6 V
 .include circuits/oralo.sp
 .include benches/fixture.sp
 
-* start from a small differential kick after the supply ramp
-ikick xdut.dn xdut.dp pulse(0 50u 11n 50p 50p 200p)
+* start from the powered dc point, so the bank plates and the pmos bias begin settled
+* and a small differential kick starts the oscillation
+ikick xdut.dn xdut.dp pulse(0 50u 1n 50p 50p 200p)
 
 .option method=gear reltol=1e-4
 .control
 set filetype=binary
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=0
-reset
-* the kit's varicap well diode (vj 0.1 v) turns nan above about 50 c, so that one junction is held at 27 c
-alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
-alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
-save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 4p 150n 130n 4p
-write tuning_0.raw
-alterparam b0=1
-alterparam b1=1
-alterparam b2=0
-alterparam b3=0
-reset
-alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
-alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
-save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 4p 150n 130n 4p
-write tuning_3.raw
-alterparam b0=1
-alterparam b1=1
-alterparam b2=1
-alterparam b3=0
-reset
-alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
-alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
-save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 4p 150n 130n 4p
-write tuning_7.raw
-alterparam b0=0
-alterparam b1=0
-alterparam b2=0
-alterparam b3=1
-reset
-alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
-alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
-save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 4p 150n 130n 4p
-write tuning_8.raw
-alterparam b0=1
-alterparam b1=1
-alterparam b2=0
-alterparam b3=1
-reset
-alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
-alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
-save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 4p 150n 130n 4p
-write tuning_11.raw
-alterparam b0=1
-alterparam b1=1
-alterparam b2=1
-alterparam b3=1
-reset
-alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
-alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
-save all @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids] @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
-tran 4p 150n 130n 4p
-write tuning_15.raw
+alterparam powered=1
+foreach code 0 3 7 8 11 15
+  let c = $code
+  let bit3 = floor(c / 8)
+  let bit2 = floor(c / 4) - 2 * floor(c / 8)
+  let bit1 = floor(c / 2) - 2 * floor(c / 4)
+  let bit0 = c - 2 * floor(c / 2)
+  alterparam b0 = $&bit0
+  alterparam b1 = $&bit1
+  alterparam b2 = $&bit2
+  alterparam b3 = $&bit3
+  reset
+  * the kit's varicap well diode (vj 0.1 v) turns nan above about 50 c, so that one junction is held at 27 c
+  alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
+  alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
+  op
+  let dc_pair = @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids]
+  let dc_pair_ma = dc_pair * 1e3
+  let dc_head_vds = v(vddc) - v(xdut.vtop)
+  echo "dc_pair_code{$code}_ma = $&dc_pair_ma"
+  echo "dc_head_vds_code{$code}_v = $&dc_head_vds"
+  * only the nodes that the measurements read, with every sg13_lv terminal for the stress figure
+  save vsrc vddc i(vsupply) outp outn code0 code1 code2 code3 ibias
+  save xdut.dp xdut.dn xdut.gp xdut.gn xdut.vtop xdut.xpair.pgn xdut.xpair.pgp
+  save xdut.xbank.drain0n xdut.xbank.drain0p xdut.xbank.drain1n xdut.xbank.drain1p
+  save xdut.xbank.drain2n xdut.xbank.drain2p xdut.xbank.drain3n xdut.xbank.drain3p
+  save xdut.xbank.gate0n xdut.xbank.gate0p xdut.xbank.gate1n xdut.xbank.gate1p
+  save xdut.xbank.gate2n xdut.xbank.gate2p xdut.xbank.gate3n xdut.xbank.gate3p
+  save xdut.xbank.raise0 xdut.xbank.raise1 xdut.xbank.raise2 xdut.xbank.raise3
+  save xdut.xbank.switch0 xdut.xbank.switch1 xdut.xbank.switch2 xdut.xbank.switch3
+  save xdut.xbias.seg2_drain xdut.xbias.seg2_off xdut.xbias.seg2_on
+  save xdut.xbias.seg3_drain xdut.xbias.seg3_off xdut.xbias.seg3_on xdut.xbias.sense xdut.xbias.start
+  save xdut.xbuffer.inn xdut.xbuffer.inp xdut.xbuffer.midn xdut.xbuffer.midp
+  save @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids]
+  save @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
+  tran 4p 80n 60n 4p
+  write tuning_{$code}.raw
+end
 .endc
 .end

@@ -16,6 +16,7 @@ from oralo import oscillator, waveform  # noqa: E402
 
 RANGE_CODES = (0, 8, 15)
 STEP_TOPS = (3, 7, 11)
+SYMMETRY_CODES = RANGE_CODES
 
 
 def measure(run, net):
@@ -26,6 +27,9 @@ def measure(run, net):
         "head_vds": run.head_vds_min(),
         "z3": run.drain_impedance(3),
         "power": run.supply_power(),
+        "drift": run.drift(),
+        "headroom": run.headroom(),
+        "symmetry": run.drain_symmetry(),
     }
 
 
@@ -49,6 +53,14 @@ def main():
         print(f"z3_phase_code{code}_deg = {np.degrees(np.angle(r['z3'])):.2f}")
         print(f"z3_mag_code{code}_ohm = {abs(r['z3']):.1f}")
         print(f"power_code{code}_mw = {r['power'] * 1e3:.4f}")
+        print(f"drift_code{code}_mhz_per_ns = {r['drift'] / 1e15:.4f}")
+        print(f"vtop_minus_cm_code{code}_v = {r['headroom'][0]:.4f}")
+        print(f"vtop_minus_drain_top_code{code}_v = {r['headroom'][1]:.4f}")
+        if code in SYMMETRY_CODES:
+            slew, top, bottom = r["symmetry"]
+            print(f"slew_ratio_code{code} = {slew:.4f}")
+            print(f"top_flat_code{code} = {top:.4f}")
+            print(f"bottom_flat_code{code} = {bottom:.4f}")
 
     def have(codes):
         return all(code in results for code in codes)
@@ -71,6 +83,8 @@ def main():
         print(f"vgs_peak_tops_v = {results[worst]['stress'][0]:.4f}")
     if have(RANGE_CODES + STEP_TOPS):
         print(f"head_vds_min_v = {min(r['head_vds'] for r in results.values()):.4f}")
+        print(f"vtop_minus_cm_min_v = {min(r['headroom'][0] for r in results.values()):.4f}")
+        print(f"drift_max_mhz_per_ns = {max(abs(r['drift']) for r in results.values()) / 1e15:.4f}")
     return 0
 
 

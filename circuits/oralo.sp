@@ -2,8 +2,8 @@
 .subckt oralo vdd vss ibias vtune code0 code1 code2 code3 outp outn
 
 xbias vdd vss ibias code2 code3 vtop oralo_bias
-xpair dp dn gp gn vtop vss oralo_pair
-xxfmr dp dn gp gn oralo_xfmr
+xpair dp dn gp gn ctd ctg vtop vss oralo_pair
+xxfmr dp dn gp gn ctd ctg oralo_xfmr
 xbank dp dn gp gn code0 code1 code2 code3 vdd vss oralo_bank
 xvaractor dp dn gp gn vtune vss oralo_varactor
 xbuffer dp dn outp outn vdd vss oralo_buffer

@@ -1,12 +1,23 @@
 * complementary cross-coupled pair, gates driven from the gate winding
-.subckt oralo_pair dp dn gp gn vtop vss
+.subckt oralo_pair dp dn gp gn ctd ctg vtop vss
 
 * nmos, 8 fingers of 2.25 um: wide enough to hold the drain common mode near 0.41 v
 xmn1 dp gn vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=4.095p ad=3.42p ps=26.14u pd=21.04u
 xmn2 dn gp vss vss sg13_lv_nmos w=18u l=0.13u ng=8 as=4.095p ad=3.42p ps=26.14u pd=21.04u
 
-* pmos 2.9 times the nmos keeps vtop near 0.82 v, so the head keeps 0.25 v at 1.08 v supply
-* together about 80 ff per gate node, inside the 90 ff budget
-xmp1 dp gn vtop vtop sg13_lv_pmos w=52u l=0.13u ng=24 as=10.53p ad=9.88p ps=66.05u pd=61.12u
-xmp2 dn gp vtop vtop sg13_lv_pmos w=52u l=0.13u ng=24 as=10.53p ad=9.88p ps=66.05u pd=61.12u
+* pmos gates coupled from the gate winding and biased from vtop
+xmp1 dp pgn vtop vtop sg13_lv_pmos w=52u l=0.13u ng=26 as=10.48p ad=9.88p ps=66.48u pd=61.88u
+xmp2 dn pgp vtop vtop sg13_lv_pmos w=52u l=0.13u ng=26 as=10.48p ad=9.88p ps=66.48u pd=61.88u
+xccn gn pgn cap_cmim w=16u l=16u
+xccp gp pgp cap_cmim w=16u l=16u
+
+* bias divider, about 0.3 of vtop
+xrtop vtop pbias vss rppd w=0.5u l=38.4u
+xrbottom pbias vss vss rppd w=0.5u l=9.6u
+xrgn pbias pgn vss rppd w=0.5u l=16.3u
+xrgp pbias pgp vss rppd w=0.5u l=16.3u
+* common-mode damping between the centre taps
+* no dc flows, so the nmos gates still sit at the drains' common mode
+xrdamp ctd ctg vss rppd w=1u l=1.7u
+xcdamp1 ctd vss cap_cmim w=27u l=27u
 .ends oralo_pair

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3. R1 and R2 were then worked through with the first circuits, and R3 waits for the model. Every test or run named below exists in the project unless it is listed as pending.
+The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3. R1 and R2 were then worked through with the first circuits, and R3 waits for the model. After the first circuit, the revised pair bias was reviewed (R2-1 to R2-5, with M1 to M6 found by running the landed project), and the concrete bias network and common-mode damping were reviewed once more before they were built (R3-1 to R3-7). Every test or run named below exists in the project unless it is listed as pending.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,123 @@ The plan was reviewed twice before any circuit existed, each time by reading and
      - serious
      - The model, when it is built, runs at codes 0, 8 and 15 at each corner and reports the worst to the existing rows.
      - pending with the model
+
+Revised pair bias
+-----------------
+
+At ss_cold codes 0 to 8 of the first circuit did not start, because the joined centre taps put the NMOS Vgs and the PMOS Vsg in series across vtop. The PMOS gates are now coupled from the gate winding through MIM and biased from vtop. The review of that plan worked by reading and hand calculation, and M1 to M6 were measured on the landed first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R2-1
+     - At ss_cold, code 0, no single DC-point headroom rule can be met while the pair carries the head current.
+     - serious
+     - The rule is split. At the DC point the head keeps at least 0.15 V of Vds with a bias fraction of 0.2 (0.167 V at ss_cold, code 0). In oscillation vtop less the drains' common mode and vtop less the drains' top are printed at every code.
+     - tuning bench figures dc_pair_code0_ma, dc_head_vds_code0_v, vtop_minus_cm_codeN_v and vtop_minus_drain_top_codeN_v; row pair_headroom of the pair's own configuration; rows startup and startup_mismatch
+   * - R2-2
+     - A 10 uA divider gives the PMOS gates a time constant of 19 to 32 ns, so the pair starts starved.
+     - serious
+     - About 40 uA in a 20 kΩ and 5 kΩ rppd divider, 8.5 kΩ to each gate.
+     - rows startup (ss_cold, code 0: 124 ns on the schematic) and startup_mismatch
+   * - R2-3
+     - A kick train misreads the slow nodes (bias tap, vtop, vtune).
+     - serious
+     - Slow nodes enter the model through stepped sensitivities.
+     - pending with the model
+   * - R2-4
+     - The bank plates drift after the supply ramp, so a frequency window and the model's kicks see a moving carrier.
+     - serious
+     - The tuning and pushing benches start from the powered DC point, where the plates and the PMOS bias begin at their DC values, and print their drift. The swing still moves the plates (R3-2).
+     - drift_codeN_mhz_per_ns and drift_max_mhz_per_ns (tuning), drift_supplyN_mhz_per_ns (pushing); the model's threshold is pending with the model
+   * - R2-5
+     - The model's run costs more than its CPU budget.
+     - minor
+     - Waits for the model.
+     - pending with the model
+   * - M1
+     - ``make sim`` printed nothing, because it parsed the first line of ``signoff sim``, which is cut after 20 figures.
+     - serious
+     - ``make sim`` reads the row lines of ``signoff sim`` through tools/sim_figures.py.
+     - tests/test_sim_figures.py on a saved ``signoff sim`` output; ``make sim`` in a clean clone
+   * - M2
+     - The start-up bench's .noise reads about three times more at the hot corners, for a reason not found.
+     - serious
+     - Not examined yet. The start-up bench still sizes its noise from .noise of the unpowered circuit, now at one drain.
+     - pending with the model
+   * - M3
+     - A code step while the oscillator runs let the plates half-conduct and dropped or stopped the oscillation.
+     - serious
+     - A code-step bench records the least amplitude and the frequency settling of the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0.
+     - ``make codestep``, recorded in runs/codestep.md
+   * - M4
+     - The tuning deck saved every node.
+     - minor
+     - The decks save only the nodes that their measurements read.
+     - runs/cpu_time.md
+   * - M5
+     - The raw ISF is flat over the bottom of the drain wave but not over the top, where the PMOS conducts.
+     - serious
+     - The tuning bench prints the drain's rise-to-fall slew ratio and the shares of a period near its top and bottom at codes 0, 8 and 15. The capacitor on the drain tap (R3-1) was chosen with them in view.
+     - slew_ratio_codeN, top_flat_codeN and bottom_flat_codeN (tuning); flicker_corner pending with the model
+   * - M6
+     - With the centre taps joined, the drains' common mode rings at about 9 GHz whenever the differential mode is small.
+     - serious
+     - The centre taps are brought out of the transformer (ports ctd and ctg) and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The start-up bench seeds both modes with independent noise at each drain.
+     - row common_mode_damping at every corner; fault joined_centre_taps, which must fail that row
+
+Bias network and common-mode damping
+------------------------------------
+
+The concrete circuit was then reviewed before it was built, with one-off simulations of a trial netlist. The reviewer had the specification, the plan and the trial, and no part in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R3-1
+     - Without a differential seed the differential mode still grows from the circuit's numerical asymmetry, and its 2f0 ripple on the drains' common mode (155 to 261 mV peak to peak at code 15) would read as an undamped common mode.
+     - serious
+     - The common-mode figure is fitted to the envelope only while the differential swing stays below a tenth of the kicked envelope. The 2f0 ripple itself came from the damping resistor, which left the drain tap floating at 2f0 and skewed each drain's edges (slew ratio 1.58 at tt, code 8). A 1.1 pF MIM from the drain tap to vss returns it, and the ratio is 0.92 with equal flats.
+     - row common_mode_damping; tests of the fit on a known decay, a growing ring and a growing differential mode with its ripple; fault joined_centre_taps
+   * - R3-2
+     - Starting from the powered DC point does not settle the plates, because the swing moves them (about 120 ns). The carrier still drifts 0.01 MHz/ns, which the model's kicks cannot accept.
+     - serious for the model, minor for the frequency rows
+     - The drift is printed (0.015 to 0.04 MHz/ns at 60 to 80 ns on the schematic). Presets in oscillation or a faster plate bias wait for the model.
+     - drift figures of the tuning and pushing benches; pending with the model
+   * - R3-3
+     - The drains' top reached vtop at ff_cold and ff_hot, code 15, with the taps apart and no drain-tap capacitor.
+     - serious
+     - With the drain-tap capacitor the least margin is 1.5 mV (ff_cold, code 3). The drains are voltage-limited at the top of the wave at the fast corners, and the figure is printed so that the model can judge it.
+     - vtop_minus_drain_top_codeN_v (tuning); flicker_corner pending with the model
+   * - R3-4
+     - The bias network's thermal noise, with about 150 MHz/V from the PMOS gates, is about -116 dBc/Hz at 1 MHz by itself.
+     - serious
+     - None yet. The model must count the tap and both gate resistors as slow nodes. A lower network resistance costs bias current and gate-winding Q.
+     - pn_1mhz, pending with the model
+   * - R3-5
+     - The MOS shares of CD and CG cannot be brought within 3 points without breaking the frequency rows, and about 30 % of the ff_cold shift of the upper-resonance ratio does not follow the MIM corner.
+     - serious
+     - The budget is missed and listed in the pending list. The upper-resonance rows are held directly, and the tank bench prints the shares.
+     - rows aux_ratio_low, aux_ratio_high, aux_ratio_tuned_low and aux_ratio_tuned_high; mos_share figures of the tank bench
+   * - R3-6
+     - The PMOS gates' time constant was 11.3 ns at the ss corners, because vtop follows the gates through the head and bootstraps the divider.
+     - minor
+     - 8.5 kΩ to each gate instead of 10 kΩ.
+     - rows startup and startup_mismatch
+   * - R3-7
+     - Separating the taps moves the carrier by -0.23 % (tt, code 8), which the tank bench, with its taps on a fixed source, cannot see.
+     - minor
+     - Counted against the model row when the model is built.
+     - model_frequency, pending with the model

@@ -58,6 +58,25 @@ class Run:
         f, _ = waveform.frequency(self.time, self.drain_differential(), self.time[0], self.time[-1], level=0.0)
         return f
 
+    def drift(self):
+        """Frequency drift over the run's window, in Hz/s."""
+        self.oscillating()
+        return waveform.frequency_drift(self.time, self.drain_differential(), self.time[0], self.time[-1])
+
+    def drain_symmetry(self, side="dp"):
+        """Rise-to-fall slew ratio and the top and bottom flat shares of one drain."""
+        self.oscillating()
+        drain = self.inner(side)
+        return (waveform.slew_ratio(self.time, drain),) + waveform.flat_shares(self.time, drain)
+
+    def headroom(self):
+        """vtop less the drains' common mode, and vtop less the highest drain voltage (both means of vtop)."""
+        self.oscillating()
+        vtop = float(np.mean(self.inner("vtop")))
+        common = float(np.mean(0.5 * (self.inner("dp") + self.inner("dn"))))
+        top = float(max(np.max(self.inner("dp")), np.max(self.inner("dn"))))
+        return vtop - common, vtop - top
+
     def output_swing(self):
         return min(waveform.peak_to_peak(self.time, self.node(out), self.time[0], self.time[-1])
                    for out in ("outp", "outn"))

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "build" / "signoff" / "oralo" / "spec"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-LOGS = {"tuning": "post.log", "startup": "post.log", "pushing": "post.log", "tank": "command.log"}
+LOGS = {"tuning": ("post.log", "run.log"), "startup": ("post.log",), "pushing": ("post.log",),
+        "common_mode": ("post.log",), "tank": ("command.log",)}
 FIGURES = [
     ("tuning", "f_code0_ghz", "frequency at code 0 (GHz)"),
     ("tuning", "f_code8_ghz", "frequency at code 8 (GHz)"),
@@ -17,17 +18,26 @@ FIGURES = [
     ("tuning", "vgs_peak_v", "peak abs Vgs or Vgd, codes 0, 8, 15 (V)"),
     ("tuning", "vgs_peak_tops_v", "peak abs Vgs or Vgd, codes 3, 7, 11 (V)"),
     ("tuning", "power_mw", "supply power at code 8 (mW)"),
-    ("tuning", "head_vds_min_v", "least Vds of the head source (V)"),
+    ("tuning", "head_vds_min_v", "least Vds of the head source in oscillation (V)"),
+    ("tuning", "dc_head_vds_code0_v", "Vds of the head source at the DC point, code 0 (V)"),
+    ("tuning", "dc_pair_code0_ma", "NMOS pair current at the DC point, code 0 (mA)"),
+    ("tuning", "vtop_minus_cm_min_v", "least vtop less the drains' common mode (V)"),
+    ("tuning", "drift_max_mhz_per_ns", "largest frequency drift over the window (MHz/ns)"),
+    ("tuning", "slew_ratio_code8", "drain rise-to-fall slew ratio, code 8"),
+    ("tuning", "top_flat_code8", "share of a period near the drain's top, code 8"),
+    ("tuning", "bottom_flat_code8", "share of a period near the drain's bottom, code 8"),
     ("tuning", "z3_phase_code8_deg", "drain impedance phase at 3f0, code 8 (deg)"),
     ("tuning", "z3_mag_code8_ohm", "drain impedance at 3f0, code 8 (ohm)"),
     ("startup", "startup_code0_ns", "start-up at code 0 (ns)"),
     ("startup", "startup_code15_ns", "start-up at code 15 (ns)"),
     ("pushing", "pushing_mhz_per_v", "supply pushing at code 8 (MHz/V)"),
+    ("common_mode", "cm_fall", "common-mode envelope after 10 ns, share of the kick"),
     ("tank", "aux_ratio_min", "least upper-resonance ratio, vtune 0.6 V"),
     ("tank", "aux_ratio_max", "largest upper-resonance ratio, vtune 0.6 V"),
     ("tank", "aux_ratio_tune_min", "least ratio, vtune 0.1 V and 1.0 V"),
     ("tank", "aux_ratio_tune_max", "largest ratio, vtune 0.1 V and 1.0 V"),
     ("tank", "tank_f8_ghz", "tank-bench carrier at code 8 (GHz)"),
+    ("tank", "mos_share_gap_pct", "largest gap between the windings' MOS shares (points)"),
 ]
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 
@@ -55,8 +65,12 @@ def main():
     if not SPEC.is_dir():
         print(f"no run under {SPEC}", file=sys.stderr)
         return 1
-    found = {(bench, corner): printed(SPEC / bench / corner / log)
-             for bench, log in LOGS.items() for corner in CORNERS}
+    found = {}
+    for bench, logs in LOGS.items():
+        for corner in CORNERS:
+            found[bench, corner] = {}
+            for log in logs:
+                found[bench, corner].update(printed(SPEC / bench / corner / log))
     if not any(found.values()):
         print("the run printed no figures", file=sys.stderr)
         return 1
@@ -70,7 +84,7 @@ def main():
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Run times", "",
-              "Each run is one ngspice process on one thread, so its wall time, taken from its run folder's file times, stands for its CPU time while no more runs than cores were going (8 on this machine). The tuning run covers six codes, the startup run two codes, the pushing run three supplies, and the tank run its block simulations.", "",
+              "Each run is one ngspice process on one thread, so its wall time, taken from its run folder's file times, stands for its CPU time while no more runs than cores were going (8 on this machine). The tuning run covers six codes, the startup run two codes, the pushing run three supplies, the common-mode run two codes, and the tank run its block simulations.", "",
               "| Bench | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for bench in LOGS:
         cells = []

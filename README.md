@@ -7,83 +7,92 @@ ORALO is a 2.4 GHz LC oscillator for the radio of a wearable health patch, on IH
                    |       |
  vdd ----------- oralo_bias ------- vtop
                                      |
-                                oralo_pair ------ gp gn ------+
-                                 dp    dn                     |
-                                  |     |                     |
-                         oralo_xfmr  primary LD : secondary LG
-                                  |     |                     |
- code0..3 --- oralo_bank ---------+-----+---------------------+
- vtune ------ oralo_varactor -----+-----+---------------------+
-                                  |     |
-                              oralo_buffer ---- outp, outn (50 fF each)
+          ctd -- rdamp -- ctg   oralo_pair: NMOS gates on gp gn,
+          |                      PMOS gates through MIM from gp gn,
+         1.1 pF                  biased at 0.2 vtop through rppd
+          |                         dp  dn        gp  gn
+ oralo_xfmr: drain winding LD (tap ctd) : gate winding LG (tap ctg)
+                                    |   |         |   |
+ code0..3 --- oralo_bank -----------+---+---------+---+
+ vtune ------ oralo_varactor -------+---+---------+---+
+                                    |   |
+                                oralo_buffer ---- outp, outn (50 fF each)
 ```
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by the whole CI run of 2026-12-23 (runs/figures.md, runs/signoff_table.md). No layout is drawn yet, and the phase-noise model is not built, so no figure comes from an extracted layout or from the model. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot, except where the text says otherwise.
+Every figure below is from the schematic, simulated in ngspice by one whole `signoff run signoff/oralo.toml` of 2026-12-23 (runs/figures.md). The pair, bank and varactor are drawn and pass DRC, LVS and a row of their own in their own configurations, but the oscillator's rows are not yet judged on their extracted netlists, and the phase-noise model is not built, so no figure of the whole oscillator comes from an extracted layout or from the model. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Corner range | Status |
 |---|---|---|---|---|
-| frequency at code 0 | at most 2.30 GHz | 2.173 GHz | 2.119 to 2.229 GHz, ss_cold none | pending: code 0 does not start at ss_cold |
-| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.443 GHz | | met |
-| frequency at code 15 | at least 2.60 GHz | 2.760 GHz | 2.735 to 2.784 GHz | met |
-| output swing, share of vdd | at least 0.9 | 1.043 | 1.023 to 1.035, ss_cold none | pending: ss_cold |
-| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.370 V | 1.348 to 1.381 V, ss_cold none | pending: ss_cold |
-| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.349 V | 1.269 to 1.416 V, ss_cold none | pending: ss_cold |
-| power at code 8 (tt only) | at most 4.8 mW | 1.98 mW | | met |
-| start-up, codes 0 and 15 | at most 200 ns | 67.8 ns | 53.2 to 97.3 ns, ss_cold code 0 none | pending: ss_cold |
-| start-up under mismatch, 8 samples at tt | at most 200 ns | 65.5 to 70.6 ns | | met |
-| supply pushing at code 8 | at most 150 MHz/V | 17.6 MHz/V | 13.2 to 20.9 MHz/V, ss_cold none | pending: ss_cold |
-| upper-resonance ratio, least | at least 2.85 | 3.035 | 2.974 to 3.118 | met |
-| upper-resonance ratio, largest | at most 3.15 | 3.072 | 2.975 to 3.201 | pending: 3.201 at ff_cold |
-| ratio at vtune 0.1 V and 1.0 V, least | at least 2.85 | 3.035 | 2.975 to 3.114 | met |
-| ratio at vtune 0.1 V and 1.0 V, largest | at most 3.15 | 3.080 | 2.978 to 3.218 | pending: 3.218 at ff_cold |
+| frequency at code 0 | at most 2.30 GHz | 2.185 GHz | 2.114 to 2.231 GHz | met |
+| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.448 GHz | | met |
+| frequency at code 15 | at least 2.60 GHz | 2.777 GHz | 2.745 to 2.809 GHz | met |
+| output swing, share of vdd | at least 0.9 | 1.039 | 0.906 to 1.039 | met, 0.906 at ss_cold |
+| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.328 V | 1.235 to 1.421 V | met |
+| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.329 V | 1.260 to 1.421 V | met |
+| power at code 8 (tt only) | at most 4.8 mW | 1.995 mW | | met |
+| start-up, codes 0 and 15 | at most 200 ns | 40.8 ns | 38.7 to 123.9 ns | met, 123.9 ns at ss_cold, code 0 |
+| start-up under mismatch, 8 samples at tt | at most 200 ns | 40.6 to 41.1 ns | | met |
+| supply pushing at code 8 | at most 150 MHz/V | 10.8 MHz/V | 6.1 to 17.1 MHz/V | met |
+| common-mode envelope 10 ns after a kick, share of the kick | at most 0.5 | below 1e-16 | below 1e-16 | met |
+| upper-resonance ratio, least | at least 2.85 | 2.990 | 2.958 to 3.019 | met |
+| upper-resonance ratio, largest | at most 3.15 | 3.009 | 2.961 to 3.055 | met |
+| ratio at vtune 0.1 V and 1.0 V, least | at least 2.85 | 2.991 | 2.959 to 3.018 | met |
+| ratio at vtune 0.1 V and 1.0 V, largest | at most 3.15 | 3.014 | 2.962 to 3.064 | met |
 | phase noise at 1 MHz, 1/f^3 corner, model frequency | see the specification | | | pending: the model is not built |
 
-At ss_cold (ss, 1.08 V, -20 C) codes 0 to 8 do not start. The pair's NMOS Vgs and PMOS Vsg share the supply through the joined centre taps, and at that corner the two thresholds leave the pair 0.2 mA at its DC point (doc/notes/pair-cold-start.md). Codes 11 and 15 run there. The upper-resonance ratio spreads over the corners because the drain winding is nearly all MIM while the gate winding carries the pair's gate capacitance, so the MIM corner moves X. Both are open and listed in `signoff/pending`.
+The PMOS gates are coupled from the gate winding through 16 x 16 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.167 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md).
 
-The tuning bench also prints what the plan asks to watch. At tt the head source keeps at least 0.37 V of Vds (0.24 V at ss_hot), and the pair sees 403 Ω at -20° at three times the carrier at code 8, against the plan's 549 Ω at -10°. The tank bench's carrier at code 8 lies 0.6 % above the running oscillator's at tt (2.457 against 2.443 GHz).
+The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 0.93 at tt, code 8, with 0.19 and 0.22 of a period near the top and the bottom. The frequency still drifts 0.02 to 0.04 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 23 to 29 points against the plan's 3, which is listed in `signoff/pending` with the reason (doc/design_review.rst, case R3-5). The crossings of the specification's ranges were run once outside CI (runs/crossings.md), and the code steps are recorded in runs/codestep.md.
 
 ## Blocks
 
 | Cell | Ports | Content |
 |---|---|---|
 | oralo | vdd vss ibias vtune code0 code1 code2 code3 outp outn | top level, with estimated wire loads on the tank nets |
-| oralo_xfmr | dp dn gp gn | lumped transformer, LD 4 nH and LG 16 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps joined |
-| oralo_pair | dp dn gp gn vtop vss | NMOS and PMOS pairs, each drain driven from the opposite gate |
+| oralo_xfmr | dp dn gp gn ctd ctg | lumped transformer, LD 4 nH and LG 16 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps ctd and ctg brought out |
+| oralo_pair | dp dn gp gn ctd ctg vtop vss | NMOS pair on the gate winding, PMOS pair coupled through MIM and biased from vtop, the centre taps' damping resistor and the drain tap's capacitor (drawn) |
 | oralo_bias | vdd vss ibias code2 code3 vtop | PMOS mirror from the 50 uA reference, head current stepped by code3 and code2, vtop and supply decoupling |
-| oralo_bank | dp dn gp gn code0 code1 code2 code3 vdd vss | binary MIM-switch-MIM bits on both windings in the ratio X, the fixed tank capacitance, drivers and plate bias |
-| oralo_varactor | dp dn gp gn vtune vss | sg13_hv_svaricap groups on both windings in the ratio X, wells on vtune |
+| oralo_bank | dp dn gp gn code0 code1 code2 code3 vdd vss | binary MIM-switch-MIM bits on both windings in the ratio X, the fixed tank capacitance, drivers and plate bias (drawn) |
+| oralo_varactor | dp dn gp gn vtune vss | sg13_hv_svaricap groups on both windings in the ratio X, wells on vtune (drawn) |
 | oralo_buffer | dp dn outp outn vdd vss | per side a MIM coupling capacitor, a self-biased inverter and an output inverter |
 
-A code bit at 1 removes its capacitance, so the frequency rises with the code. vtune is held at 0.6 V by the loop, and its fine range is 0.1 V to 1.0 V. Between those ends the tank bench's matrices give 80.5 MHz at code 8 and tt (a one-off solve outside CI), just under the plan's 82 MHz. The varactor port list carries gp and gn in addition to the drains, because tuning one winding alone pulls the upper resonance off three times the carrier (doc/design_review.rst, case R1).
+A code bit at 1 removes its capacitance, so the frequency rises with the code. vtune is held at 0.6 V by the loop, and its fine range is 0.1 V to 1.0 V.
+
+The drawn blocks are built from the kit's device generators by the Magic scripts under `layout/` (`make layout`), and each has its own configuration of kind analog with one row on that block alone: `signoff/oralo_pair.toml` (head-source headroom at the pair's DC point), `signoff/oralo_bank.toml` and `signoff/oralo_varactor.toml` (the gate-to-drain ratio of their capacitance steps). The varactor is simulated from its own extracted netlist, made by `layout/varactor_extracted.py`, because Magic's extraction does not serve the kit's varicaps. Plots of the layouts are under doc/layout.
 
 ## Tools and use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest (installed into `build/venv` from PyPI), and the sign-off command `signoff`, which is installed on the machine and judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
+The project needs ngspice 45, Magic 8.3, Netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and klayout (installed into `build/venv` from PyPI), and the sign-off command `signoff`, which is installed on the machine and judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the tuning bench at the typical corner and prints the frequency at codes 0, 8 and 15, the output swing and the power |
-| `make test` | runs the unit tests, then `signoff run signoff/oralo.toml` whole, and prints `signoff/pending` |
+| `make sim` | runs the tuning bench at the typical corner and prints the frequency at codes 0, 8 and 15, the output swing and the power, read from the row lines of `signoff sim` |
+| `make layout` | draws the pair, bank and varactor into build/layout and writes the varactor's own extracted netlist |
+| `make test` | runs the unit tests, builds the layouts, runs `signoff run` whole on every configuration in signoff/, and prints `signoff/pending` |
+| `make codestep` | steps the code 7 to 8, 8 to 7, 0 to 15 and 15 to 0 in the running oscillator at tt and writes runs/codestep.md |
+| `make crossings` | runs the tuning, startup, common-mode, tank and pair benches at the crossings of the specification's ranges in tools/crossings.toml |
+| `make plots` | redraws the layout plots under doc/layout |
 
-`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times) and runs/signoff_table.md from the run's output.
+`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times) and runs/signoff_table.md from the run's output. The planted faults are `joined_centre_taps` in signoff/oralo.toml, which wires the gate winding's tap to the drain winding's and must fail the common-mode row, and `pair_coupling_mim_size` in signoff/oralo_pair.toml, which draws the coupling MIMs 15 um square and must fail LVS.
 
-The phase-noise model, the layouts of the pair, bank and varactor, the datasheet and the planted faults are not built yet. They stand in `signoff/pending` with the rows they will serve.
+The phase-noise model, the datasheet and the fault that must move a model figure are not built yet, and the oscillator's rows are not yet judged on the extracted core. They stand in `signoff/pending` with their reasons.
 
 ## Benches
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| tuning | deck, `benches/tuning.sp` | the whole oscillator at codes 0, 3, 7, 8, 11 and 15 with vtune at 0.6 V. It prints the frequency, output swing, largest \|Vgs\| or \|Vgd\| of every sg13_lv device, power, the head source's least Vds and the drain impedance the pair sees at 3f0 |
-| startup | deck, `benches/startup.sp` | codes 0 and 15 from the start of a 10 ns supply ramp, with the tank's thermal noise injected across the drains as a seeded random current, held 50 ps a sample and sized from `.noise` at the code's carrier frequency |
+| tuning | deck, `benches/tuning.sp` | the whole oscillator at codes 0, 3, 7, 8, 11 and 15 with vtune at 0.6 V. It prints the pair's current and the head's Vds at the DC point, and from the oscillation the frequency and its drift, output swing, largest \|Vgs\| or \|Vgd\| of every sg13_lv device, power, the head source's least Vds, vtop less the drains' common mode and less their top, the drain impedance the pair sees at 3f0, and at codes 0, 8 and 15 the drain's rise-to-fall slew ratio and the shares of a period within 5 % of its top and bottom |
+| startup | deck, `benches/startup.sp` | codes 0 and 15 from the start of a 10 ns supply ramp, with the tank's thermal noise injected into each drain as independent seeded random currents, held 50 ps a sample and sized from `.noise` at one drain at the code's carrier frequency, so both the differential and the common mode are seeded |
 | pushing | deck, `benches/pushing.sp` | code 8 at 1.08, 1.20 and 1.32 V with vtune held at 0.6 V |
-| tank | command, `benches/tank.py` | each block driven with the running swings at 2.45 GHz, its fundamental charge turned into the tank's capacitance matrix, and both resonances solved with the transformer's inductance matrix at all 16 codes and three vtune settings |
+| common_mode | deck, `benches/common_mode.sp` | codes 0 and 15, equal 10 fC kicks into both drains with no differential seed; the common-mode envelope is fitted while the differential mode is still small |
+| tank | command, `benches/tank.py` | each block driven with the running swings at 2.45 GHz, its fundamental charge turned into the tank's capacitance matrix, and both resonances solved with the transformer's inductance matrix at all 16 codes and three vtune settings. A second run of every block with the kit's MIM and wiring capacitance 5 % higher gives each winding's MOS share at codes 0, 8 and 15 |
 
-The `.noise` that sizes the start-up noise runs at the deck's operating point at t = 0, where the supply is still off, so it is the noise of the unpowered circuit. It reads 5.0 to 5.1 pA/√Hz at tt and 14 to 21 pA/√Hz at ss_hot and ff_hot. Why the unpowered circuit is that much noisier when hot was not examined, and a larger injected noise shortens the growth from noise, so the start-up times at the hot corners may be optimistic by a few nanoseconds.
+The tuning, pushing and common-mode decks start from the powered DC point, so the bank plates and the PMOS bias begin at their DC values, and a 50 uA, 200 ps current kick at 1 ns starts the oscillation. Tuning and pushing measure over 60 to 80 ns. The swing still moves the bank plates, so the frequency drifts 0.02 to 0.04 MHz/ns over that window (printed). The startup deck keeps the supply ramp and the real settling, and starts from the injected noise alone.
 
-The tuning and pushing decks start the oscillator with a 50 uA, 200 ps current kick across the drains just after the supply ramp, and measure over 130 to 150 ns. The startup deck has no kick and starts from the injected noise alone.
+The `.noise` that sizes the start-up noise runs at the deck's operating point at t = 0, where the supply is still off, so it is the noise of the unpowered circuit. It reads 12.5 to 17.9 pA/√Hz at tt, ss_cold and ff_cold and 29 to 66 pA/√Hz at ss_hot and ff_hot. Why the unpowered circuit is that much noisier when hot was not examined, and a larger injected noise shortens the growth from noise, so the start-up times at the hot corners may be optimistic by a few nanoseconds.
 
-Every bench feeds vdd through 2 Ω and 1 nH, ibias from a 50 uA source with 1 MΩ in parallel, vtune from 0.6 V through a loop-filter impedance, and the codes through 1 kΩ. Each output carries 50 fF. The measurement scripts under `oralo/` and `benches/` are tested under `tests/`.
+Every bench feeds vdd through 2 Ω and 1 nH, ibias from a 50 uA source with 1 MΩ in parallel, vtune from 0.6 V through a loop-filter impedance, and the codes through 1 kΩ. Each output carries 50 fF. The measurement scripts under `oralo/`, `benches/` and `tools/` are tested under `tests/`.
 
 The kit's varicap model has a well-to-substrate diode whose built-in potential falls below zero above about 50 C, so every bench holds that one junction at 27 C (doc/notes/varactor-well-diode-hot.md).
