@@ -52,6 +52,7 @@ codestep: venv
 crossings: venv
 	for bench in tuning startup common_mode tank pair_block; do \
 	  signoff sim tools/crossings.toml $$bench | tee build/crossings-$$bench.log; done
+	$(PYTHON) tools/record_crossings.py
 
 pending:
 	@cat signoff/pending

@@ -1,6 +1,6 @@
 # Figures of the last whole run
 
-Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 12:01 UTC. Every figure is from the schematic. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
+Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 12:48 UTC. Every figure is from the schematic. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Written by `tools/record_run.py` (`make record`) from the figures that each benc
 | start-up at code 0 (ns) | 34.70 | 123.94 | 107.38 | 38.77 | 40.09 |
 | start-up at code 15 (ns) | 40.83 | 45.52 | 44.36 | 39.53 | 38.74 |
 | supply pushing at code 8 (MHz/V) | 10.84 | 8.21 | 6.09 | 17.14 | 11.12 |
-| common-mode envelope after 10 ns, share of the kick | 1.001e-17 | 7.836e-25 | 6.606e-26 |  |  |
+| common-mode envelope after 10 ns, share of the kick | 4.908e-17 | 2.761e-27 | 2.539e-26 | 7.817e-21 | 4.365e-17 |
 | least upper-resonance ratio, vtune 0.6 V | 2.9902 | 2.9931 | 2.9576 | 3.0187 | 2.9844 |
 | largest upper-resonance ratio, vtune 0.6 V | 3.0086 | 3.0103 | 2.9607 | 3.0547 | 3.0039 |
 | least ratio, vtune 0.1 V and 1.0 V | 2.9908 | 2.9935 | 2.9592 | 3.0179 | 2.9852 |
@@ -38,10 +38,10 @@ Each run is one ngspice process on one thread, so its wall time, taken from its 
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | 284 s | 264 s | 267 s | 236 s | 235 s |
-| startup | 303 s | 241 s | 257 s | 322 s | 324 s |
-| pushing | 131 s | 128 s | 130 s | 132 s | 124 s |
-| common_mode | 17 s | 18 s | 19 s | 19 s | 16 s |
-| tank | 56 s | 50 s | 44 s | 47 s | 44 s |
+| tuning | 281 s | 276 s | 277 s | 209 s | 222 s |
+| startup | 351 s | 337 s | 346 s | 378 s | 345 s |
+| pushing | 133 s | 132 s | 113 s | 130 s | 106 s |
+| common_mode | 15 s | 14 s | 15 s | 15 s | 15 s |
+| tank | 51 s | 42 s | 46 s | 44 s | 38 s |
 
-The 8 mismatch samples of the startup bench at tt took 282 to 324 s each, 40.8 minutes in all.
+The 8 mismatch samples of the startup bench at tt took 309 to 348 s each, 43.3 minutes in all.
