@@ -175,7 +175,7 @@ The concrete circuit was then reviewed before it was built, with one-off simulat
    * - R3-3
      - The drains' top reached vtop at ff_cold and ff_hot, code 15, with the taps apart and no drain-tap capacitor.
      - serious
-     - With the drain-tap capacitor the least margin is 1.5 mV (ff_cold, code 3). The drains are voltage-limited at the top of the wave at the fast corners, and the figure is printed so that the model can judge it.
+     - With the drain-tap capacitor the drains' top stays below vtop at four corners, but at ff_hot it rises 2.3 to 2.7 mV above it at codes 3, 7 and 15 (CI run of commit b879829). The drains are voltage-limited at the top of the wave at the fast corners. The budget miss is listed in the pending list, and the model must judge what it does to the 1/f^3 corner.
      - vtop_minus_drain_top_codeN_v (tuning); flicker_corner pending with the model
    * - R3-4
      - The bias network's thermal noise, with about 150 MHz/V from the PMOS gates, is about -116 dBc/Hz at 1 MHz by itself.

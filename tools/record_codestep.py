@@ -108,6 +108,9 @@ def main():
         *rows,
         "",
         verdict,
+        "",
+        "The depth of the dip depends on the phase of the carrier at the instant of the step, and each step is run "
+        "at one instant, so a share is one sample of that phase and not the worst case.",
     ]
     if notes:
         lines += ["", "The measurement script printed these reasons for the figures it could not measure:", "", *notes]

@@ -21,11 +21,11 @@ ORALO is a 2.4 GHz LC oscillator for the radio of a wearable health patch, on IH
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by one whole `signoff run signoff/oralo.toml` of 2026-12-23 (runs/figures.md). The pair, bank and varactor are drawn and pass DRC, LVS and a row of their own in their own configurations, but the oscillator's rows are not yet judged on their extracted netlists, and the phase-noise model is not built, so no figure of the whole oscillator comes from an extracted layout or from the model. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below is from the schematic, simulated in ngspice by the whole CI run of commit b879829 on 2026-12-23 (runs/figures.md, runs/signoff_table.md). The pair, bank and varactor are drawn and pass DRC, LVS and a row of their own in their own configurations, but the oscillator's rows are not yet judged on their extracted netlists, and the phase-noise model is not built, so no figure of the whole oscillator comes from an extracted layout or from the model. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Corner range | Status |
 |---|---|---|---|---|
-| frequency at code 0 | at most 2.30 GHz | 2.185 GHz | 2.114 to 2.231 GHz | met |
+| frequency at code 0 | at most 2.30 GHz | 2.172 GHz | 2.114 to 2.231 GHz | met |
 | frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.448 GHz | | met |
 | frequency at code 15 | at least 2.60 GHz | 2.777 GHz | 2.745 to 2.809 GHz | met |
 | output swing, share of vdd | at least 0.9 | 1.039 | 0.906 to 1.039 | met, 0.906 at ss_cold |

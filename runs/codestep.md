@@ -13,6 +13,8 @@ The figures are from the schematic at tt (1.2 V, 27 C). The share requirement ke
 
 2 of the 8 figures miss their requirement or were not measured.
 
+The depth of the dip depends on the phase of the carrier at the instant of the step, and each step is run at one instant, so a share is one sample of that phase and not the worst case.
+
 ## Run
 
-Written by `tools/record_codestep.py` from the output of `signoff sim tools/codestep.toml codestep --corner tt` (`make codestep`), which finished at 2026-12-23 12:46 UTC. The run is kept out of CI. The run took 42.1 CPU-minutes (2529 s of user and system time of signoff, ngspice and the script) and 42.1 minutes of wall time, in one ngspice process on one thread. When this record was written, the work tree stood at commit b879829 with no changes under circuits/.
+Written by `tools/record_codestep.py` from the output of `signoff sim tools/codestep.toml codestep --corner tt` (`make codestep`), which finished at 2026-12-23 12:46 UTC. The run is kept out of CI. The run took 42.1 CPU-minutes (2529 s of user and system time of signoff, ngspice and the script) and 42.1 minutes of wall time, in one ngspice process on one thread. When this record was written, the work tree stood at commit 09ab1ce with no changes under circuits/.
