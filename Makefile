@@ -46,7 +46,8 @@ signoff: venv layout
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; done; exit $$status
 
 codestep: venv
-	signoff sim tools/codestep.toml codestep --corner tt
+	mkdir -p build/codestep
+	/usr/bin/time -f '%U %S %e' -o build/codestep/time signoff sim tools/codestep.toml codestep --corner tt | tee build/codestep/sim.log
 	$(PYTHON) tools/record_codestep.py
 
 crossings: venv
