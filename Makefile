@@ -26,11 +26,11 @@ layout: layout-pair layout-bank layout-varactor
 
 layout-pair:
 	$(MAGIC) layout/oralo_pair.tcl
-	$(KLAYOUT_PYTHON) layout/pair_extblock.py build/layout/oralo_pair.magic.gds build/layout/oralo_pair.gds
+	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/oralo_pair.magic.gds build/layout/oralo_pair.gds
 
 layout-bank:
 	$(MAGIC) layout/oralo_bank.tcl
-	$(KLAYOUT_PYTHON) layout/rhigh_implants.py build/layout/oralo_bank.magic.gds build/layout/oralo_bank.gds
+	$(KLAYOUT_PYTHON) layout/resistor_layers.py --rhigh build/layout/oralo_bank.magic.gds build/layout/oralo_bank.gds
 
 layout-varactor:
 	$(MAGIC) layout/oralo_varactor.tcl
