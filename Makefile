@@ -27,10 +27,12 @@ layout: layout-pair layout-bank layout-varactor
 layout-pair:
 	$(MAGIC) layout/oralo_pair.tcl
 	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/oralo_pair.magic.gds build/layout/oralo_pair.gds
+	$(KLAYOUT_PYTHON) layout/merged_extracted.py oralo_pair
 
 layout-bank:
 	$(MAGIC) layout/oralo_bank.tcl
 	$(KLAYOUT_PYTHON) layout/resistor_layers.py --rhigh build/layout/oralo_bank.magic.gds build/layout/oralo_bank.gds
+	$(KLAYOUT_PYTHON) layout/merged_extracted.py oralo_bank
 
 layout-varactor:
 	$(MAGIC) layout/oralo_varactor.tcl

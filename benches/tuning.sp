@@ -25,7 +25,9 @@ foreach code 0 3 7 8 11 15
   alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
   alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
   op
-  let dc_pair = @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] + @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids]
+  * the pair block (channels and bias divider) draws all of the head's dc current from vtop;
+  * read at the head, which is not drawn, because extraction renumbers the pair's devices
+  let dc_pair = abs(@n.xdut.xbias.xmhead.nsg13_lv_pmos[ids])
   let dc_pair_ma = dc_pair * 1e3
   let dc_head_vds = v(vddc) - v(xdut.vtop)
   echo "dc_pair_code{$code}_ma = $&dc_pair_ma"
@@ -42,8 +44,6 @@ foreach code 0 3 7 8 11 15
   save xdut.xbias.seg2_drain xdut.xbias.seg2_off xdut.xbias.seg2_on
   save xdut.xbias.seg3_drain xdut.xbias.seg3_off xdut.xbias.seg3_on xdut.xbias.sense xdut.xbias.start
   save xdut.xbuffer.inn xdut.xbuffer.inp xdut.xbuffer.midn xdut.xbuffer.midp
-  save @n.xdut.xpair.xmn1.nsg13_lv_nmos[ids] @n.xdut.xpair.xmn2.nsg13_lv_nmos[ids]
-  save @n.xdut.xpair.xmp1.nsg13_lv_pmos[ids] @n.xdut.xpair.xmp2.nsg13_lv_pmos[ids]
   tran 4p 80n 60n 4p
   write tuning_{$code}.raw
 end

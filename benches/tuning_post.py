@@ -25,7 +25,6 @@ def measure(run, net):
         "swing": run.output_swing(),
         "stress": run.stress(net),
         "head_vds": run.head_vds_min(),
-        "z3": run.drain_impedance(3),
         "power": run.supply_power(),
         "drift": run.drift(),
         "headroom": run.headroom(),
@@ -50,8 +49,6 @@ def main():
         print(f"swing_code{code}_v = {r['swing']:.4f}")
         print(f"vgs_code{code}_v = {r['stress'][0]:.4f}")
         print(f"head_vds_code{code}_v = {r['head_vds']:.4f}")
-        print(f"z3_phase_code{code}_deg = {np.degrees(np.angle(r['z3'])):.2f}")
-        print(f"z3_mag_code{code}_ohm = {abs(r['z3']):.1f}")
         print(f"power_code{code}_mw = {r['power'] * 1e3:.4f}")
         print(f"drift_code{code}_mhz_per_ns = {r['drift'] / 1e15:.4f}")
         print(f"vtop_minus_cm_code{code}_v = {r['headroom'][0]:.4f}")

@@ -1,14 +1,12 @@
 .subckt oralo_bank dp dn gp gn code0 code1 code2 code3 vdd vss
 
 * fixed tank capacitance
-* drain 135 ff differential sets code 8 near 2.44 ghz at tt
+* drain 86 ff differential sets code 8 near 2.45 ghz at tt with the drawn blocks' wiring
 * two anti-parallel mims, one bottom plate on each of dp and dn
-xfixd1 dp dn cap_cmim w=6.64u l=6.64u
-xfixd2 dn dp cap_cmim w=6.64u l=6.64u
-* gate 40 ff differential, small because the pair's gates add about 80 ff per node
-* it sets the upper resonance near three times the carrier (3.05 on the tank bench) with the pair's cgd across the windings
-xfixg1 gp gn cap_cmim w=3.58u l=3.58u
-xfixg2 gn gp cap_cmim w=3.58u l=3.58u
+xfixd1 dp dn cap_cmim w=5.30u l=5.30u
+xfixd2 dn dp cap_cmim w=5.30u l=5.30u
+* the gate winding has no fixed mim, because the pair's gates and the drawn plates' wiring
+* already load it to three times the carrier
 
 * bit 0 drivers
 * 2 um / 4 um inverter swings the switch gates of bit 3 in about 200 ps
@@ -29,23 +27,31 @@ xrdrain0n drain0n bias0 vss rhigh w=0.5u l=92u
 xrgate0p gate0p bias0 vss rhigh w=0.5u l=92u
 xrgate0n gate0n bias0 vss rhigh w=0.5u l=92u
 
+* bit 0 plate pull-downs
+* 1 um is the smallest that grounds a bit 3 plate within a few ns against its 300k feed,
+* and while off it adds only about 1 ff per winding
+xpull0dp drain0p switch0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull0dn drain0n switch0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull0gp gate0p switch0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull0gn gate0n switch0 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * bit 0 drain branch
 * bottom plates face the winding to keep the switch plates light
-* 17.2 ff step per node
-xcdrain0p drain0p dp cap_cmim w=4.04u l=4.04u
-xcdrain0n drain0n dn cap_cmim w=4.04u l=4.04u
-* 8 um keeps branch q near 67 at tt and above 40 at ss, 85 c
+* 19.5 ff step per node
+xcdrain0p drain0p dp cap_cmim w=4.30u l=4.30u
+xcdrain0n drain0n dn cap_cmim w=4.30u l=4.30u
+* 9.06 um keeps branch q near 67 at tt and above 40 at ss, 85 c
 * two halves turned end for end give both plates the same junction
-xsdrain0a drain0p switch0 drain0n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsdrain0b drain0n switch0 drain0p vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsdrain0a drain0p switch0 drain0n vss sg13_lv_nmos w=4.53u l=0.13u ng=1 as=1.5402p ad=1.5402p ps=9.74u pd=9.74u
+xsdrain0b drain0n switch0 drain0p vss sg13_lv_nmos w=4.53u l=0.13u ng=1 as=1.5402p ad=1.5402p ps=9.74u pd=9.74u
 
 * bit 0 gate branch
-* 14.4 ff step per node, 0.84 times the drain branch at its own swing
-xcgate0p gate0p gp cap_cmim w=3.73u l=3.73u
-xcgate0n gate0n gn cap_cmim w=3.73u l=3.73u
-* 6.8 um scales the switch with the capacitance to hold the same q
-xsgate0a gate0p switch0 gate0n vss sg13_lv_nmos w=3.4u l=0.13u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u
-xsgate0b gate0n switch0 gate0p vss sg13_lv_nmos w=3.4u l=0.13u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u
+* 16.8 ff step per node, 0.86 times the drain branch at its own swing
+xcgate0p gate0p gp cap_cmim w=4.03u l=4.03u
+xcgate0n gate0n gn cap_cmim w=4.03u l=4.03u
+* 7.94 um scales the switch with the capacitance to hold the same q
+xsgate0a gate0p switch0 gate0n vss sg13_lv_nmos w=3.97u l=0.13u ng=1 as=1.3498p ad=1.3498p ps=8.62u pd=8.62u
+xsgate0b gate0n switch0 gate0p vss sg13_lv_nmos w=3.97u l=0.13u ng=1 as=1.3498p ad=1.3498p ps=8.62u pd=8.62u
 
 * bit 1 drivers
 xndrive1 switch1 code1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -61,19 +67,25 @@ xrdrain1n drain1n bias1 vss rhigh w=0.5u l=92u
 xrgate1p gate1p bias1 vss rhigh w=0.5u l=92u
 xrgate1n gate1n bias1 vss rhigh w=0.5u l=92u
 
+* bit 1 plate pull-downs
+xpull1dp drain1p switch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull1dn drain1n switch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull1gp gate1p switch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull1gn gate1n switch1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * bit 1 drain branch
-* 34.4 ff step per node
-xcdrain1p drain1p dp cap_cmim w=5.5u l=5.5u
-xcdrain1n drain1n dn cap_cmim w=5.5u l=5.5u
-xsdrain1a drain1p switch1 drain1n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-xsdrain1b drain1n switch1 drain1p vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+* 39.0 ff step per node
+xcdrain1p drain1p dp cap_cmim w=5.86u l=5.86u
+xcdrain1n drain1n dn cap_cmim w=5.86u l=5.86u
+xsdrain1a drain1p switch1 drain1n vss sg13_lv_nmos w=9.06u l=0.13u ng=2 as=3.0804p ad=1.7214p ps=19.48u pd=9.82u
+xsdrain1b drain1n switch1 drain1p vss sg13_lv_nmos w=9.06u l=0.13u ng=2 as=3.0804p ad=1.7214p ps=19.48u pd=9.82u
 
 * bit 1 gate branch
-* 28.9 ff step per node, 0.84 times the drain branch at its own swing
-xcgate1p gate1p gp cap_cmim w=5.07u l=5.07u
-xcgate1n gate1n gn cap_cmim w=5.07u l=5.07u
-xsgate1a gate1p switch1 gate1n vss sg13_lv_nmos w=6.8u l=0.13u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u
-xsgate1b gate1n switch1 gate1p vss sg13_lv_nmos w=6.8u l=0.13u ng=2 as=2.312p ad=1.292p ps=14.96u pd=7.56u
+* 33.6 ff step per node, 0.86 times the drain branch at its own swing
+xcgate1p gate1p gp cap_cmim w=5.48u l=5.48u
+xcgate1n gate1n gn cap_cmim w=5.48u l=5.48u
+xsgate1a gate1p switch1 gate1n vss sg13_lv_nmos w=7.94u l=0.13u ng=2 as=2.6996p ad=1.5086p ps=17.24u pd=8.7u
+xsgate1b gate1n switch1 gate1p vss sg13_lv_nmos w=7.94u l=0.13u ng=2 as=2.6996p ad=1.5086p ps=17.24u pd=8.7u
 
 * bit 2 drivers
 xndrive2 switch2 code2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -89,19 +101,25 @@ xrdrain2n drain2n bias2 vss rhigh w=0.5u l=92u
 xrgate2p gate2p bias2 vss rhigh w=0.5u l=92u
 xrgate2n gate2n bias2 vss rhigh w=0.5u l=92u
 
+* bit 2 plate pull-downs
+xpull2dp drain2p switch2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull2dn drain2n switch2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull2gp gate2p switch2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull2gn gate2n switch2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * bit 2 drain branch
-* 68.8 ff step per node
-xcdrain2p drain2p dp cap_cmim w=7.61u l=7.61u
-xcdrain2n drain2n dn cap_cmim w=7.61u l=7.61u
-xsdrain2a drain2p switch2 drain2n vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xsdrain2b drain2n switch2 drain2p vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+* 77.9 ff step per node
+xcdrain2p drain2p dp cap_cmim w=8.10u l=8.10u
+xcdrain2n drain2n dn cap_cmim w=8.10u l=8.10u
+xsdrain2a drain2p switch2 drain2n vss sg13_lv_nmos w=18.12u l=0.13u ng=4 as=4.8018p ad=3.4428p ps=29.3u pd=19.64u
+xsdrain2b drain2n switch2 drain2p vss sg13_lv_nmos w=18.12u l=0.13u ng=4 as=4.8018p ad=3.4428p ps=29.3u pd=19.64u
 
 * bit 2 gate branch
-* 57.8 ff step per node, 0.84 times the drain branch at its own swing
-xcgate2p gate2p gp cap_cmim w=7.0u l=7.0u
-xcgate2n gate2n gn cap_cmim w=7.0u l=7.0u
-xsgate2a gate2p switch2 gate2n vss sg13_lv_nmos w=13.6u l=0.13u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
-xsgate2b gate2n switch2 gate2p vss sg13_lv_nmos w=13.6u l=0.13u ng=4 as=3.604p ad=2.584p ps=22.52u pd=15.12u
+* 67.5 ff step per node, 0.86 times the drain branch at its own swing
+xcgate2p gate2p gp cap_cmim w=7.57u l=7.57u
+xcgate2n gate2n gn cap_cmim w=7.57u l=7.57u
+xsgate2a gate2p switch2 gate2n vss sg13_lv_nmos w=15.88u l=0.13u ng=4 as=4.2082p ad=3.0172p ps=25.94u pd=17.4u
+xsgate2b gate2n switch2 gate2p vss sg13_lv_nmos w=15.88u l=0.13u ng=4 as=4.2082p ad=3.0172p ps=25.94u pd=17.4u
 
 * bit 3 drivers
 xndrive3 switch3 code3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -117,18 +135,24 @@ xrdrain3n drain3n bias3 vss rhigh w=0.5u l=92u
 xrgate3p gate3p bias3 vss rhigh w=0.5u l=92u
 xrgate3n gate3n bias3 vss rhigh w=0.5u l=92u
 
+* bit 3 plate pull-downs
+xpull3dp drain3p switch3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull3dn drain3n switch3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull3gp gate3p switch3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpull3gn gate3n switch3 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * bit 3 drain branch
-* 137.6 ff step per node
-xcdrain3p drain3p dp cap_cmim w=10.64u l=10.64u
-xcdrain3n drain3n dn cap_cmim w=10.64u l=10.64u
-xsdrain3a drain3p switch3 drain3n vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
-xsdrain3b drain3n switch3 drain3p vss sg13_lv_nmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u
+* 155.9 ff step per node
+xcdrain3p drain3p dp cap_cmim w=11.33u l=11.33u
+xcdrain3n drain3n dn cap_cmim w=11.33u l=11.33u
+xsdrain3a drain3p switch3 drain3n vss sg13_lv_nmos w=36.24u l=0.13u ng=8 as=8.2446p ad=6.8856p ps=48.94u pd=39.28u
+xsdrain3b drain3n switch3 drain3p vss sg13_lv_nmos w=36.24u l=0.13u ng=8 as=8.2446p ad=6.8856p ps=48.94u pd=39.28u
 
 * bit 3 gate branch
-* 115.6 ff step per node, 0.84 times the drain branch at its own swing
-xcgate3p gate3p gp cap_cmim w=9.77u l=9.77u
-xcgate3n gate3n gn cap_cmim w=9.77u l=9.77u
-xsgate3a gate3p switch3 gate3n vss sg13_lv_nmos w=27.2u l=0.13u ng=8 as=6.188p ad=5.168p ps=37.64u pd=30.24u
-xsgate3b gate3n switch3 gate3p vss sg13_lv_nmos w=27.2u l=0.13u ng=8 as=6.188p ad=5.168p ps=37.64u pd=30.24u
+* 134.9 ff step per node, 0.86 times the drain branch at its own swing
+xcgate3p gate3p gp cap_cmim w=10.56u l=10.56u
+xcgate3n gate3n gn cap_cmim w=10.56u l=10.56u
+xsgate3a gate3p switch3 gate3n vss sg13_lv_nmos w=31.76u l=0.13u ng=8 as=7.2254p ad=6.0344p ps=43.34u pd=34.8u
+xsgate3b gate3n switch3 gate3p vss sg13_lv_nmos w=31.76u l=0.13u ng=8 as=7.2254p ad=6.0344p ps=43.34u pd=34.8u
 
 .ends oralo_bank

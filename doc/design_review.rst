@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3. R1 and R2 were then worked through with the first circuits, and R3 waits for the model. After the first circuit, the revised pair bias was reviewed (R2-1 to R2-5, with M1 to M6 found by running the landed project), and the concrete bias network and common-mode damping were reviewed once more before they were built (R3-1 to R3-7). Every test or run named below exists in the project unless it is listed as pending.
+The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3. R1 and R2 were then worked through with the first circuits, and R3 waits for the model. After the first circuit, the revised pair bias was reviewed (R2-1 to R2-5, with M1 to M6 found by running the landed project), and the concrete bias network and common-mode damping were reviewed once more before they were built (R3-1 to R3-7). The bank resize for the extracted core and the plate pull-downs were reviewed before they were built (R4-1). Every test or run named below exists in the project unless it is listed as pending.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed twice before any circuit existed, each time by reading and
      - At the lower class-F root (X = 0.074) the drain capacitance shunts the upper mode, and the drains see 29 to 39 Ω at -41° at 3f0, so the third-harmonic current still flows into capacitance.
      - serious
      - The upper root, X ≈ 0.84, where the drains see about 550 Ω at -10° at 3f0.
-     - rows aux_ratio_low and aux_ratio_high (tank bench); the tuning bench prints z3_phase and z3_mag at each code
+     - rows aux_ratio_low and aux_ratio_high (tank bench); the tuning bench printed the drain impedance at 3f0 from the pair's channel currents while the pair was simulated as a schematic, and no longer does, because the extracted pair's devices carry no names to read
    * - 2
      - An .ac of the live circuit cannot find the upper resonance, because the pair's gain at its DC point moves both poles (a 5 mS pair reads the ratio as 3.25, 10 mS as 3.82).
      - serious
@@ -197,3 +197,25 @@ The concrete circuit was then reviewed before it was built, with one-off simulat
      - minor
      - Counted against the model row when the model is built.
      - model_frequency, pending with the model
+
+Bank resize for the extracted core and plate pull-downs
+-------------------------------------------------------
+
+Simulated extracted, the drawn blocks lowered the tank by 4 to 9 % (doc/notes/extracted-tank-shift.md). A resize of the bank from a linear model of the tank bench, and an NMOS pull-down on every bank plate gated by its bit's switch node (a new bias path, for the code-step dips), were reviewed before they were built. The reviewer had the specification, the plan and the landed circuits, no part in the design, and ran one-off simulations of copies: the extracted tank bench at the five corners with the planned sizes, the bank alone with and without the pull-downs at codes 0, 7, 8 and 15, a 15 to 0 step of the bank at ff_cold at four step phases, and the whole oscillator stepped 7 to 8 and 0 to 15 at tt at four phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R4-1
+     - The planned sizes put code 8 at 2.4865 GHz on the extracted tank bench at tt, and about 2.480 GHz on the tuning bench with the pull-downs, against 2.40 to 2.48 GHz. Removing the fixed gate MIM row took about 49 fF of differential gate capacitance, where the linear model assumed 40 fF.
+     - serious
+     - The bank was sized on the extracted tank bench, not on the linear model. The fixed drain MIMs are 5.30 um and the gate branches 1.03 times the drain branches' scaling, which keeps the bank's step ratio away from its 0.88 ceiling with the pull-downs in place (the reviewer measured +0.008 from the pull-downs).
+     - f_mid (tuning, extracted, tt); tank_f8_ghz; step_ratio in the bank's own configuration; aux_ratio_tuned_high at ff_cold
+
+Found sound in the same review: the pull-downs move the upper-resonance ratio by less than 0.001, add 1.0 fF on each winding at code 15 (about 8 MHz at code 15), raise the off-state Q slightly and leak about 2 nA at ff_hot. At ff_cold the plates swing from -0.115 to 1.457 V with or without them, also through a 15 to 0 step at four phases, so no junction conducts and no device sees more than 1.5 V. Bits that turn off re-bias their plates as before, and the pull-down never conducts against a closed switch. In the whole oscillator at tt, with the pull-downs, the amplitude kept at least 0.75 of its final value on 0 to 15 and 0.77 on 7 to 8 over four step phases, where one phase without them gave 0.57 and 0.49.

@@ -1,16 +1,16 @@
 # device sizes of the schematic (um); every mim is square
-set drain_mim {4.04 5.5 7.61 10.64}
-set gate_mim {3.73 5.07 7.0 9.77}
-set fixed_drain_mim 6.64
-set fixed_gate_mim 3.58
+set drain_mim {4.30 5.86 8.10 11.33}
+set gate_mim {4.03 5.48 7.57 10.56}
+set fixed_drain_mim 5.30
 set switch_l 0.13
-set drain_finger_w 4.0
-set gate_finger_w 3.4
+set drain_finger_w 4.53
+set gate_finger_w 3.97
 set switch_fingers {1 2 4 8}
 set driver_n_w 2.0
 set driver_p_w 4.0
 set raise_n_w 0.5
 set raise_p_w 1.0
+set pull_w 1.0
 set rhigh_w 0.5
 set feed_l 92
 set divider_l 46
@@ -81,6 +81,12 @@ proc pin {name layer x y} {
     select clear
 }
 
+# a text label without a port, which names an inner net after the schematic
+proc tag {name layer x y} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
 # device cells from the kit's generators, drawn once each
 proc device {kind cell parameters} {
     cellname create $cell
@@ -109,6 +115,11 @@ proc inverter_cells {name n_w p_w} {
         viasrc 0 viadrn 0 viagate 0 doports 0]
 }
 
+proc pull_cell {cell top} {
+    device sg13_lv_nmos $cell [list w $::pull_w l $::switch_l nf 1 guard 0 topc $top botc [expr {!$top}] \
+        viasrc 0 viadrn 0 viagate 0 doports 0]
+}
+
 proc rhigh_cell {cell length} {
     device rhigh $cell [list w $::rhigh_w l $length guard 0 bar 0 doports 0]
 }
@@ -123,9 +134,10 @@ for {set bit 0} {$bit < 4} {incr bit} {
     switch_cell oralo_bank_gate_switch$bit $gate_finger_w $fingers
 }
 mim oralo_bank_fixed_drain_mim $fixed_drain_mim
-mim oralo_bank_fixed_gate_mim $fixed_gate_mim
 inverter_cells oralo_bank_driver $driver_n_w $driver_p_w
 inverter_cells oralo_bank_raise $raise_n_w $raise_p_w
+pull_cell oralo_bank_pull_top 1
+pull_cell oralo_bank_pull_bottom 0
 rhigh_cell oralo_bank_feed $feed_l
 rhigh_cell oralo_bank_divider $divider_l
 
@@ -157,9 +169,8 @@ for {set bit 0} {$bit < 4} {incr bit} {
     set pitch($bit) [expr {max($line_pitch, ([mim_size drain $bit] + [mim_size gate $bit]) / 2 + 3.0)}]
 }
 
-# row extents, top to bottom: fixed gate, fixed drain, bits 3 to 0
+# row extents, top to bottom: fixed drain, bits 3 to 0
 set rows {}
-lappend rows [list fixed_gate -2.46 2.46]
 lappend rows [list fixed_drain [expr {-$fixed_drain_mim / 2 - 0.6}] [expr {$fixed_drain_mim / 2 + 0.6}]]
 for {set bit 3} {$bit >= 0} {incr bit -1} {
     set top $upper($bit)
@@ -185,7 +196,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 set drain_low [expr {$line_y(drain,0) - 1.0}]
 set drain_high [expr {$origin(fixed_drain) + 1.0}]
 set gate_low [expr {$line_y(gate,0) - 1.0}]
-set gate_high [expr {$origin(fixed_gate) + 1.0}]
+set gate_high [expr {$line_y(gate,3) + 1.0}]
 foreach side {-1 1} {
     rect m5 [expr {$side * $drain_bus}] $drain_low [expr {$side * ($drain_bus + 1.5)}] $drain_high
     rect m5 [expr {$side * $gate_bus}] $gate_low [expr {$side * ($gate_bus + 1.5)}] $gate_high
@@ -227,7 +238,6 @@ proc crossing {cell size winding y_centre band} {
         via 5 [expr {-$side * ($centre - 1.66)}] $y
     }
 }
-crossing oralo_bank_fixed_gate_mim $fixed_gate_mim gate $origin(fixed_gate) 1.64
 crossing oralo_bank_fixed_drain_mim $fixed_drain_mim drain $origin(fixed_drain) -1.64
 
 # one diffusion up to its bar; no full-height metal2 strap, which would couple the plates
@@ -237,7 +247,7 @@ proc reach_bar {x y} {
     via 2 $x $y 0
 }
 proc line {bit kind y} {
-    global landing
+    global landing trunk pull_w
     set fingers [lindex $::switch_fingers $bit]
     set width [finger_w $kind]
     set cell oralo_bank_${kind}_switch$bit
@@ -253,6 +263,8 @@ proc line {bit kind y} {
     set end [expr {$offset + [contact_x $fingers $fingers] + 0.2}]
     rect m3 [expr {-$landing}] [expr {$p_y - 0.25}] $end [expr {$p_y + 0.25}]
     rect m3 [expr {-$end}] [expr {$n_y - 0.25}] $landing [expr {$n_y + 0.25}]
+    tag $kind${bit}p metal3 0 $p_y
+    tag $kind${bit}n metal3 0 $n_y
     for {set index 0} {$index <= $fingers} {incr index} {
         set x [contact_x $fingers $index]
         if {$index % 2 == 0} {
@@ -285,6 +297,17 @@ proc line {bit kind y} {
     set lift [expr {$y + $width / 2 + 0.75}]
     rect m1 [expr {$lane - 0.13}] $gate_y [expr {$lane + 0.13}] $lift
     stack $lane $lift 1 4
+
+    # plate pull-downs on the vss trunks, gated from the nearer row
+    foreach side {-1 1} bar_y [list $p_y $n_y] row_y [list $gate_y $foot_y] end {top bottom} {
+        set x [expr {$side * ($trunk - 0.255)}]
+        place oralo_bank_pull_$end $x [expr {$bar_y - $side * 0.095}]
+        via 1 [expr {$side * $trunk}] $bar_y 0
+        reach_bar [expr {$side * ($trunk - 0.51)}] $bar_y
+        set pad_y [expr {$bar_y - $side * ($pull_w / 2 + 0.22)}]
+        rect m1 [expr {$x - 0.13}] $pad_y [expr {$x + 0.13}] [expr {$row_y - $side * 0.08}]
+        rect m1 $x [expr {$row_y - 0.08}] [expr {$side * $offset}] [expr {$row_y + 0.08}]
+    }
     return $lift
 }
 
@@ -325,7 +348,7 @@ rect nwell -6.3 [expr {$vdd_y - 0.65}] 6.3 [expr {$p_top + 0.5}]
 pin vss metal1 [expr {-$rail_end + 0.5}] $vss_y
 pin vdd metal1 -5.0 $vdd_y
 foreach side {-1 1} {
-    rect m2 [expr {$side * $trunk - 0.15}] $vss_y [expr {$side * $trunk + 0.15}] [expr {$origin(3) + $pitch(3) / 2}]
+    rect m2 [expr {$side * $trunk - 0.15}] $vss_y [expr {$side * $trunk + 0.15}] $lift(3)
     via 1 [expr {$side * $trunk}] $vss_y
 }
 
@@ -360,6 +383,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     rect m2 [expr {$drain - 0.15}] [expr {$n_top - $driver_n_w / 2}] [expr {$drain + 0.15}] $lane_foot
     stack $drain $lane_foot 2 4
     rect m4 [expr {$drain - 0.2}] $lane_foot [expr {$drain + 0.2}] $lift($bit)
+    tag switch$bit metal4 $drain [expr {$lane_foot + 0.5}]
 
     # switch line into the small inverter
     set link_y [expr {$p_top + 0.8}]
@@ -377,6 +401,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
 
     # plate bias down into the bank
     rect m2 [expr {$raise - 0.15}] $bank_top [expr {$raise + 0.15}] [expr {$p_top - $raise_p_w / 2}]
+    tag raise$bit metal2 $raise [expr {$bank_top + 0.3}]
 }
 
 # vss shield between the drain and the gate lanes
@@ -419,6 +444,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     via 2 $x $vss_bus
     rect m3 [expr {-[plate_lane 3 gate] - 0.3}] [expr {[bias_y $bit] - 0.2}] \
         [expr {[plate_lane 3 gate] + 0.3}] [expr {[bias_y $bit] + 0.2}]
+    tag bias$bit metal3 0 [bias_y $bit]
 }
 rect m3 [expr {-$rail_end - 0.2}] [expr {$vss_bus - 0.2}] [expr {$rail_end + 0.2}] [expr {$vss_bus + 0.2}]
 foreach side {-1 1} {

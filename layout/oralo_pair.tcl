@@ -71,6 +71,12 @@ proc pin {name layer x y} {
     select clear
 }
 
+# a text label without a port, which names an inner net after the schematic
+proc tag {name layer x y} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
 # device cells from the kit's generators, drawn once each
 proc device {kind cell parameters} {
     cellname create $cell
@@ -271,6 +277,8 @@ pin dp metal3 [expr {-$pmos_half}] $bus(dp)
 pin dn metal3 $pmos_half $bus(dn)
 pin gn metal3 [expr {-$stack_x + 0.8}] $bus(gn)
 pin gp metal3 [expr {$stack_x - 0.8}] $bus(gp)
+tag pgn metal3 [expr {-$pmos_half}] $bus(pgn)
+tag pgp metal3 $pmos_half $bus(pgp)
 
 # coupling mims: winding on the top plate, pmos gate on the bottom plate
 foreach side {-1 1} gate {gn gp} pgate {pgn pgp} {
@@ -306,6 +314,7 @@ place oralo_pair_top_res 0 $top_y 90
 # pbias on metal3 across the row, and down to the divider's top resistor
 set inner [expr {$couple_x - $gate_head}]
 hline m3 [expr {-$inner - 0.25}] [expr {$inner + 0.25}] $bias_y 0.5
+tag pbias metal3 [expr {-$inner}] $bias_y
 via 2 -$bottom_head $bias_y 0.4 0
 rect m2 [expr {-$top_head - 0.18}] [expr {$top_y - 0.18}] [expr {-$inner + 0.18}] [expr {$bias_y + 0.18}]
 

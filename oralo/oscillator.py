@@ -9,7 +9,6 @@ from oralo import netlist, rawfile, waveform
 LOW_VOLTAGE_MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 # the drains swing about 0.7 V differential, so a run below 0.1 V is not oscillating
 LEAST_OSCILLATION = 0.1
-PAIR = {"xmn1": ("dp", -1), "xmn2": ("dn", -1), "xmp1": ("dp", 1), "xmp2": ("dn", 1)}
 
 
 def run_netlist(run_dir):
@@ -99,31 +98,3 @@ class Run:
         if where is None:
             raise waveform.MeasureError("no sg13_lv device found in the netlist")
         return worst, where
-
-    def pair_current(self, side):
-        """Channel current the pair sends into one drain node (NMOS sinks, PMOS sources)."""
-        total = np.zeros_like(self.time)
-        for device, (node, sign) in PAIR.items():
-            if node != side:
-                continue
-            kind = "nmos" if device.startswith("xmn") else "pmos"
-            name = f"i(@n.{self.dut}.xpair.{device}.nsg13_lv_{kind}[ids])"
-            total += sign * rawfile.vector(self.vectors, name)
-        return total
-
-    def drain_impedance(self, order):
-        """Drain impedance the pair sees at a harmonic, from its own channel current.
-
-        The kit's PSP reports ids as drain-to-source current in an NMOS and
-        source-to-drain current in a PMOS, so the NMOS takes current from its
-        drain node and the PMOS gives current to it.
-        """
-        self.oscillating()
-        voltage = self.drain_differential()
-        current = (self.pair_current("dp") - self.pair_current("dn")) / 2
-        _, edges = waveform.frequency(self.time, voltage, self.time[0], self.time[-1], level=0.0)
-        v = waveform.harmonic(self.time, voltage, edges, order)
-        i = waveform.harmonic(self.time, current, edges, order)
-        if abs(i) == 0:
-            raise waveform.MeasureError("no pair current at that harmonic")
-        return v / i

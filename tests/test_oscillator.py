@@ -72,36 +72,6 @@ def test_stress_fails_on_a_missing_net(tmp_path):
         run.stress(netlist.Netlist(NETLIST))
 
 
-def pair_vectors(time, impedance_3f0):
-    """Drains driven by pair currents through a known impedance at f0 and 3 f0."""
-    omega = 2 * np.pi * F0
-    r1 = 400.0
-    i1, i3 = 1e-3, 0.2e-3
-    vd = r1 * i1 * np.cos(omega * time) + np.real(impedance_3f0 * i3 * np.exp(3j * omega * time))
-    current = i1 * np.cos(omega * time) + i3 * np.cos(3 * omega * time)
-    vectors = {"time": time, "v(xdut.dp)": 0.45 + vd / 2, "v(xdut.dn)": 0.45 - vd / 2}
-    # the pair sends +current into dp; each device also carries 0.7 mA of bias that cancels
-    for device, node in (("xmn1", "dp"), ("xmn2", "dn"), ("xmp1", "dp"), ("xmp2", "dn")):
-        share = (current if node == "dp" else -current) / 2
-        if device.startswith("xmn"):
-            vectors[f"i(@n.xdut.xpair.{device}.nsg13_lv_nmos[ids])"] = 0.7e-3 - share
-        else:
-            vectors[f"i(@n.xdut.xpair.{device}.nsg13_lv_pmos[ids])"] = 0.7e-3 + share
-    return vectors
-
-
-@pytest.mark.parametrize("phase_deg", [-10.0, 25.0])
-def test_drain_impedance_phase_and_sign(tmp_path, phase_deg):
-    time = np.linspace(0, 20 / F0, 20 * 600 + 1)
-    target = 550.0 * np.exp(1j * np.radians(phase_deg))
-    run = load(tmp_path, pair_vectors(time, target))
-    assert abs(run.drain_impedance(1)) == pytest.approx(400.0, rel=1e-3)
-    assert np.angle(run.drain_impedance(1), deg=True) == pytest.approx(0.0, abs=0.1)
-    z3 = run.drain_impedance(3)
-    assert abs(z3) == pytest.approx(550.0, rel=1e-2)
-    assert np.angle(z3, deg=True) == pytest.approx(phase_deg, abs=0.5)
-
-
 def test_supply_power_of_a_constant_draw(tmp_path):
     time = np.linspace(0, 10e-9, 1001)
     vectors = base(time)
@@ -142,7 +112,9 @@ def test_missing_run_file_fails(tmp_path):
 
 def test_oscillator_frequency_of_drains(tmp_path):
     time = np.linspace(0, 20 / F0, 20 * 300 + 1)
-    run = load(tmp_path, pair_vectors(time, 500.0))
+    # a drain wave with a third harmonic, as the class-F load leaves it
+    vd = 0.4 * np.cos(2 * np.pi * F0 * time) + 0.05 * np.cos(6 * np.pi * F0 * time + 0.3)
+    run = load(tmp_path, {"time": time, "v(xdut.dp)": 0.45 + vd / 2, "v(xdut.dn)": 0.45 - vd / 2})
     assert run.frequency() == pytest.approx(F0, rel=1e-5)
 
 

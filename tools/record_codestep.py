@@ -100,7 +100,7 @@ def main():
         "after the step, over its mean in the last 100 ns. The settling time is the time after the step from which the "
         "frequency of every consecutive 5 ns window stays within 1 MHz of the mean frequency over the last 100 ns.",
         "",
-        "The figures are from the schematic at tt (1.2 V, 27 C). The share requirement keeps the oscillator running "
+        "The figures are from the extracted pair, bank and varactor (merged extraction) with the other blocks as schematics, at tt (1.2 V, 27 C). The share requirement keeps the oscillator running "
         "through every step.",
         "",
         f"| Step | Least amplitude share | At least {LEAST_SHARE} | Settling time (ns) | At most {LONGEST_SETTLE_NS:.0f} ns | Final carrier (GHz) |",
