@@ -36,13 +36,13 @@ def circuit_state():
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
                                 capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "circuits"], cwd=ROOT, check=True,
+        changed = subprocess.run(["git", "status", "--porcelain", "circuits", "layout"], cwd=ROOT, check=True,
                                  capture_output=True, text=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "The state of the work tree could not be read when this record was written."
     if changed:
-        return f"When this record was written, the work tree stood at commit {commit} with uncommitted changes under circuits/, and those changes were simulated."
-    return f"When this record was written, the work tree stood at commit {commit} with no changes under circuits/."
+        return f"When this record was written, the work tree stood at commit {commit} with uncommitted changes under circuits/ or layout/, and those changes were simulated."
+    return f"When this record was written, the work tree stood at commit {commit} with no changes under circuits/ or layout/."
 
 
 def cpu_time(started):

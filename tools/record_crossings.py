@@ -1,6 +1,7 @@
 """Write runs/crossings.md from the last `make crossings` run folders."""
 
 import re
+import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -41,11 +42,24 @@ def printed(folder):
     return values
 
 
+def circuit_state():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "circuits", "layout"], cwd=ROOT, check=True,
+                                 capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "The state of the work tree could not be read when this record was written."
+    if changed:
+        return f"When this record was written, the work tree stood at commit {commit} with uncommitted changes under circuits/ or layout/, and those changes were simulated."
+    return f"When this record was written, the work tree stood at commit {commit} with no changes under circuits/ or layout/."
+
+
 def main():
     corners = tomllib.loads(CONFIG.read_text())["corner"]
     lines = ["# Crossings", "",
-             "The crossings of the specification's ranges that the five locked corners leave out, run once outside CI on the schematic "
-             "with `make crossings` (`signoff sim tools/crossings.toml BENCH` for each bench) and written by `tools/record_crossings.py`. "
+             "The crossings of the specification's ranges that the five locked corners leave out, run once outside CI "
+             "with the pair, bank and varactor extracted and the other blocks as schematics, by `make crossings` (`signoff sim tools/crossings.toml BENCH` for each bench) and written by `tools/record_crossings.py`. "
              "A figure that a bench did not print is a failure and is marked so.", "",
              "| Crossing | Process | Supply | Temperature | Passives |", "|---|---|---|---|---|"]
     for corner in corners:
@@ -73,7 +87,7 @@ def main():
         print("no crossings run under build/signoff", file=sys.stderr)
         return 1
     stamp = datetime.fromtimestamp(newest, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    lines += ["", f"The runs finished by {stamp}."]
+    lines += ["", f"The runs finished by {stamp}. {circuit_state()}"]
     lines += ["", "Every figure held at every crossing." if not misses else "Misses: " + "; ".join(misses) + "."]
     (ROOT / "runs" / "crossings.md").write_text("\n".join(lines) + "\n")
     print("\n".join(misses) or "every figure held")

@@ -54,13 +54,13 @@ The tuning bench also prints what the plan asks to watch. The drains' rise-to-fa
 | oralo_xfmr | dp dn gp gn ctd ctg | lumped transformer, LD 4 nH and LG 16 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps ctd and ctg brought out |
 | oralo_pair | dp dn gp gn ctd ctg vtop vss | NMOS pair on the gate winding, PMOS pair coupled through MIM and biased from vtop, the centre taps' damping resistor and the drain tap's capacitor (drawn) |
 | oralo_bias | vdd vss ibias code2 code3 vtop | PMOS mirror from the 50 uA reference, head current stepped by code3 and code2, vtop and supply decoupling |
-| oralo_bank | dp dn gp gn code0 code1 code2 code3 vdd vss | binary MIM-switch-MIM bits on both windings in the ratio X, the fixed tank capacitance, drivers and plate bias (drawn) |
+| oralo_bank | dp dn gp gn code0 code1 code2 code3 vdd vss | binary MIM-switch-MIM bits on both windings in the ratio X, the fixed drain capacitance, drivers, plate bias and a pull-down on every plate that grounds it as its bit turns on (drawn) |
 | oralo_varactor | dp dn gp gn vtune vss | sg13_hv_svaricap groups on both windings in the ratio X, wells on vtune (drawn) |
 | oralo_buffer | dp dn outp outn vdd vss | per side a MIM coupling capacitor, a self-biased inverter and an output inverter |
 
 A code bit at 1 removes its capacitance, so the frequency rises with the code. vtune is held at 0.6 V by the loop, and its fine range is 0.1 V to 1.0 V.
 
-The drawn blocks are built from the kit's device generators by the Magic scripts under `layout/` (`make layout`), and each has its own configuration of kind analog with one row on that block alone: `signoff/oralo_pair.toml` (head-source headroom at the pair's DC point), `signoff/oralo_bank.toml` and `signoff/oralo_varactor.toml` (the gate-to-drain ratio of their capacitance steps). The varactor is simulated from its own extracted netlist, made by `layout/varactor_extracted.py`, because Magic's extraction does not serve the kit's varicaps. Plots of the layouts are under doc/layout.
+The drawn blocks are built from the kit's device generators by the Magic scripts under `layout/` (`make layout`), and each has its own configuration of kind analog with one row on that block alone: `signoff/oralo_pair.toml` (head-source headroom at the pair's DC point), `signoff/oralo_bank.toml` and `signoff/oralo_varactor.toml` (the gate-to-drain ratio of their capacitance steps). Every configuration simulates the three drawn blocks from netlists extracted from their layouts, and the other blocks from their schematics. The pair and the bank are extracted by Magic through `layout/merged_extracted.py`, which merges parallel fingers into one device with m and keeps Magic's wiring capacitance, so the transient benches run about as fast as on the schematics. The varactor has its own extracted netlist, made by `layout/varactor_extracted.py`, because Magic's extraction does not serve the kit's varicaps. The estimated wire loads of the top level (between the blocks) stay in `circuits/oralo.sp`, and no block holds estimated loads of its own. Plots of the layouts are under doc/layout.
 
 ## Tools and use
 
@@ -69,7 +69,7 @@ The project needs ngspice 45, Magic 8.3, Netgen and KLayout, the IHP SG13G2 kit 
 | Command | What it does |
 |---|---|
 | `make sim` | runs the tuning bench at the typical corner and prints the frequency at codes 0, 8 and 15, the output swing and the power, read from the row lines of `signoff sim` |
-| `make layout` | draws the pair, bank and varactor into build/layout and writes the varactor's own extracted netlist |
+| `make layout` | draws the pair, bank and varactor into build/layout and writes their extracted netlists |
 | `make test` | runs the unit tests, builds the layouts, runs `signoff run` whole on every configuration in signoff/, and prints `signoff/pending` |
 | `make codestep` | steps the code 7 to 8, 8 to 7, 0 to 15 and 15 to 0 in the running oscillator at tt and writes runs/codestep.md |
 | `make crossings` | runs the tuning, startup, common-mode, tank and pair benches at the crossings of the specification's ranges in tools/crossings.toml |
@@ -83,7 +83,7 @@ The phase-noise model, the datasheet and the fault that must move a model figure
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| tuning | deck, `benches/tuning.sp` | the whole oscillator at codes 0, 3, 7, 8, 11 and 15 with vtune at 0.6 V. It prints the pair's current and the head's Vds at the DC point, and from the oscillation the frequency and its drift, output swing, largest \|Vgs\| or \|Vgd\| of every sg13_lv device, power, the head source's least Vds, vtop less the drains' common mode and less their top, the drain impedance the pair sees at 3f0, and at codes 0, 8 and 15 the drain's rise-to-fall slew ratio and the shares of a period within 5 % of its top and bottom |
+| tuning | deck, `benches/tuning.sp` | the whole oscillator at codes 0, 3, 7, 8, 11 and 15 with vtune at 0.6 V. It prints the pair block's current (read at the head) and the head's Vds at the DC point, and from the oscillation the frequency and its drift, output swing, largest \|Vgs\| or \|Vgd\| of every sg13_lv device, power, the head source's least Vds, vtop less the drains' common mode and less their top, and at codes 0, 8 and 15 the drain's rise-to-fall slew ratio and the shares of a period within 5 % of its top and bottom |
 | startup | deck, `benches/startup.sp` | codes 0 and 15 from the start of a 10 ns supply ramp, with the tank's thermal noise injected into each drain as independent seeded random currents, held 50 ps a sample and sized from `.noise` at one drain at the code's carrier frequency, so both the differential and the common mode are seeded |
 | pushing | deck, `benches/pushing.sp` | code 8 at 1.08, 1.20 and 1.32 V with vtune held at 0.6 V |
 | common_mode | deck, `benches/common_mode.sp` | codes 0 and 15, equal 10 fC kicks into both drains with no differential seed; the common-mode envelope is fitted while the differential mode is still small |
