@@ -130,7 +130,7 @@ At ss_cold codes 0 to 8 of the first circuit did not start, because the joined c
    * - M3
      - A code step while the oscillator runs let the plates half-conduct and dropped or stopped the oscillation.
      - serious
-     - A code-step bench records the least amplitude and the frequency settling of the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0.
+     - A code-step bench records the least amplitude and the frequency settling of the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0. An NMOS pull-down on every bank plate, gated by its bit's switch node, grounds the plates as a bit turns on (R4-1). Every step now keeps at least half of the final amplitude (least 0.505, on 8 to 7, at one phase of the carrier).
      - ``make codestep``, recorded in runs/codestep.md
    * - M4
      - The tuning deck saved every node.

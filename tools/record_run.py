@@ -1,6 +1,7 @@
 """Write runs/figures.md from the figures each bench printed in the last signoff run."""
 
 import re
+import subprocess
 import sys
 from datetime import datetime, timezone
 from pathlib import Path
@@ -59,6 +60,15 @@ def seconds(folder):
     return max(p.stat().st_mtime for p in ends) - starts[0].stat().st_mtime
 
 
+def commit_words():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return ""
+    return f", in a work tree at commit {commit}"
+
+
 def main():
     if not SPEC.is_dir():
         print(f"no run under {SPEC}", file=sys.stderr)
@@ -75,7 +85,7 @@ def main():
     stamp = datetime.fromtimestamp((SPEC / "table.md").stat().st_mtime, timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
 
     lines = ["# Figures of the last whole run", "",
-             f"Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at {stamp}. Every figure is from the schematic. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.", "",
+             f"Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at {stamp}{commit_words()}. The pair, bank and varactor are simulated from the netlists extracted from their layouts, and the bias, transformer and buffer from their schematics. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.", "",
              "| Figure | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for bench, name, label in FIGURES:
         cells = [found[bench, corner].get(name, "") for corner in CORNERS]

@@ -21,30 +21,32 @@ ORALO is a 2.4 GHz LC oscillator for the radio of a wearable health patch, on IH
 
 ## Results
 
-Every figure below is from the schematic, simulated in ngspice by the whole CI run of commit b879829 on 2026-12-23 (runs/figures.md, runs/signoff_table.md). The pair, bank and varactor are drawn and pass DRC, LVS and a row of their own in their own configurations, but the oscillator's rows are not yet judged on their extracted netlists, and the phase-noise model is not built, so no figure of the whole oscillator comes from an extracted layout or from the model. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below is from the whole CI run of commit 7139460 on 2026-12-23 (runs/figures.md, runs/signoff_table.md), simulated in ngspice with the pair, bank and varactor extracted from their layouts and the bias, transformer and buffer as schematics. The sign-off's table calls every row "met on the schematic", because part of the oscillator is still a schematic; no block that is drawn was simulated from its schematic. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot. The phase-noise model is not built, so no figure comes from it.
 
-| Row | Limit | tt | Corner range | Status |
-|---|---|---|---|---|
-| frequency at code 0 | at most 2.30 GHz | 2.172 GHz | 2.114 to 2.231 GHz | met |
-| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.448 GHz | | met |
-| frequency at code 15 | at least 2.60 GHz | 2.777 GHz | 2.745 to 2.809 GHz | met |
-| output swing, share of vdd | at least 0.9 | 1.039 | 0.906 to 1.039 | met, 0.906 at ss_cold |
-| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.328 V | 1.235 to 1.421 V | met |
-| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.329 V | 1.260 to 1.421 V | met |
-| power at code 8 (tt only) | at most 4.8 mW | 1.995 mW | | met |
-| start-up, codes 0 and 15 | at most 200 ns | 40.8 ns | 38.7 to 123.9 ns | met, 123.9 ns at ss_cold, code 0 |
-| start-up under mismatch, 8 samples at tt | at most 200 ns | 40.6 to 41.1 ns | | met |
-| supply pushing at code 8 | at most 150 MHz/V | 10.8 MHz/V | 6.1 to 17.1 MHz/V | met |
-| common-mode envelope 10 ns after a kick, share of the kick | at most 0.5 | below 1e-16 | below 1e-16 | met |
-| upper-resonance ratio, least | at least 2.85 | 2.990 | 2.958 to 3.019 | met |
-| upper-resonance ratio, largest | at most 3.15 | 3.009 | 2.961 to 3.055 | met |
-| ratio at vtune 0.1 V and 1.0 V, least | at least 2.85 | 2.991 | 2.959 to 3.018 | met |
-| ratio at vtune 0.1 V and 1.0 V, largest | at most 3.15 | 3.014 | 2.962 to 3.064 | met |
-| phase noise at 1 MHz, 1/f^3 corner, model frequency | see the specification | | | pending: the model is not built |
+| Row | Limit | tt | Corner range | Source | Status |
+|---|---|---|---|---|---|
+| frequency at code 0 | at most 2.30 GHz | 2.172 GHz | 2.118 to 2.227 GHz | extracted core | met |
+| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.445 GHz | | extracted core | met |
+| frequency at code 15 | at least 2.60 GHz | 2.788 GHz | 2.774 to 2.802 GHz | extracted core | met |
+| output swing, share of vdd | at least 0.9 | 1.044 | 1.025 to 1.044 | extracted core | met |
+| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.231 V | 1.231 to 1.330 V | extracted core | met |
+| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.277 V | 1.256 to 1.330 V | extracted core | met |
+| power at code 8 (tt only) | at most 4.8 mW | 2.032 mW | | extracted core | met |
+| start-up, codes 0 and 15 | at most 200 ns | 46.1 ns | 41.8 to 49.3 ns | extracted core | met |
+| start-up under mismatch, 8 samples at tt | at most 200 ns | 45.7 to 46.1 ns | | extracted core | met |
+| supply pushing at code 8 | at most 150 MHz/V | 17.6 MHz/V | 11.7 to 22.0 MHz/V | extracted core | met |
+| common-mode envelope 10 ns after a kick, share of the kick | at most 0.5 | below 1e-16 | below 1e-16 | extracted core | met |
+| upper-resonance ratio, least | at least 2.85 | 2.954 | 2.923 to 2.979 | extracted core | met |
+| upper-resonance ratio, largest | at most 3.15 | 2.964 | 2.945 to 2.985 | extracted core | met |
+| ratio at vtune 0.1 V and 1.0 V, least | at least 2.85 | 2.955 | 2.924 to 2.979 | extracted core | met |
+| ratio at vtune 0.1 V and 1.0 V, largest | at most 3.15 | 2.965 | 2.947 to 2.992 | extracted core | met |
+| phase noise at 1 MHz, 1/f^3 corner, model frequency | see the specification | | | model | pending: the model is not built |
 
-The PMOS gates are coupled from the gate winding through 16 x 16 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.167 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md).
+The drawn blocks' own rows, from the same run: the pair keeps 0.156 V of head-source headroom at ss_cold (at least 0.15 V), and the gate-to-drain ratio of the capacitance steps is 0.856 to 0.857 for the bank and 0.809 to 0.823 for the varactor (0.80 to 0.88 for both).
 
-The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 0.93 at tt, code 8, with 0.19 and 0.22 of a period near the top and the bottom. The frequency still drifts 0.02 to 0.04 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 23 to 29 points against the plan's 3, which is listed in `signoff/pending` with the reason (doc/design_review.rst, case R3-5). The crossings of the specification's ranges were run once outside CI (runs/crossings.md), and the code steps are recorded in runs/codestep.md.
+The PMOS gates are coupled from the gate winding through 16 x 16 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.167 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting (runs/codestep.md). The same pull-downs damp the common mode through the bank's MIMs.
+
+The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 0.93 at tt, code 8, with 0.20 and 0.23 of a period near the top and the bottom. The frequency still drifts 0.01 to 0.03 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 24 to 31 points against the plan's 3, and the drains' top rises up to 7.5 mV above vtop at ff_hot; both are listed in `signoff/pending` with the reason. The crossings of the specification's ranges were run once outside CI on the extracted core (runs/crossings.md), and the code steps are recorded in runs/codestep.md. CPU and wall times are in runs/cpu_time.md.
 
 ## Blocks
 
@@ -75,9 +77,9 @@ The project needs ngspice 45, Magic 8.3, Netgen and KLayout, the IHP SG13G2 kit 
 | `make crossings` | runs the tuning, startup, common-mode, tank and pair benches at the crossings of the specification's ranges in tools/crossings.toml |
 | `make plots` | redraws the layout plots under doc/layout |
 
-`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times) and runs/signoff_table.md from the run's output. The planted faults are `joined_centre_taps` in signoff/oralo.toml, which wires the gate winding's tap to the drain winding's and must fail the common-mode row, and `pair_coupling_mim_size` in signoff/oralo_pair.toml, which draws the coupling MIMs 15 um square and must fail LVS.
+`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times) and runs/signoff_table.md from the run's output. The planted faults are `gate_winding_inductance` in signoff/oralo.toml, which gives the gate winding the drain winding's inductance and must fail the least upper-resonance ratio, `joined_centre_taps` in the same file, which wires the gate winding's tap to the drain winding's and is meant to fail the common-mode row, and `pair_coupling_mim_size` in signoff/oralo_pair.toml, which draws the coupling MIMs 15 um square and must fail LVS. Since the bank's plate pull-downs damp the common mode as well, `joined_centre_taps` passes the common-mode row, and it stands in `signoff/pending` as a listed miss.
 
-The phase-noise model, the datasheet and the fault that must move a model figure are not built yet, and the oscillator's rows are not yet judged on the extracted core. They stand in `signoff/pending` with their reasons.
+The phase-noise model, the datasheet, the fault that must move a model figure and the transformer-Q run are not built yet. They stand in `signoff/pending` with their reasons, beside the two budget misses and the missed fault.
 
 ## Benches
 

@@ -1,36 +1,34 @@
 # Figures of the last whole run
 
-Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 12:48 UTC. Every figure is from the schematic. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
+Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 16:38 UTC, in a work tree at commit 7139460. The pair, bank and varactor are simulated from the netlists extracted from their layouts, and the bias, transformer and buffer from their schematics. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| frequency at code 0 (GHz) | 2.1721 | 2.1156 | 2.1142 | 2.2312 | 2.2313 |
-| frequency at code 8 (GHz) | 2.4484 | 2.3975 | 2.3967 | 2.4993 | 2.5000 |
-| frequency at code 15 (GHz) | 2.7770 | 2.7447 | 2.7455 | 2.8051 | 2.8086 |
-| least output swing over codes 0, 8, 15 (share of vdd) | 1.0391 | 0.9057 | 0.9881 | 1.0313 | 1.0238 |
-| peak abs Vgs or Vgd, codes 0, 8, 15 (V) | 1.3283 | 1.2543 | 1.2353 | 1.4212 | 1.3929 |
-| peak abs Vgs or Vgd, codes 3, 7, 11 (V) | 1.3290 | 1.2723 | 1.2603 | 1.4208 | 1.3928 |
-| supply power at code 8 (mW) | 1.9951 | 1.5582 | 1.6221 | 2.4078 | 2.5018 |
-| least Vds of the head source in oscillation (V) | 0.4438 | 0.3098 | 0.3036 | 0.5757 | 0.5878 |
-| Vds of the head source at the DC point, code 0 (V) | 0.373799 | 0.167483 | 0.208605 | 0.542785 | 0.593171 |
-| NMOS pair current at the DC point, code 0 (mA) | 1.42392 | 1.29412 | 1.35747 | 1.47913 | 1.49721 |
-| least vtop less the drains' common mode (V) | 0.3008 | 0.3139 | 0.3079 | 0.2910 | 0.2778 |
-| largest frequency drift over the window (MHz/ns) | 0.0290 | 0.0360 | 0.0332 | 0.0251 | 0.0188 |
-| drain rise-to-fall slew ratio, code 8 | 0.9296 | 0.9466 | 1.0009 | 0.8961 | 1.0231 |
-| share of a period near the drain's top, code 8 | 0.1887 | 0.1501 | 0.1599 | 0.2175 | 0.1682 |
-| share of a period near the drain's bottom, code 8 | 0.2187 | 0.1915 | 0.2036 | 0.2233 | 0.2148 |
-| drain impedance phase at 3f0, code 8 (deg) | -21.09 | -32.83 | -30.56 | -11.92 | -13.01 |
-| drain impedance at 3f0, code 8 (ohm) | 383.9 | 387.4 | 355.6 | 398.5 | 388.3 |
-| start-up at code 0 (ns) | 34.70 | 123.94 | 107.38 | 38.77 | 40.09 |
-| start-up at code 15 (ns) | 40.83 | 45.52 | 44.36 | 39.53 | 38.74 |
-| supply pushing at code 8 (MHz/V) | 10.84 | 8.21 | 6.09 | 17.14 | 11.12 |
-| common-mode envelope after 10 ns, share of the kick | 4.908e-17 | 2.761e-27 | 2.539e-26 | 7.817e-21 | 4.365e-17 |
-| least upper-resonance ratio, vtune 0.6 V | 2.9902 | 2.9931 | 2.9576 | 3.0187 | 2.9844 |
-| largest upper-resonance ratio, vtune 0.6 V | 3.0086 | 3.0103 | 2.9607 | 3.0547 | 3.0039 |
-| least ratio, vtune 0.1 V and 1.0 V | 2.9908 | 2.9935 | 2.9592 | 3.0179 | 2.9852 |
-| largest ratio, vtune 0.1 V and 1.0 V | 3.0144 | 3.0158 | 2.9623 | 3.0644 | 3.0099 |
-| tank-bench carrier at code 8 (GHz) | 2.4502 | 2.4056 | 2.4056 | 2.4924 | 2.4932 |
-| largest gap between the windings' MOS shares (points) | 26.33 | 29.34 | 26.99 | 24.71 | 22.98 |
+| frequency at code 0 (GHz) | 2.1717 | 2.1193 | 2.1179 | 2.2265 | 2.2268 |
+| frequency at code 8 (GHz) | 2.4452 | 2.4038 | 2.4029 | 2.4867 | 2.4874 |
+| frequency at code 15 (GHz) | 2.7880 | 2.7741 | 2.7749 | 2.7983 | 2.8019 |
+| least output swing over codes 0, 8, 15 (share of vdd) | 1.0440 | 1.0246 | 1.0348 | 1.0337 | 1.0253 |
+| peak abs Vgs or Vgd, codes 0, 8, 15 (V) | 1.2313 | 1.2799 | 1.2635 | 1.3292 | 1.3301 |
+| peak abs Vgs or Vgd, codes 3, 7, 11 (V) | 1.2769 | 1.2672 | 1.2558 | 1.3298 | 1.3302 |
+| supply power at code 8 (mW) | 2.0324 | 1.6295 | 1.6721 | 2.4931 | 2.6396 |
+| least Vds of the head source in oscillation (V) | 0.4418 | 0.3087 | 0.3022 | 0.5737 | 0.5857 |
+| Vds of the head source at the DC point, code 0 (V) | 0.373679 | 0.167471 | 0.208567 | 0.542487 | 0.592779 |
+| pair block current (channels and bias divider) at the DC point, code 0 (mA) | 1.45724 | 1.32791 | 1.38916 | 1.51406 | 1.52928 |
+| least vtop less the drains' common mode (V) | 0.3030 | 0.3152 | 0.3091 | 0.2936 | 0.2800 |
+| largest frequency drift over the window (MHz/ns) | 0.0207 | 0.0266 | 0.0254 | 0.0172 | 0.0135 |
+| drain rise-to-fall slew ratio, code 8 | 0.9303 | 0.9018 | 0.9651 | 0.9282 | 1.0401 |
+| share of a period near the drain's top, code 8 | 0.1953 | 0.1523 | 0.1680 | 0.2070 | 0.1640 |
+| share of a period near the drain's bottom, code 8 | 0.2265 | 0.1992 | 0.2070 | 0.2383 | 0.2383 |
+| start-up at code 0 (ns) | 46.07 | 48.35 | 49.25 | 45.20 | 46.48 |
+| start-up at code 15 (ns) | 43.93 | 46.89 | 46.85 | 41.75 | 42.38 |
+| supply pushing at code 8 (MHz/V) | 17.64 | 15.67 | 11.67 | 22.04 | 15.13 |
+| common-mode envelope after 10 ns, share of the kick | 8.045e-28 | 1.904e-17 | 2.398e-25 | 1.161e-32 | 2.184e-28 |
+| least upper-resonance ratio, vtune 0.6 V | 2.9540 | 2.9688 | 2.9228 | 2.9787 | 2.9374 |
+| largest upper-resonance ratio, vtune 0.6 V | 2.9635 | 2.9767 | 2.9450 | 2.9854 | 2.9474 |
+| least ratio, vtune 0.1 V and 1.0 V | 2.9551 | 2.9694 | 2.9243 | 2.9786 | 2.9389 |
+| largest ratio, vtune 0.1 V and 1.0 V | 2.9652 | 2.9787 | 2.9470 | 2.9916 | 2.9492 |
+| tank-bench carrier at code 8 (GHz) | 2.4514 | 2.4148 | 2.4147 | 2.4856 | 2.4864 |
+| largest gap between the windings' MOS shares (points) | 27.62 | 31.20 | 29.57 | 25.12 | 24.16 |
 
 ## Run times
 
@@ -38,10 +36,10 @@ Each run is one ngspice process on one thread, so its wall time, taken from its 
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | 281 s | 276 s | 277 s | 209 s | 222 s |
-| startup | 351 s | 337 s | 346 s | 378 s | 345 s |
-| pushing | 133 s | 132 s | 113 s | 130 s | 106 s |
-| common_mode | 15 s | 14 s | 15 s | 15 s | 15 s |
-| tank | 51 s | 42 s | 46 s | 44 s | 38 s |
+| tuning | 309 s | 320 s | 307 s | 339 s | 322 s |
+| startup | 359 s | 337 s | 351 s | 396 s | 379 s |
+| pushing | 169 s | 167 s | 166 s | 179 s | 174 s |
+| common_mode | 38 s | 35 s | 36 s | 33 s | 31 s |
+| tank | 73 s | 73 s | 82 s | 80 s | 81 s |
 
-The 8 mismatch samples of the startup bench at tt took 309 to 348 s each, 43.3 minutes in all.
+The 8 mismatch samples of the startup bench at tt took 353 to 370 s each, 48.1 minutes in all.
