@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oralo.netlist import Netlist, spice_number  # noqa: E402
+from merged_extracted import MAGIC_SCRIPT, run  # noqa: E402
 
 CELL = "oralo_varactor"
 GDS = ROOT / "build" / "layout" / f"{CELL}.gds"
@@ -18,27 +19,6 @@ WORK = ROOT / "build" / "layout" / f"{CELL}_extract"
 SCHEMATIC = ROOT / "circuits" / f"{CELL}.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
 VARICAP_MODEL = KIT / "ngspice" / "models" / "sg13g2_svaricaphv_mod.lib"
-
-MAGIC_SCRIPT = """gds read flat.gds
-load flat
-extract do local
-extract no resistance
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extract all
-ext2spice -o flat.spice
-quit -noprompt
-"""
-
-
-def run(command, log):
-    with open(WORK / log, "w") as handle:
-        result = subprocess.run(command, cwd=WORK, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
-    if result.returncode != 0:
-        raise RuntimeError(f"{command[0]} failed, see {WORK / log}")
-
 
 def flat_layout():
     """The layout in one cell, with the top cell's labels and the deck's SVaricap marks only."""
@@ -65,8 +45,7 @@ def kit_devices():
     run(["klayout", "-b", "-r", str(KIT / "klayout" / "tech" / "lvs" / "sg13g2.lvs"),
          "-rd", f"input={WORK / 'flat.gds'}", "-rd", "topcell=flat", "-rd", f"target_netlist={target}",
          "-rd", f"report={WORK / 'devices.lvsdb'}", "-rd", "log=/dev/null", "-rd", "run_mode=flat",
-         "-rd", "thr=1", "-rd", "net_only=true", "-rd", "no_simplify=true", "-rd", "top_lvl_pins=true"],
-        "klayout.log")
+         "-rd", "thr=1", "-rd", "net_only=true", "-rd", "no_simplify=true", "-rd", "top_lvl_pins=true"], WORK, "klayout.log")
     netlist = Netlist(target.read_text())
     body = netlist.subckts.get("flat")
     if body is None:
@@ -83,8 +62,7 @@ def kit_devices():
 def magic_capacitors():
     """Magic's capacitors of the flattened layout, and the nets of its varicap fingers."""
     (WORK / "flat.tcl").write_text(MAGIC_SCRIPT)
-    run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "magic" / "ihp-sg13g2.magicrc"), "flat.tcl"],
-        "magic.log")
+    run(["magic", "-dnull", "-noconsole", "-rcfile", str(KIT / "magic" / "ihp-sg13g2.magicrc"), "flat.tcl"], WORK, "magic.log")
     capacitors, fingers = [], []
     for line in (WORK / "flat.spice").read_text().splitlines():
         tokens = line.split("$")[0].split()

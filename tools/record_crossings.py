@@ -1,11 +1,12 @@
 """Write runs/crossings.md from the last `make crossings` run folders."""
 
 import re
-import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
+
+from record_codestep import circuit_state
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "tools" / "crossings.toml"
@@ -40,20 +41,6 @@ def printed(folder):
                 if match:
                     values.setdefault(match.group(1), float(match.group(2)))
     return values
-
-
-def circuit_state():
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", "circuits", "layout"], cwd=ROOT, check=True,
-                                 capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "The state of the work tree could not be read when this record was written."
-    if changed:
-        return f"When this record was written, the work tree stood at commit {commit} with uncommitted changes under circuits/ or layout/, and those changes were simulated."
-    return f"When this record was written, the work tree stood at commit {commit} with no changes under circuits/ or layout/."
-
 
 def main():
     corners = tomllib.loads(CONFIG.read_text())["corner"]
