@@ -21,7 +21,7 @@ ORALO is a 2.4 GHz LC oscillator for the radio of a wearable health patch, on IH
 
 ## Results
 
-Every figure below is from the whole CI run of commit 7139460 on 2026-12-23 (runs/figures.md, runs/signoff_table.md), simulated in ngspice with the pair, bank and varactor extracted from their layouts and the bias, transformer and buffer as schematics. The sign-off's table calls every row "met on the schematic", because part of the oscillator is still a schematic; no block that is drawn was simulated from its schematic. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot. The phase-noise model is not built, so no figure comes from it.
+Every figure below is from the whole CI run of commit 5da0036 on 2026-12-23 (runs/figures.md, runs/signoff_table.md), simulated in ngspice with the pair, bank and varactor extracted from their layouts and the bias, transformer and buffer as schematics. The sign-off's table calls every row "met on the schematic", because part of the oscillator is still a schematic; no block that is drawn was simulated from its schematic. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot. The phase-noise model is not built, so no figure comes from it.
 
 | Row | Limit | tt | Corner range | Source | Status |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The project needs ngspice 45, Magic 8.3, Netgen and KLayout, the IHP SG13G2 kit 
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the tuning bench at the typical corner and prints the frequency at codes 0, 8 and 15, the output swing and the power, read from the row lines of `signoff sim` |
+| `make sim` | runs the tuning bench at the typical corner and prints the frequency at codes 0, 8 and 15, the output swing and the power, read from the row lines of `signoff sim`, which call the partly extracted core "schematic" |
 | `make layout` | draws the pair, bank and varactor into build/layout and writes their extracted netlists |
 | `make test` | runs the unit tests, builds the layouts, runs `signoff run` whole on every configuration in signoff/, and prints `signoff/pending` |
 | `make codestep` | steps the code 7 to 8, 8 to 7, 0 to 15 and 15 to 0 in the running oscillator at tt and writes runs/codestep.md |

@@ -1,6 +1,6 @@
 # Figures of the last whole run
 
-Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 16:38 UTC, in a work tree at commit 7139460. The pair, bank and varactor are simulated from the netlists extracted from their layouts, and the bias, transformer and buffer from their schematics. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
+Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-23 17:53 UTC, in a work tree at commit 5da0036. The pair, bank and varactor are simulated from the netlists extracted from their layouts, and the bias, transformer and buffer from their schematics. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -36,10 +36,10 @@ Each run is one ngspice process on one thread, so its wall time, taken from its 
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | 309 s | 320 s | 307 s | 339 s | 322 s |
-| startup | 359 s | 337 s | 351 s | 396 s | 379 s |
-| pushing | 169 s | 167 s | 166 s | 179 s | 174 s |
-| common_mode | 38 s | 35 s | 36 s | 33 s | 31 s |
-| tank | 73 s | 73 s | 82 s | 80 s | 81 s |
+| tuning | 321 s | 355 s | 327 s | 341 s | 336 s |
+| startup | 385 s | 354 s | 376 s | 419 s | 404 s |
+| pushing | 160 s | 166 s | 173 s | 177 s | 178 s |
+| common_mode | 33 s | 31 s | 26 s | 33 s | 32 s |
+| tank | 76 s | 73 s | 73 s | 66 s | 75 s |
 
-The 8 mismatch samples of the startup bench at tt took 353 to 370 s each, 48.1 minutes in all.
+The 8 mismatch samples of the startup bench at tt took 370 to 426 s each, 53.0 minutes in all.
