@@ -11,7 +11,7 @@ xmp2 dn pgp vtop vtop sg13_lv_pmos w=52u l=0.13u ng=26 as=10.48p ad=9.88p ps=66.
 xccn gn pgn cap_cmim w=16u l=16u
 xccp gp pgp cap_cmim w=16u l=16u
 
-* bias divider, about 0.3 of vtop
+* bias divider, 0.2 of vtop
 xrtop vtop pbias vss rppd w=0.5u l=38.4u
 xrbottom pbias vss vss rppd w=0.5u l=9.6u
 xrgn pbias pgn vss rppd w=0.5u l=16.3u
