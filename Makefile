@@ -60,7 +60,7 @@ crossings: venv
 pending:
 	@cat signoff/pending
 
-record:
+record: model-record
 	$(PYTHON) tools/record_run.py
 	{ echo '# Sign-off table of the last whole run'; echo; \
 	  echo 'Copied by `make record` from build/signoff/oralo/spec/table.md, which the last whole `signoff run signoff/oralo.toml` wrote.'; echo; \
@@ -70,3 +70,100 @@ test: unit signoff pending
 
 clean:
 	rm -rf build
+
+.PHONY: tuning-curves
+
+# three runs of one core each in parallel; the record is written even when a run fails, and the target then fails
+tuning-curves: venv
+	mkdir -p build/tuning_curves
+	rm -f build/tuning_curves/time_* build/tuning_curves/sim_*.log
+	pids=(); for part in low high corners; do \
+	  case $$part in \
+	    low) codes="0 1 2 3 4 5 6 7"; corners=tt;; \
+	    high) codes="8 9 10 11 12 13 14 15"; corners=tt;; \
+	    corners) codes="7 8"; corners=ss_cold,ss_hot,ff_cold,ff_hot;; \
+	  esac; \
+	  /usr/bin/time -f '%U %S %e' -o build/tuning_curves/time_$$part \
+	    signoff sim tools/tuning_curves.toml tuning_curves -j 1 -D part=$$part -D "codes=$$codes" --corner $$corners \
+	    > build/tuning_curves/sim_$$part.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	$(PYTHON) tools/record_tuning_curves.py || status=1; exit $$status
+
+.PHONY: noise-sources
+noise-sources: venv
+	mkdir -p build/noise_sources
+	signoff sim tools/noise_sources.toml noise_sources | tee build/noise_sources/circuit.log
+	signoff sim tools/noise_sources.toml noise_devices | tee build/noise_sources/devices.log
+	$(PYTHON) tools/record_noise_sources.py
+
+.PHONY: datasheet
+datasheet: venv
+	$(PYTHON) tools/plot_datasheet.py
+
+.PHONY: mismatch mismatch-startup mismatch-tank mismatch-model
+
+# one core a part, so make -j 2 runs two parts side by side; a part that fails still leaves its status for the record
+define mismatch_part
+	mkdir -p build/mismatch
+	rm -f build/mismatch/time_$(1) build/mismatch/status_$(1) build/mismatch/sim_$(1).log
+	status=0; /usr/bin/time -f '%U %S %e' -o build/mismatch/time_$(1) \
+	  signoff sim tools/mismatch.toml $(1) -j 1 --corner $(2) --samples $(3) \
+	  > build/mismatch/sim_$(1).log 2>&1 || status=$$?; \
+	echo $$status > build/mismatch/status_$(1)
+endef
+
+mismatch: mismatch-startup mismatch-tank mismatch-model
+	$(PYTHON) tools/record_mismatch.py
+
+# the startup bench runs codes 0 and 15, so its control loop is cut to code 0
+build/mismatch/startup_code0.sp: benches/startup.sp
+	mkdir -p build/mismatch
+	sed -e '1s/codes 0 and 15/code 0/' -e 's/^foreach code 0 15$$/foreach code 0/' $< > $@.part
+	grep -qx 'foreach code 0' $@.part
+	mv $@.part $@
+
+mismatch-startup: venv build/mismatch/startup_code0.sp
+	$(call mismatch_part,startup,ss_cold,32)
+
+mismatch-tank: venv
+	$(call mismatch_part,tank,tt,32)
+
+mismatch-model: venv
+	$(call mismatch_part,model,tt,8)
+
+.PHONY: model-codes model-null xfmr-q model-record
+
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+# the model at codes 0 and 15 at every corner, three runs at a time
+model-codes: venv
+	mkdir -p build/model-codes
+	for code in 0 15; do for corner in $(MODEL_CORNERS); do echo "$$code $$corner"; done; done | \
+	  xargs -P 3 -n 2 sh -c 'signoff sim tools/model_runs.toml model -D part=code$$0_$$1 -D args="--code $$0" --corner $$1 > build/model-codes/code$$0_$$1.log 2>&1 || true'
+	$(PYTHON) tools/record_model.py runs/model_codes.md --command "make model-codes" \
+	  $(foreach code,0 15,$(foreach corner,$(MODEL_CORNERS),build/signoff/model_code$(code)_$(corner).sim.model/spec/model/$(corner)))
+
+# kicks of zero charge at code 15, beside a normal train that gives each node's q_max
+model-null: venv
+	signoff sim tools/model_runs.toml model -D part=null -D 'args=--code 15 --null' --corner tt | tee build/model-null.log
+	$(PYTHON) tools/record_model.py runs/model_null.md --command "make model-null" \
+	  build/signoff/model_null.sim.model/spec/model/tt
+
+# both transformer Q 20 % lower, on a copy of the project, at ss_hot and code 0
+xfmr-q: venv layout
+	rm -rf build/xfmrq && mkdir -p build/xfmrq/build
+	git ls-files -z | xargs -0 cp --parents -t build/xfmrq
+	cp -r build/layout build/xfmrq/build/layout
+	cd build/xfmrq && patch -p1 < tools/xfmr_low_q.patch
+	cd build/xfmrq && signoff sim tools/model_runs.toml model -D part=lowq -D 'args=--code 0' --corner ss_hot | tee ../xfmrq-model.log
+	cd build/xfmrq && signoff sim tools/model_runs.toml startup -D part=lowq --corner ss_hot | tee ../xfmrq-startup.log
+	$(PYTHON) tools/record_model.py runs/xfmr_q.md --command "make xfmr-q" \
+	  --note "Both transformer windings at 20 % lower Q (tools/xfmr_low_q.patch, applied to a copy of the project), ss_hot, code 0. The start-up bench on the same copy printed: $$(grep '^row startup' build/xfmrq-startup.log | tr '\n' ' ')" \
+	  build/xfmrq/build/signoff/model_lowq.sim.model/spec/model/ss_hot
+
+# the model figures, spectra and ISF samples of the last whole signoff run
+model-record: venv
+	$(PYTHON) tools/record_model.py runs/model.md --command "signoff run signoff/oralo.toml" \
+	  --spectrum runs/model_spectrum.csv --isf runs/model_isf.csv \
+	  $(foreach corner,$(MODEL_CORNERS),build/signoff/oralo/spec/model/$(corner))

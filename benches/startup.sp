@@ -25,6 +25,10 @@ foreach code 0 15
   * the kit's varicap well diode (vj 0.1 v) turns nan above about 50 c, so that one junction is held at 27 c
   alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
   alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
+  * the varicap's channel noise from its biased conductance; the default takes the zero-bias one,
+  * which with the kit's mobility exponent gives noise with no loss behind it at 85 c
+  altermod @xdut.xvaractor.xvard:sg13_hv_svaricap[racnoise] = 2
+  altermod @xdut.xvaractor.xvarg:sg13_hv_svaricap[racnoise] = 2
   * at t = 0 the supply is off, so .noise sees the passive tank at one drain
   if $code = 0
     noise v(xdut.dp) inoisep lin 1 2.2g 2.2g

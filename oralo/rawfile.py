@@ -9,6 +9,12 @@ class RawError(ValueError):
 
 def read(path):
     """Return a dict of vector name (lower case) to numpy array."""
+    names, table = read_table(path)
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+def read_table(path):
+    """Vector names in file order (repeats kept) and the table of points by vector."""
     with open(path, "rb") as handle:
         blob = handle.read()
 
@@ -48,7 +54,7 @@ def read(path):
         raise RawError(f"{path}: data cut short")
 
     table = np.frombuffer(data[: 8 * count * points], dtype="<f8").reshape(points, count)
-    return {name: table[:, index].copy() for index, name in enumerate(names)}
+    return names, table
 
 
 def vector(vectors, name):

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "build" / "signoff" / "oralo" / "spec"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 LOGS = {"tuning": ("post.log", "run.log"), "startup": ("post.log",), "pushing": ("post.log",),
-        "common_mode": ("post.log",), "tank": ("command.log",)}
+        "common_mode": ("post.log",), "tank": ("command.log",),
+        "model": ("command.log",)}
 FIGURES = [
     ("tuning", "f_code0_ghz", "frequency at code 0 (GHz)"),
     ("tuning", "f_code8_ghz", "frequency at code 8 (GHz)"),
@@ -37,6 +38,16 @@ FIGURES = [
     ("tank", "aux_ratio_tune_max", "largest ratio, vtune 0.1 V and 1.0 V"),
     ("tank", "tank_f8_ghz", "tank-bench carrier at code 8 (GHz)"),
     ("tank", "mos_share_gap_pct", "largest gap between the windings' MOS shares (points)"),
+    ("model", "pn_1mhz_dbc", "phase noise at 1 MHz, code 8, model estimate (dBc/Hz)"),
+    ("model", "corner_khz", "1/f^3 corner, code 8, model estimate (kHz)"),
+    ("model", "f_error_pct", "largest model frequency error at codes 0, 8, 15 (%)"),
+    ("model", "model_drift_mhz_per_ns", "carrier drift before the kicks (MHz/ns)"),
+    ("model", "gamma_dc_dp", "ISF DC term at the drain"),
+    ("model", "gamma_dc_gp", "ISF DC term at the gate"),
+    ("model", "share_vtop_pct", "share of the head current's noise at 1 MHz (%)"),
+    ("model", "df_di_head_mhz_per_ma", "frequency change with head current (MHz/mA)"),
+    ("model", "kvco_mhz_per_v", "Kvco at vtune 0.6 V (MHz/V)"),
+    ("model", "loop_filter_pn_1mhz_dbc", "phase noise the bench's loop filter adds at 1 MHz (dBc/Hz)"),
 ]
 FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
 

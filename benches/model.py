@@ -1,0 +1,570 @@
+"""Model bench: phase noise, 1/f^3 corner and the tank's own frequency, estimated from the extracted core."""
+
+import argparse
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from oralo import isf, noise, phase_noise, rawfile, tank, waveform  # noqa: E402
+
+OFFSET = 1e6
+DRIFT_LIMIT = 1e12  # Hz/s, 0.001 MHz/ns
+STEP = 4e-12
+
+# start-up from the powered dc point with one large differential kick
+START_CHARGE = 0.15e-12
+PRERUN = 30e-9
+PRERUN_WINDOW = 10e-9
+VTUNE = 0.6
+VTUNE_STEP = 0.05
+
+# kick train: 16 kicks a node, each a few per cent of the node's charge swing
+KICKS = 16
+KICK_WIDTH = 10e-12
+KICK_CHARGE = {"dp": 6e-15, "gp": 12e-15, "pgp": 8e-15}
+KICK_NODES = {"dp": "xdut.dp", "gp": "xdut.gp", "pgp": "xdut.xpair.pgp"}
+PAIRS = {"dp": ("xdut.dp", "xdut.dn"), "gp": ("xdut.gp", "xdut.gn"), "pgp": ("xdut.xpair.pgp", "xdut.xpair.pgn")}
+KICK_SPACING = 3e-9
+SETTLE = 90e-9
+DRIFT_WINDOW = 15e-9
+ATTEMPTS = 2
+
+# slow nodes, stepped after the train
+BIAS_STEP = 10e-6
+HEAD_STEP = 50e-6
+QUIET = 6e-9
+BIAS_SETTLE = 20e-9
+HEAD_SETTLE = 10e-9
+STEP_WINDOW = 6e-9
+
+# operating points along one cycle for .noise
+PHASES = 16
+FORCED = ["xdut.dp", "xdut.dn", "xdut.gp", "xdut.gn", "xdut.xpair.pgp", "xdut.xpair.pgn", "xdut.vtop"]
+# the 1/f part is read between these two octaves below the carrier
+LOW_OCTAVES = (15, 14)
+
+PLATES = [f"xdut.xbank.{kind}{bit}{side}" for kind in ("drain", "gate") for bit in range(4) for side in "pn"]
+HELD_AT_DC = PLATES + ["xdut.xbuffer.inp", "xdut.xbuffer.inn", "vtune", "vtmid"]
+HELD_RUNNING = ["xdut.vtop", "xdut.xpair.pbias", "xdut.xpair.pgp", "xdut.xpair.pgn", "xdut.ctd", "xdut.ctg"]
+COMMON_MODE_HELD = ["xdut.dp", "xdut.dn", "xdut.gp", "xdut.gn"]
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def tank_bench():
+    spec = importlib.util.spec_from_file_location("tank_bench", ROOT / "benches" / "tank.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def code_bits(code):
+    return [f"alterparam b{bit} = {code >> bit & 1}" for bit in range(4)]
+
+
+def hold_well_diodes():
+    # the kit's varicap well diode (vj 0.1 V) turns NaN above about 50 C, and it loads only vtune;
+    # racnoise 2 takes the varicap's channel noise from its biased conductance (doc/notes/varicap-noise-hot.md)
+    lines = [f"alter @d.xdut.xvaractor.{group}.dsubw[temp] = 27" for group in ("xvard", "xvarg")]
+    return lines + [f"altermod @xdut.xvaractor.{group}:sg13_hv_svaricap[racnoise] = 2" for group in ("xvard", "xvarg")]
+
+
+def simulate(workdir, name, netlist_lines, control_lines):
+    lines = [f"ORALO model, {name}", f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}", f".include {ROOT / 'circuits' / 'oralo.sp'}",
+             f".include {ROOT / 'benches' / 'fixture.sp'}"]
+    lines += netlist_lines
+    lines += [".option method=gear reltol=1e-4", ".control", "set filetype=binary"]
+    lines += control_lines + [".endc", ".end"]
+    deck = workdir / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = workdir / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
+        raise ModelError(f"{deck.name} failed, see {log}")
+    return text
+
+
+def differential(vectors, plus="xdut.dp", minus="xdut.dn"):
+    return rawfile.vector(vectors, plus) - rawfile.vector(vectors, minus)
+
+
+def window_frequency(time, signal, start, stop):
+    f, _ = waveform.frequency(time, signal, start, stop, level=0.0)
+    return f
+
+
+def window_mean(time, values, start, stop):
+    window = (time >= start) & (time <= stop)
+    if window.sum() < 8:
+        raise ModelError("too few points in a window")
+    return float(np.mean(values[window]))
+
+
+# runs from the powered dc point, for the presets, Kvco and the transistors' frequency
+
+def preruns(workdir, code, codes):
+    runs = [(code, VTUNE, "pre_mid"), (code, VTUNE + VTUNE_STEP, "pre_tune")]
+    runs += [(other, VTUNE, f"pre_code{other}") for other in codes if other != code]
+    control = []
+    saved = sorted(set(HELD_AT_DC + HELD_RUNNING + COMMON_MODE_HELD))
+    for index, (run_code, vtune, raw) in enumerate(runs):
+        control += ["alterparam powered = 1"] + code_bits(run_code) + ["reset"] + hold_well_diodes()
+        control += [f"alter vtunesrc dc = {vtune}"]
+        if index == 0:
+            # the slow nodes' own densities, taken at the dc point
+            for output, name in (("v(pcm)", "bias"), ("v(vtune)", "tune"), ("v(xdut.xvaractor.wd)", "well_d"),
+                                 ("v(xdut.xvaractor.wg)", "well_g")):
+                control += [f"noise {output} vnref oct 1 {OFFSET / 2 ** 4} {OFFSET * 1.0001} 1", "setplot previous",
+                            f"write slow_{name}.raw", "destroy all"]
+        control += ["save " + " ".join(saved), f"tran {STEP} {PRERUN} 0 {STEP}", f"write {raw}.raw", "destroy all"]
+    netlist = [f"istart xdut.dn xdut.dp pulse(0 {START_CHARGE / 200e-12} 0.2n 20p 20p 200p)",
+               "ecm pcm 0 poly(2) xdut.xpair.pgp 0 xdut.xpair.pgn 0 0 0.5 0.5",
+               "vnref nref 0 dc 0 ac 1", "rnref nref 0 1k"]
+    simulate(workdir, "prerun", netlist, control)
+    results = {}
+    for run_code, vtune, raw in runs:
+        vectors = rawfile.read(workdir / f"{raw}.raw")
+        time = rawfile.vector(vectors, "time")
+        start, stop = PRERUN - PRERUN_WINDOW, PRERUN
+        results[raw] = {
+            "f": window_frequency(time, differential(vectors), start, stop),
+            "dc": {node: float(rawfile.vector(vectors, node)[0]) for node in saved},
+            "running": {node: window_mean(time, rawfile.vector(vectors, node), start, stop) for node in saved},
+        }
+    return results
+
+
+def presets(pre):
+    """Node values for .ic: the coupled plates and wells as at the dc point, the rest as when running."""
+    values = {node: pre["dc"][node] for node in HELD_AT_DC}
+    values.update({node: pre["running"][node] for node in HELD_RUNNING})
+    drains = 0.5 * (pre["running"]["xdut.dp"] + pre["running"]["xdut.dn"])
+    gates = 0.5 * (pre["running"]["xdut.gp"] + pre["running"]["xdut.gn"])
+    values.update({"xdut.dp": drains, "xdut.dn": drains, "xdut.gp": gates, "xdut.gn": gates})
+    return values
+
+
+# the main run: settle, kick train, slow-node steps
+
+def timeline(period):
+    spacing = round(KICK_SPACING / period) * period + period / KICKS
+    kicks = {}
+    start = SETTLE
+    for node in KICK_NODES:
+        kicks[node] = start + spacing * np.arange(KICKS)
+        start = kicks[node][-1] + spacing
+    train_end = start
+    bias_step = train_end + QUIET
+    head_step = bias_step + BIAS_SETTLE + STEP_WINDOW
+    stop = head_step + HEAD_SETTLE + STEP_WINDOW
+    return kicks, train_end, bias_step, head_step, stop
+
+
+def pulse_train(times, charge):
+    current = charge / KICK_WIDTH
+    edge = 1e-12
+    points = ["0 0"]
+    for t in times:
+        points += [f"{t - edge:.6e} 0", f"{t:.6e} {current:.6e}", f"{t + KICK_WIDTH:.6e} {current:.6e}",
+                   f"{t + KICK_WIDTH + edge:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def main_run(workdir, code, preset, period, scale, name):
+    kicks, train_end, bias_step, head_step, stop = timeline(period)
+    netlist = [f"istart xdut.dn xdut.dp pulse(0 {START_CHARGE / 200e-12} 0.2n 20p 20p 200p)"]
+    for node, times in kicks.items():
+        netlist.append(f"ik{node} 0 {KICK_NODES[node]} {pulse_train(times, scale * KICK_CHARGE[node])}")
+    netlist.append(f"ibiasstep 0 xdut.xpair.pbias pwl(0 0 {bias_step:.6e} 0 {bias_step + 1e-9:.6e} {BIAS_STEP})")
+    netlist.append(f"iheadstep 0 xdut.vtop pwl(0 0 {head_step:.6e} 0 {head_step + 1e-9:.6e} {HEAD_STEP})")
+    netlist.append(".ic " + " ".join(f"v({node})={value:.6f}" for node, value in sorted(preset.items())))
+    saved = sorted(set(FORCED + ["xdut.xpair.pbias"]))
+    control = ["alterparam powered = 1"] + code_bits(code) + ["reset"] + hold_well_diodes()
+    control += ["save " + " ".join(saved), f"tran {STEP} {stop:.6e} 0 {STEP}", f"write {name}.raw"]
+    simulate(workdir, name, netlist, control)
+    return rawfile.read(workdir / f"{name}.raw"), kicks, (train_end, bias_step, head_step, stop)
+
+
+def drift_before(time, signal, start, stop):
+    return waveform.frequency_drift(time, signal, start, stop)
+
+
+def node_capacitance(time, values, kicks, charge, period):
+    """Capacitance that a kick sees, from the node's step against the period before."""
+    steps = []
+    for t in kicks:
+        after = t + KICK_WIDTH + 5e-12
+        before = t - 5e-12
+        jump = (np.interp(after, time, values) - np.interp(after - period, time, values)) - (
+            np.interp(before, time, values) - np.interp(before - period, time, values))
+        steps.append(jump)
+    mean = float(np.mean(steps))
+    if mean <= 0:
+        raise ModelError("a kick did not raise its node")
+    return charge / mean
+
+
+def sensitivities(vectors, kicks, window_end, period, scale):
+    time = rawfile.vector(vectors, "time")
+    signal = differential(vectors)
+    # the start-up kick leaves irregular crossings, so the train is read from a little before its first kick
+    opening = min(times[0] for times in kicks.values()) - 5 * KICK_SPACING
+    inside = (time > opening) & (time < window_end)
+    times, kinds = isf.crossings(time[inside], signal[inside])
+    results = {}
+    for node, kick_times in kicks.items():
+        first, last = kick_times[0], kick_times[-1]
+        spacing = kick_times[1] - kick_times[0]
+        # the window opens half a spacing before the earliest kick fitted, so each kick has crossings on both sides
+        select = (times > first - 3.5 * spacing) & (times < last + spacing)
+        all_kicks = np.concatenate(list(kicks.values()))
+        nearby = all_kicks[(all_kicks > first - 3.2 * spacing) & (all_kicks < last + spacing)]
+        steps, recovery, residual, fitted_period = isf.phase_steps(times[select], kinds[select], nearby)
+        own = np.isin(nearby, kick_times)
+        phases = isf.kick_phases(times, kinds, kick_times + KICK_WIDTH / 2, fitted_period)
+        nominal = KICK_CHARGE[node]
+        per_charge = steps[own] / nominal
+        results[node] = {"phases": phases, "per_charge": per_charge, "recovery": recovery,
+                         "residual": residual, "scale": scale}
+    return results
+
+
+def phase_points(vectors, before, period):
+    """Times of PHASES points over the last whole period before the train, from a rising crossing."""
+    time = rawfile.vector(vectors, "time")
+    rising = waveform.rising_crossings(time, differential(vectors))
+    rising = rising[rising < before - period]
+    if len(rising) == 0:
+        raise ModelError("no rising crossing before the kick train")
+    start = rising[-1]
+    return start + period * np.arange(PHASES) / PHASES
+
+
+GROUPS = {
+    # ports of each group: (forced node, kicked node whose ISF it takes, half-period shift)
+    "tank": [("xdut.dp", "dp", 0), ("xdut.dn", "dp", 1), ("xdut.gp", "gp", 0), ("xdut.gn", "gp", 1)],
+    "pmos": [("xdut.xpair.pgp", "pgp", 0), ("xdut.xpair.pgn", "pgp", 1)],
+}
+
+
+def group_outputs(ports):
+    """Noise outputs of one group: each port's own current, then the difference of every two."""
+    index = [FORCED.index(node) for node, _, _ in ports]
+    outputs = [(i, i, f"v(s{a})") for i, a in enumerate(index)]
+    outputs += [(i, j, f"v(s{index[i]},s{index[j]})") for i in range(len(index)) for j in range(i + 1, len(index))]
+    return outputs
+
+
+def noise_run(workdir, code, vectors, points, carrier):
+    time = rawfile.vector(vectors, "time")
+    netlist = []
+    for index, node in enumerate(FORCED):
+        netlist += [f"vf{index} {node} 0 dc 0", f"hs{index} s{index} 0 vf{index} 1"]
+    netlist += ["vnref nref 0 dc 0 ac 1", "rnref nref 0 1k"]
+    low = carrier / 2 ** LOW_OCTAVES[0]
+    sweep = f"oct 1 {low:.6e} {carrier * 1.0001:.6e} 1"
+    control = ["alterparam powered = 1"] + code_bits(code) + ["reset"] + hold_well_diodes()
+    for point, t in enumerate(points):
+        for index, node in enumerate(FORCED):
+            control.append(f"alter vf{index} dc = {np.interp(t, time, rawfile.vector(vectors, node)):.6f}")
+        for group, ports in GROUPS.items():
+            for i, j, output in group_outputs(ports):
+                control += [f"noise {output} vnref {sweep}", "setplot previous",
+                            f"write noise_{point}_{group}_{i}{j}.raw", "destroy all"]
+        if point == 0:
+            top = FORCED.index("xdut.vtop")
+            control += [f"noise v(s{top}) vnref {sweep}", "setplot previous", "write noise_vtop.raw", "destroy all"]
+    simulate(workdir, "noise", netlist, control)
+    return low
+
+
+def densities(path, carrier, low, keep):
+    """White density at the carrier and 1/f coefficient of every generator that keep accepts."""
+    frequency, generators = noise.generators(path)
+    out = {}
+    for name, density in generators.items():
+        if not keep(name):
+            continue
+        white = noise.at(frequency, density, carrier)
+        flicker, _ = phase_noise.split_flicker(noise.at(frequency, density, low), noise.at(frequency, density, 2 * low),
+                                               low, 2 * low)
+        out[name] = (white, flicker)
+    return out
+
+
+def own_device(name):
+    return noise.block(name) != ""
+
+
+def fast_node_noise(workdir, points, carrier, low, isfs):
+    """Each fast node's part of the white diffusion and of the flicker weight, and each block's."""
+    phases = 2 * np.pi * np.arange(points) / points
+    nodes, blocks = {}, {}
+    for group, ports in GROUPS.items():
+        count = len(ports)
+        h = []
+        for _, kicked, shift in ports:
+            values = isfs[kicked](phases - shift * np.pi)
+            if kicked == "pgp":
+                # the gate's slow bias carries the low-frequency part, so only the fast part is kept
+                values = values - isfs[kicked].dc
+            h.append(values)
+        h = np.array(h)
+        outputs = group_outputs(ports)
+        table = {}
+        for point in range(points):
+            for i, j, _ in outputs:
+                read = densities(workdir / f"noise_{point}_{group}_{i}{j}.raw", carrier, low, own_device)
+                for name, pair in read.items():
+                    raw = table.setdefault(name, np.zeros((2, count, count, points)))
+                    raw[:, i, j, point] = pair
+        for name, raw in table.items():
+            matrices = []
+            for kind in range(2):
+                own = np.array([raw[kind, i, i] for i in range(count)])
+                matrix = np.zeros((count, count, points))
+                for i in range(count):
+                    matrix[i, i] = own[i]
+                    for j in range(i + 1, count):
+                        matrix[i, j] = matrix[j, i] = phase_noise.cross_density(own[i], own[j], raw[kind, i, j])
+                matrices.append(matrix)
+            parts = phase_noise.port_diffusion(h, matrices[0])
+            if group == "tank":
+                c = phase_noise.port_flicker_weight(h, matrices[1])
+                own = np.clip(np.einsum("iip->ip", matrices[1]), 0, None)
+                reference = int(np.argmax(own.sum(axis=1)))
+                signs = np.sign(matrices[1][reference])
+                signs[reference] = 1.0
+                flicker_parts = np.mean(h * signs * np.sqrt(own), axis=1) * c
+            else:
+                flicker_parts = np.zeros(count)
+            for (_, kicked, _), d, w in zip(ports, parts, flicker_parts):
+                total = nodes.setdefault(kicked, [0.0, 0.0])
+                total[0] += d
+                total[1] += w
+                total = blocks.setdefault(noise.block(name), [0.0, 0.0])
+                total[0] += d
+                total[1] += w
+    return nodes, blocks
+
+
+def slow_density(path, keep):
+    frequency, generators = noise.generators(path)
+    white, flicker = 0.0, 0.0
+    for name, density in generators.items():
+        if keep(name):
+            low, high = density[0], density[1]
+            b, w = phase_noise.split_flicker(low, high, frequency[0], frequency[1])
+            white += w
+            flicker += b
+    return white, flicker
+
+
+def tank_frequencies(workdir, codes):
+    """The model's own carrier at each code, from block simulations at this corner."""
+    bench = tank_bench()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    pair_body = bench.drive_lines(bench.DRAIN_PEAK, bench.GATE_PEAK) + [
+        f"ihead 0 vtop dc {bench.HEAD_CURRENT}", "cvtop vtop 0 1p", f"vct ct 0 {bench.COMMON_MODE}",
+        "xdut dp dn gp gn ct ct vtop 0 oralo_pair"]
+    gate_high = f"alter @vgp[sin] = [ {bench.COMMON_MODE} {bench.GATE_PEAK * bench.GATE_STEP} {bench.DRIVE_HZ} 0 0 90 ]"
+    gate_low = f"alter @vgn[sin] = [ {bench.COMMON_MODE} {bench.GATE_PEAK * bench.GATE_STEP} {bench.DRIVE_HZ} 0 0 270 ]"
+    bench.deck("pair loading", pair_body, [([], "pair_a.raw"), ([gate_high, gate_low], "pair_b.raw")], workdir)
+    drives, charges = zip(*(bench.fundamental_charges(workdir / f"pair_{run}.raw") for run in "ab"))
+    pair = tank.charge_matrix(np.array(drives).T, np.array(charges).T)
+
+    bank_body = bench.drive_lines(bench.DRAIN_PEAK, bench.GATE_PEAK) + [f"vdd vdd 0 {vdd}"] + [
+        f"vc{bit} c{bit} 0 dc 0" for bit in range(4)] + ["xdut dp dn gp gn c0 c1 c2 c3 vdd 0 oralo_bank"]
+    runs = [([f"alter vc{bit} = {vdd if code >> bit & 1 else 0}" for bit in range(4)], f"bank_{code}.raw")
+            for code in codes]
+    bench.deck("bank loading", bank_body, runs, workdir)
+
+    hold = [f"alter @d.xdut.{group}.dsubw[temp] = 27" for group in ("xvard", "xvarg")]
+    varactor_body = bench.drive_lines(bench.DRAIN_PEAK, bench.GATE_PEAK) + [
+        f"vvt vt 0 dc {VTUNE}", "xdut dp dn gp gn vt 0 oralo_varactor"]
+    bench.deck("varactor loading", varactor_body, [(hold, "varactor.raw")], workdir)
+    load_body = bench.drive_lines(bench.DRAIN_PEAK, bench.GATE_PEAK) + [
+        f"vdd vdd 0 {vdd}", "xdut dp dn op on vdd 0 oralo_buffer", "cop op 0 50f", "con on 0 50f"] + bench.wire_lines()
+    bench.deck("loads loading", load_body, [([], "loads.raw")], workdir)
+    common = pair + bench.diagonal(workdir / "varactor.raw") + bench.diagonal(workdir / "loads.raw")
+
+    from oralo import netlist
+    inductance = netlist.inductance_matrix(
+        netlist.Netlist(Path(os.environ["SIGNOFF_NETLIST"]).read_text()), "oralo_xfmr", [("dp", "dn"), ("gp", "gn")])
+    carriers = {}
+    for code in codes:
+        carrier, _, _ = tank.resonances(inductance, common + bench.diagonal(workdir / f"bank_{code}.raw"))
+        carriers[code] = carrier
+    return carriers
+
+
+def settled_main(workdir, code, preset, period, scale, name):
+    """The main run, repeated with a longer settling if the carrier still drifts."""
+    global SETTLE
+    for attempt in range(ATTEMPTS):
+        vectors, kicks, marks = main_run(workdir, code, preset, period, scale, name)
+        time = rawfile.vector(vectors, "time")
+        first = min(times[0] for times in kicks.values())
+        drift = drift_before(time, differential(vectors), first - DRIFT_WINDOW, first - KICK_WIDTH)
+        if abs(drift) < DRIFT_LIMIT:
+            return vectors, kicks, marks, drift
+        print(f"# settling attempt {attempt + 1}: drift {drift * 1e-15:.5f} MHz/ns before the kicks", file=sys.stderr)
+        SETTLE *= 2
+    raise ModelError(f"the carrier still drifts {drift * 1e-15:.5f} MHz/ns before the kicks")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--code", type=int, default=8)
+    parser.add_argument("--null", action="store_true", help="also run the train with kicks of zero charge")
+    args = parser.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    code = args.code
+    compared = (0, 8, 15)
+
+    checked = compared if code in compared else compared + (code,)
+    pre = preruns(workdir, code, checked)
+    f_code = pre["pre_mid"]["f"]
+    kvco = (pre["pre_tune"]["f"] - f_code) / VTUNE_STEP
+    period = 1 / f_code
+    preset = presets(pre["pre_mid"])
+
+    vectors, kicks, marks, drift = settled_main(workdir, code, preset, period, 1.0, "main")
+    train_end, bias_step, head_step, stop = marks
+    time = rawfile.vector(vectors, "time")
+    signal = differential(vectors)
+    first = min(times[0] for times in kicks.values())
+    carrier = window_frequency(time, signal, first - DRIFT_WINDOW, first - KICK_WIDTH)
+    print(f"model_drift_mhz_per_ns = {drift * 1e-15:.6f}")
+
+    found = sensitivities(vectors, kicks, bias_step, period, 1.0)
+    isfs, gammas, samples = {}, {}, []
+    for node, result in found.items():
+        model = isf.Isf(result["phases"], result["per_charge"])
+        isfs[node] = model
+        values = rawfile.vector(vectors, KICK_NODES[node])
+        capacitance = node_capacitance(time, values, kicks[node], KICK_CHARGE[node], period)
+        window = (time > first - 5 * period) & (time < first)
+        q_max = capacitance * 0.5 * np.ptp(values[window])
+        gammas[node] = (model.dc * q_max, model.rms * q_max, q_max, result["recovery"], result["residual"])
+        samples.extend((node, phase, value * q_max) for phase, value in zip(result["phases"], result["per_charge"]))
+    with open(workdir / "isf.csv", "w") as handle:
+        handle.write("node,phase_rad,gamma\n")
+        handle.writelines(f"{node},{phase:.5f},{gamma:.6f}\n" for node, phase, gamma in samples)
+
+    # slow nodes: settled frequency change after each step, against the trend before it
+    def settled_change(step_time, settle):
+        change, _ = isf.settled_change(time, signal, step_time, step_time - QUIET + 1e-9,
+                                       step_time + settle + STEP_WINDOW)
+        return change
+
+    bias_change = settled_change(bias_step, BIAS_SETTLE)
+    common = 0.5 * (rawfile.vector(vectors, "xdut.xpair.pgp") + rawfile.vector(vectors, "xdut.xpair.pgn"))
+    bias_volts = (window_mean(time, common, bias_step + BIAS_SETTLE, bias_step + BIAS_SETTLE + STEP_WINDOW)
+                  - window_mean(time, common, bias_step - QUIET + 1e-9, bias_step))
+    k_bias = bias_change / bias_volts
+    head_change = settled_change(head_step, HEAD_SETTLE)
+    k_head = head_change / HEAD_STEP
+
+    points = phase_points(vectors, first, period)
+    low = noise_run(workdir, code, vectors, points, carrier)
+    fast, fast_blocks = fast_node_noise(workdir, PHASES, carrier, low, isfs)
+
+    def in_block(*blocks):
+        return lambda name: noise.block(name) in blocks
+
+    bias_white, bias_flicker = slow_density(workdir / "slow_bias.raw", in_block("xpair"))
+    well_white, well_flicker = 0.0, 0.0
+    for well in ("well_d", "well_g"):
+        w, b = slow_density(workdir / f"slow_{well}.raw", in_block("xvaractor"))
+        well_white, well_flicker = well_white + w, well_flicker + b
+    loop_white, loop_flicker = slow_density(workdir / "slow_tune.raw", lambda name: noise.block(name) == "")
+    # the head's current into the forced vtop, read at the two low octaves
+    frequency, generators = noise.generators(workdir / "noise_vtop.raw")
+    head_white, head_flicker = 0.0, 0.0
+    for name, density in generators.items():
+        if noise.block(name) == "xbias":
+            b, w = phase_noise.split_flicker(noise.at(frequency, density, low), noise.at(frequency, density, 2 * low),
+                                             low, 2 * low)
+            head_white, head_flicker = head_white + w, head_flicker + b
+
+    slow = {
+        "bias": (k_bias, bias_white, bias_flicker),
+        "vtop": (k_head, head_white, head_flicker),
+        "vtune": (kvco, well_white, well_flicker),
+    }
+    contributions = {}
+    for node, (d, c) in fast.items():
+        # dn, gn and pgn are held as ports of their own, so each name covers both sides
+        contributions[node] = (d, c)
+    for node, (k, white, flicker) in slow.items():
+        contributions[node] = (phase_noise.slow_diffusion(k, white), phase_noise.slow_flicker_weight_squared(k, flicker))
+
+    diffusion = sum(d for d, _ in contributions.values())
+    weight = sum(c for _, c in contributions.values())
+    level = phase_noise.spectrum(diffusion, weight, OFFSET)
+    corner_hz = phase_noise.corner(diffusion, weight)
+    loop = phase_noise.spectrum(phase_noise.slow_diffusion(kvco, loop_white),
+                                phase_noise.slow_flicker_weight_squared(kvco, loop_flicker), OFFSET)
+
+    f_transistors = {c: (carrier if c == code else pre[f"pre_code{c}"]["f"]) for c in checked}
+    f_model = tank_frequencies(workdir, sorted(f_transistors))
+    errors = {c: 100 * abs(f_model[c] / f_transistors[c] - 1) for c in f_transistors}
+
+    print(f"model_code = {code}")
+    print(f"pn_1mhz_dbc = {phase_noise.dbc(level):.2f}")
+    print(f"corner_khz = {corner_hz / 1e3:.1f}")
+    for c in sorted(errors):
+        print(f"f_transistors_code{c}_ghz = {f_transistors[c] / 1e9:.4f}")
+        print(f"f_model_code{c}_ghz = {f_model[c] / 1e9:.4f}")
+    print(f"f_error_pct = {max(errors.values()):.3f}")
+    print(f"diffusion_rad2_per_s = {diffusion:.4g}")
+    print(f"flicker_weight_rad2_per_s2 = {weight:.4g}")
+    for node, (dc, rms, q_max, recovery, residual) in gammas.items():
+        print(f"gamma_dc_{node} = {dc:.4f}")
+        print(f"gamma_rms_{node} = {rms:.4f}")
+        print(f"q_max_{node}_fc = {q_max * 1e15:.1f}")
+        print(f"recovery_{node}_ns = {recovery * 1e9:.3f}")
+        print(f"crossing_residual_{node}_fs = {residual * 1e15:.2f}")
+    for node, (d, c) in contributions.items():
+        share = phase_noise.spectrum(d, c, OFFSET) / level
+        print(f"share_{node}_pct = {100 * share:.1f}")
+    for block, (d, c) in sorted(fast_blocks.items()):
+        share = phase_noise.spectrum(d, c, OFFSET) / level
+        print(f"share_fast_{block}_pct = {100 * share:.1f}")
+    for node, (d, c) in contributions.items():
+        print(f"corner_part_{node}_khz = {c / (2 * diffusion) / 1e3:.1f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"df_di_head_mhz_per_ma = {k_head / 1e9:.3f}")
+    print(f"df_dv_pmos_bias_mhz_per_v = {k_bias / 1e6:.2f}")
+    print(f"loop_filter_pn_1mhz_dbc = {phase_noise.dbc(loop):.2f}")
+
+    if args.null:
+        null_vectors, null_kicks, null_marks, _ = settled_main(workdir, code, preset, period, 0.0, "null")
+        null = sensitivities(null_vectors, null_kicks, null_marks[1], period, 0.0)
+        for node, result in null.items():
+            model = isf.Isf(result["phases"], result["per_charge"])
+            print(f"null_gamma_dc_{node} = {model.dc * gammas[node][2]:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ModelError, RuntimeError, KeyError, ValueError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

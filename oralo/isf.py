@@ -1,0 +1,147 @@
+"""Impulse sensitivity of the running oscillator, from charge kicks read against its own crossings."""
+
+import numpy as np
+
+from oralo import waveform
+
+# recovery constants tried for the amplitude's return after a kick
+RECOVERY_GRID = np.geomspace(0.03e-9, 3e-9, 31)
+# crossings this close after a kick are left out, since the kick itself moves them
+GUARD = 50e-12
+
+
+def crossings(time, signal):
+    """Every zero crossing in time order, with +1 for a rising and -1 for a falling one."""
+    rising = waveform.rising_crossings(time, signal)
+    falling = waveform.falling_crossings(time, signal)
+    times = np.concatenate([rising, falling])
+    kinds = np.concatenate([np.ones(len(rising)), -np.ones(len(falling))])
+    order = np.argsort(times)
+    times, kinds = times[order], kinds[order]
+    if len(times) < 8:
+        raise waveform.MeasureError("fewer than eight crossings: no oscillation")
+    intervals = np.diff(times)
+    typical = np.median(intervals)
+    if np.any(kinds[1:] == kinds[:-1]) or np.any(intervals < 0.5 * typical) or np.any(intervals > 1.5 * typical):
+        raise waveform.MeasureError("crossings are irregular: a crossing was missed or doubled")
+    return times, kinds
+
+
+def _design(times, kinds, kicks, recovery, start):
+    """Columns of the crossing-time model for one recovery constant."""
+    count = np.arange(len(times), dtype=float)
+    scaled = count / len(times)
+    columns = [np.ones_like(count), count, scaled ** 2, scaled ** 3, (kinds < 0).astype(float)]
+    keep = np.ones(len(times), dtype=bool)
+    for kick in kicks:
+        after = times - kick
+        columns.append((after > 0).astype(float))
+        columns.append(np.where(after > 0, np.exp(-np.clip(after, 0, None) / recovery), 0.0))
+        keep &= ~((after > 0) & (after < GUARD))
+    keep &= times >= start
+    return np.column_stack(columns)[keep], keep
+
+
+def phase_steps(times, kinds, kicks, start=None):
+    """Lasting phase step of every kick, in radians, with the drift fitted out.
+
+    Crossing n is modelled as t0 + n T/2 + a cubic drift + an offset of the
+    falling crossings, less a shift after each kick that settles as
+    shift_k + tail_k exp(-(t - t_k)/tau); tau is the one recovery constant
+    that fits best. A phase advance moves crossings earlier, so the step is
+    -omega times the lasting shift.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if start is None:
+        start = times[0]
+    best = None
+    for recovery in RECOVERY_GRID:
+        matrix, keep = _design(times, kinds, kicks, recovery, start)
+        target = times[keep]
+        if matrix.shape[0] < 2 * matrix.shape[1]:
+            raise waveform.MeasureError("too few crossings for the kicks")
+        solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+        if rank < matrix.shape[1]:
+            continue
+        residual = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
+        if best is None or residual < best[0]:
+            best = (residual, recovery, solution)
+    if best is None:
+        raise waveform.MeasureError("the kicks cannot be told apart in the crossings")
+    residual, recovery, solution = best
+    half = solution[1]
+    omega = np.pi / half
+    shifts = solution[5::2]
+    return -omega * shifts, recovery, residual, 2 * half
+
+
+def kick_phases(times, kinds, kicks, period):
+    """Phase of each kick in radians, from the last rising crossing before it."""
+    rising = times[kinds > 0]
+    phases = []
+    for kick in kicks:
+        before = rising[rising <= kick]
+        if len(before) == 0:
+            raise waveform.MeasureError("a kick comes before the first rising crossing")
+        phases.append(2 * np.pi * ((kick - before[-1]) / period % 1.0))
+    return np.array(phases)
+
+
+class Isf:
+    """Fourier series of sensitivity against phase, in radians of carrier phase per coulomb."""
+
+    def __init__(self, phases, values, harmonics=5):
+        phases = np.asarray(phases, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if len(phases) < 2 * harmonics + 2:
+            raise ValueError(f"{len(phases)} points are too few for {harmonics} harmonics")
+        self.harmonics = harmonics
+        self.coefficients, _, _, _ = np.linalg.lstsq(self._basis(phases), values, rcond=None)
+
+    def _basis(self, phases):
+        columns = [np.ones_like(phases)]
+        for order in range(1, self.harmonics + 1):
+            columns += [np.cos(order * phases), np.sin(order * phases)]
+        return np.column_stack(columns)
+
+    def __call__(self, phases):
+        return self._basis(np.atleast_1d(np.asarray(phases, dtype=float))) @ self.coefficients
+
+    def shifted(self, phases, shift=np.pi):
+        return self(np.asarray(phases) - shift)
+
+    @property
+    def dc(self):
+        return float(self.coefficients[0])
+
+    @property
+    def rms(self):
+        return float(np.sqrt(self.coefficients[0] ** 2 + 0.5 * np.sum(self.coefficients[1:] ** 2)))
+
+
+def settled_change(time, signal, step, before, after, window=2e-9):
+    """Final change of frequency after a step at time step, with a single pole fitted.
+
+    Frequencies are read over windows from before to step and from step to
+    after. The later ones are fitted as f_end - a exp(-(t - step)/tau) with the
+    tau of least residual, so a node whose pole is slower than the wait is still
+    read at its settled value.
+    """
+    baseline, _ = waveform.frequency(time, signal, before, step, level=0.0)
+    starts = np.arange(step + window, after - window + 1e-15, window)
+    if len(starts) < 4:
+        raise waveform.MeasureError("too little time after the step")
+    centres, values = [], []
+    for start in starts:
+        f, _ = waveform.frequency(time, signal, start, start + window, level=0.0)
+        centres.append(start + 0.5 * window - step)
+        values.append(f)
+    centres, values = np.array(centres), np.array(values)
+    best = None
+    for tau in np.geomspace(0.2e-9, 4 * (after - step), 60):
+        matrix = np.column_stack([np.ones_like(centres), -np.exp(-centres / tau)])
+        solution, _, _, _ = np.linalg.lstsq(matrix, values, rcond=None)
+        residual = float(np.sum((matrix @ solution - values) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, solution[0], tau)
+    return best[1] - baseline, best[2]

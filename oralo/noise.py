@@ -1,0 +1,66 @@
+"""Noise densities of each generator, from the spectral plot of an ngspice .noise run."""
+
+from pathlib import Path
+
+import numpy as np
+
+from oralo import rawfile
+
+PREFIX = "onoise_"
+
+
+class NoiseFileError(ValueError):
+    pass
+
+
+def generators(path):
+    """Frequencies and a dict of generator name to density in unit^2/Hz.
+
+    ngspice writes each device's total beside its generators (the total named
+    as the generator's prefix), so only names that no other name extends are
+    kept. A generator named twice (the PSP model has two flicker terms of one
+    name) is summed in power.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise NoiseFileError(f"{path}: no noise file")
+    try:
+        names, table = rawfile.read_table(path)
+    except rawfile.RawError as error:
+        raise NoiseFileError(str(error)) from error
+    if "frequency" not in names:
+        raise NoiseFileError(f"{path}: no frequency vector, so not a noise spectrum")
+    frequency = table[:, names.index("frequency")]
+    per_device = [name for name in names if name.startswith(PREFIX) and name != "onoise_spectrum"]
+    if not per_device:
+        raise NoiseFileError(f"{path}: no generator densities (run .noise with one point per summary)")
+    unique = set(per_device)
+    prefixes = {name[:index] for name in unique for index, letter in enumerate(name) if letter == "_"}
+    totals = unique & prefixes
+    densities = {}
+    for index, name in enumerate(names):
+        if name in unique and name not in totals:
+            column = table[:, index]
+            if not np.all(np.isfinite(column)):
+                raise NoiseFileError(f"{path}: {name} is not finite")
+            key = name[len(PREFIX):]
+            densities[key] = densities.get(key, 0.0) + column ** 2
+    return frequency, densities
+
+
+def at(frequency, density, wanted):
+    """Density at one of the analysed frequencies (within 0.1 %)."""
+    index = int(np.argmin(np.abs(frequency / wanted - 1)))
+    if abs(frequency[index] / wanted - 1) > 1e-3:
+        raise NoiseFileError(f"no point at {wanted:.4g} Hz")
+    return density[index]
+
+
+def block(generator):
+    """The block of the top level that a generator belongs to (xpair, xbank, ...), or '' outside it."""
+    parts = generator.split(".")
+    if "xdut" in parts:
+        following = parts.index("xdut") + 1
+        if following < len(parts):
+            return parts[following]
+    return ""

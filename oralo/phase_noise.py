@@ -1,0 +1,111 @@
+"""Phase diffusion, Lorentzian spectrum and 1/f^3 corner from sensitivities and noise densities.
+
+Densities are single-sided, in A^2/Hz. A fast node's sensitivity h(x) is the
+lasting carrier phase step per coulomb injected at phase x, so
+Gamma(x) = h(x) q_max. A generator that reaches several nodes, with real cross densities X_ij(x) between the currents that it
+drives into each node while all of them are held, diffuses the phase at
+
+    D = < sum_ij h_i X_ij h_j > / 2        (rad^2/s)
+
+where < > is the mean over one period. The Lorentzian of D is the spectrum of
+equation (17) of the amplitude-to-phase noise reference, Section 2.4, in
+physical units:
+
+    L(f) = (D / 4 pi^2) / ((D / 4 pi)^2 + f^2)
+
+A flicker generator b(x)/f reaches the phase through its mean over the period,
+c = < sum_i s_i h_i sqrt(b_ii) > with s_i the sign of its cross density, and
+adds c^2 / (8 pi^2 f^3). A slow node with sensitivity K (Hz per ampere) and
+current density W + B/f adds K^2 (W + B/f) / (2 f^2). The 1/f^3 corner, where
+the two parts meet, is C / (2 D) with C the sum of every c^2.
+"""
+
+import numpy as np
+
+
+class NoiseError(ValueError):
+    pass
+
+
+def period_mean(values):
+    return float(np.mean(np.asarray(values, dtype=float)))
+
+
+def port_diffusion(h, densities):
+    """Each port's part of D for one generator; the parts add up to D.
+
+    h has a row per port and a column per phase point; densities[i, j] is the
+    real cross density of the generator's currents into ports i and j.
+    """
+    h = np.asarray(h, dtype=float)
+    return 0.5 * np.mean(np.einsum("ip,ijp,jp->ip", h, np.asarray(densities, dtype=float), h), axis=1)
+
+
+def port_flicker_weight(h, densities):
+    """c of one flicker generator, its ports signed against the port it reaches most."""
+    h = np.asarray(h, dtype=float)
+    densities = np.asarray(densities, dtype=float)
+    own = np.clip(np.einsum("iip->ip", densities), 0, None)
+    reference = int(np.argmax(own.sum(axis=1)))
+    signs = np.sign(densities[reference])
+    signs[reference] = 1.0
+    return period_mean(np.sum(h * signs * np.sqrt(own), axis=0))
+
+
+def white_diffusion(h_plus, h_minus, plus, minus, cross):
+    return float(np.sum(port_diffusion([h_plus, h_minus], [[plus, cross], [cross, minus]])))
+
+
+def flicker_weight(h_plus, h_minus, plus, minus, cross):
+    """c of one flicker generator; plus and minus are b(x), the density times frequency."""
+    return port_flicker_weight([h_plus, h_minus], [[plus, cross], [cross, minus]])
+
+
+def cross_density(plus, minus, difference):
+    """Real part of the cross density of one generator into two shorted nodes.
+
+    difference is the density of (i+ - i-), so |a - b|^2 = |a|^2 + |b|^2 - 2 Re(a b*).
+    """
+    return 0.5 * (plus + minus - difference)
+
+
+def split_flicker(low, high, f_low, f_high):
+    """b and w of S(f) = w + b/f from the densities at two low frequencies."""
+    if not f_low < f_high:
+        raise NoiseError("the two low frequencies must be in rising order")
+    b = (low - high) / (1 / f_low - 1 / f_high)
+    b = np.clip(b, 0, None)
+    return b, high - b / f_high
+
+
+def slow_diffusion(sensitivity, white):
+    """D of a slow node: K^2 W / (2 f^2) equals D / (4 pi^2 f^2)."""
+    return 2 * np.pi ** 2 * sensitivity ** 2 * white
+
+
+def slow_flicker_weight_squared(sensitivity, flicker):
+    """c^2 of a slow node: K^2 B / (2 f^3) equals c^2 / (8 pi^2 f^3)."""
+    return 4 * np.pi ** 2 * sensitivity ** 2 * flicker
+
+
+def lorentzian(diffusion, offset):
+    return (diffusion / (4 * np.pi ** 2)) / ((diffusion / (4 * np.pi)) ** 2 + np.asarray(offset, dtype=float) ** 2)
+
+
+def flicker_part(weight_squared, offset):
+    return weight_squared / (8 * np.pi ** 2 * np.asarray(offset, dtype=float) ** 3)
+
+
+def spectrum(diffusion, weight_squared, offset):
+    """L(f) as a ratio: the Lorentzian of the white diffusion plus the 1/f^3 part."""
+    return lorentzian(diffusion, offset) + flicker_part(weight_squared, offset)
+
+
+def corner(diffusion, weight_squared):
+    if diffusion <= 0:
+        raise NoiseError("no white phase diffusion: the densities are missing or zero")
+    return weight_squared / (2 * diffusion)
+
+
+def dbc(ratio):
+    return float(10 * np.log10(ratio))

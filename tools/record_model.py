@@ -1,0 +1,134 @@
+"""Write a record of model runs (and optionally the spectrum and ISF tables) from their run folders."""
+
+import argparse
+import re
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from oralo import phase_noise  # noqa: E402
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:e[-+]?\d+)?)\s*$")
+COLUMNS = [
+    ("pn_1mhz_dbc", "L(1 MHz) (dBc/Hz)"),
+    ("corner_khz", "1/f^3 corner (kHz)"),
+    ("f_error_pct", "f error, codes 0, 8, 15 (%)"),
+    ("model_drift_mhz_per_ns", "drift before kicks (MHz/ns)"),
+    ("gamma_dc_dp", "Γdc dp"), ("gamma_rms_dp", "Γrms dp"),
+    ("gamma_dc_gp", "Γdc gp"), ("gamma_rms_gp", "Γrms gp"),
+    ("gamma_dc_pgp", "Γdc pgp"), ("gamma_rms_pgp", "Γrms pgp"),
+    ("share_dp_pct", "dp (%)"), ("share_gp_pct", "gp (%)"), ("share_pgp_pct", "pgp (%)"),
+    ("share_bias_pct", "PMOS bias (%)"), ("share_vtop_pct", "head (%)"), ("share_vtune_pct", "vtune wells (%)"),
+    ("kvco_mhz_per_v", "Kvco (MHz/V)"), ("df_di_head_mhz_per_ma", "df/dI head (MHz/mA)"),
+    ("loop_filter_pn_1mhz_dbc", "loop filter L(1 MHz) (dBc/Hz)"),
+    ("null_gamma_dc_dp", "null Γdc dp"), ("null_gamma_dc_gp", "null Γdc gp"), ("null_gamma_dc_pgp", "null Γdc pgp"),
+]
+OFFSETS = np.geomspace(1e4, 1e8, 41)
+
+
+class RecordError(ValueError):
+    pass
+
+
+def figures(folder):
+    log = folder / "command.log"
+    if not log.exists():
+        raise RecordError(f"{log} is missing")
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "pn_1mhz_dbc" not in values:
+        raise RecordError(f"{log} holds no model figures (the run failed: {log.read_text(errors='replace')[-300:]!r})")
+    return values
+
+
+def describe(folder):
+    """The corner and, for a mismatch sample, the sample, from the run folder's name."""
+    return folder.name
+
+
+def commit():
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                              capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", type=Path)
+    parser.add_argument("folders", type=Path, nargs="+")
+    parser.add_argument("--command", required=True, help="the command that made the runs")
+    parser.add_argument("--spectrum", type=Path)
+    parser.add_argument("--isf", type=Path)
+    parser.add_argument("--note", default="")
+    args = parser.parse_args()
+
+    rows, failures = [], []
+    for folder in args.folders:
+        try:
+            rows.append((folder, figures(folder)))
+        except RecordError as error:
+            failures.append((folder, str(error)))
+    stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    lines = [f"# Model runs: {args.command}", "",
+             f"Written by `tools/record_model.py` on {stamp} from the run folders of `{args.command}`, "
+             f"at commit {commit()} of the work tree. Every figure is an estimate of the phase-noise model "
+             "on the extracted core (pair, bank and varactor from their layouts), taken without trim.", ""]
+    if args.note:
+        lines += [args.note, ""]
+    lines += ["| Run | Code | " + " | ".join(label for _, label in COLUMNS) + " |",
+              "|---" * (len(COLUMNS) + 2) + "|"]
+    for folder, values in rows:
+        code = int(values.get("model_code", -1))
+        error = values.get("f_error_pct", values.get("f_error_code8_pct"))
+        cells = []
+        for name, _ in COLUMNS:
+            value = error if name == "f_error_pct" else values.get(name)
+            cells.append("" if value is None else f"{value:g}")
+        lines.append(f"| {describe(folder)} | {code} | " + " | ".join(cells) + " |")
+    if failures:
+        lines += ["", "## Failed runs", ""]
+        lines += [f"- {folder}: {reason}" for folder, reason in failures]
+    lines += ["", "The f error column holds the largest error over codes 0, 8 and 15 where the run compared all "
+              "three (the typical corner and runs at other codes), and the error at code 8 alone elsewhere."]
+    args.record.write_text("\n".join(lines) + "\n")
+
+    if args.spectrum:
+        with open(args.spectrum, "w") as handle:
+            handle.write("corner,code,offset_hz,l_dbc\n")
+            for folder, values in rows:
+                diffusion, weight = values["diffusion_rad2_per_s"], values["flicker_weight_rad2_per_s2"]
+                for offset in OFFSETS:
+                    level = phase_noise.dbc(phase_noise.spectrum(diffusion, weight, offset))
+                    handle.write(f"{describe(folder)},{int(values['model_code'])},{offset:.4g},{level:.2f}\n")
+    if args.isf:
+        with open(args.isf, "w") as handle:
+            handle.write("corner,code,node,phase_rad,gamma\n")
+            for folder, values in rows:
+                table = folder / "isf.csv"
+                if not table.exists():
+                    raise RecordError(f"{table} is missing")
+                for line in table.read_text().splitlines()[1:]:
+                    handle.write(f"{describe(folder)},{int(values['model_code'])},{line}\n")
+    if failures:
+        print(f"{len(failures)} model runs failed; they are listed in {args.record}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (RecordError, KeyError, OSError) as error:
+        print(f"record failed: {error}", file=sys.stderr)
+        sys.exit(1)

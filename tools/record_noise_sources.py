@@ -1,0 +1,256 @@
+"""Write runs/noise_sources.md from the last runs of the noise_sources and noise_devices benches."""
+
+import math
+import re
+import subprocess
+import sys
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "tools/noise_sources.toml"
+RUNS = ROOT / "build" / "signoff"
+CIRCUIT_BENCH = "noise_sources"
+DEVICE_BENCH = "noise_devices"
+CORNERS = ("tt", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CODES = (0, 15)
+RESISTORS = ("rhigh", "rppd")
+GATE_SHARES = (0, 25, 50, 75, 100)
+TOP_COUNT = 3
+RECORD = ROOT / "runs" / "noise_sources.md"
+COMMANDS = [f"signoff sim {CONFIG} {CIRCUIT_BENCH}", f"signoff sim {CONFIG} {DEVICE_BENCH}"]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^([a-z][a-z0-9_]*) = ({NUMBER})$")
+PRINT_LINE = re.compile(rf"^(.+?) = ({NUMBER})$")
+
+
+class RecordError(ValueError):
+    pass
+
+
+def run_folder(bench, corner):
+    return RUNS / f"noise_sources.sim.{bench}" / "spec" / bench / corner
+
+
+def read_figures(path):
+    """Figures echoed by a deck into its run.log, as name to value."""
+    if not path.exists():
+        raise RecordError(f"{path.relative_to(ROOT)} is missing")
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def need(figures, name, where):
+    if name not in figures:
+        raise RecordError(f"{where} prints no {name}")
+    value = figures[name]
+    if not math.isfinite(value):
+        raise RecordError(f"{where} gives {name} = {value}")
+    return value
+
+
+def read_noise_print(path):
+    """A one-point noise plot written by `print all`, as vector name to value."""
+    if not path.exists():
+        raise RecordError(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = PRINT_LINE.match(line.strip())
+        if not match:
+            raise RecordError(f"{path.name}, line {number} is not 'name = value': {line.strip()[:60]}")
+        values[match.group(1)] = float(match.group(2))
+    for name in ("onoise_spectrum", "inoise_spectrum"):
+        if name not in values:
+            raise RecordError(f"{path.name} has no {name}")
+        if not values[name] > 0 or not math.isfinite(values[name]):
+            raise RecordError(f"{path.name} gives {name} = {values[name]}")
+    return values
+
+
+def device_shares(values):
+    """Each instance's share of the output noise, largest first.
+
+    An instance's own vector is onoise_<instance>; its parts carry a further suffix
+    (onoise_<instance>_rac), so a name that extends another one is a part.
+    """
+    names = [name[len("onoise_"):] for name in values
+             if name.startswith("onoise_") and name != "onoise_spectrum"]
+    if not names:
+        raise RecordError("the noise plot holds no device contributions")
+    known = set(names)
+    instances = []
+    for name in names:
+        parts = name.split("_")
+        if not any("_".join(parts[:cut]) in known for cut in range(1, len(parts))):
+            instances.append(name)
+    total = values["onoise_spectrum"]
+    shares = [(name, values["onoise_" + name] / total) for name in instances]
+    summed = sum(share for _, share in shares)
+    if abs(summed - 1) > 0.01:
+        raise RecordError(f"device contributions add up to {summed:.3f} of the total, not 1")
+    return sorted(shares, key=lambda item: -item[1])
+
+
+def instance_label(name):
+    """n.xdut.xvaractor.xvarg.nmvcap2 reads xvaractor.xvarg.nmvcap2."""
+    label = name.split(".", 1)[1] if re.match(r"^[a-z]\.", name) else name
+    return label.removeprefix("xdut.")
+
+
+def circuit_rows():
+    rows = []
+    for corner in CORNERS:
+        folder = run_folder(CIRCUIT_BENCH, corner)
+        where = f"{CIRCUIT_BENCH} at {corner}"
+        figures = read_figures(folder / "run.log")
+        temperature = need(figures, "temperature_c", where)
+        for code in CODES:
+            density = need(figures, f"noise_density_code{code}_pa", where)
+            fixed = need(figures, f"noise_racnoise2_code{code}_pa", where)
+            nyquist = need(figures, f"nyquist_code{code}_pa", where)
+            if min(density, fixed, nyquist) <= 0:
+                raise RecordError(f"{where}, code {code}: a density is not positive")
+            shares = device_shares(read_noise_print(folder / f"noise_code{code}.txt"))
+            fixed_shares = device_shares(read_noise_print(folder / f"noise_racnoise2_code{code}.txt"))
+            rows.append({"corner": corner, "temperature": temperature, "code": code, "density": density,
+                         "fixed": fixed, "nyquist": nyquist, "top": shares[:TOP_COUNT],
+                         "fixed_top": fixed_shares[:TOP_COUNT]})
+    return rows
+
+
+def flicker_corner(ratio_low, ratio_high, f_low=1e3, f_high=1e6):
+    """Frequency where the excess over thermal noise equals it, from two density ratios."""
+    excess_low, excess_high = ratio_low ** 2 - 1, ratio_high ** 2 - 1
+    if excess_low <= 0 or excess_high <= 0 or excess_high >= excess_low:
+        return None
+    slope = math.log(excess_low / excess_high) / math.log(f_high / f_low)
+    return f_low * excess_low ** (1 / slope), slope
+
+
+def device_rows():
+    resistors, varicaps = [], []
+    for corner in CORNERS:
+        where = f"{DEVICE_BENCH} at {corner}"
+        figures = read_figures(run_folder(DEVICE_BENCH, corner) / "run.log")
+        temperature = need(figures, "temperature_c", where)
+        for kind in RESISTORS:
+            row = {"corner": corner, "temperature": temperature, "kind": kind,
+                   "kohm": need(figures, f"r_{kind}_kohm", where),
+                   "thermal": need(figures, f"thermal_{kind}_pa", where)}
+            for frequency in ("1k", "1meg", "1g"):
+                ratio = need(figures, f"ratio_{kind}_{frequency}", where)
+                if ratio <= 0:
+                    raise RecordError(f"{where}: {kind} makes no noise at {frequency}Hz")
+                row[frequency] = ratio
+            row["corner_frequency"] = flicker_corner(row["1k"], row["1meg"])
+            resistors.append(row)
+        for share in GATE_SHARES:
+            row = {"corner": corner, "temperature": temperature, "share": share,
+                   "nyquist": need(figures, f"nyquist_gate{share}_fa", where),
+                   "density": need(figures, f"noise_gate{share}_fa", where),
+                   "fixed": need(figures, f"noise_racnoise2_gate{share}_fa", where)}
+            if min(row["nyquist"], row["density"], row["fixed"]) <= 0:
+                raise RecordError(f"{where}, gates at {share} % of vdd: a density is not positive")
+            varicaps.append(row)
+    return resistors, varicaps
+
+
+def circuit_state():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
+                                capture_output=True, text=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "circuits", "layout", "benches/noise_sources.sp",
+                                  "tools/noise_devices.sp", CONFIG], cwd=ROOT, check=True,
+                                 capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "The state of the work tree could not be read when this record was written."
+    if changed:
+        return (f"When this record was written, the work tree stood at commit {commit} with uncommitted changes "
+                "to the circuits, layouts or these decks, and those changes were simulated.")
+    return f"When this record was written, the work tree stood at commit {commit} with no changes to the circuits, layouts or these decks."
+
+
+def shares_text(shares):
+    return ", ".join(f"{instance_label(name)} {100 * share:.0f} %" for name, share in shares)
+
+
+def render(circuit, resistors, varicaps, finished):
+    lines = [
+        "# Noise sources of the unpowered circuit and of the kit's resistors and varicap",
+        "",
+        "Written by `tools/record_noise_sources.py` (`make noise-sources`) from the runs of "
+        + " and ".join(f"`{command}`" for command in COMMANDS)
+        + f", which finished at {finished}. {circuit_state()} The pair, bank and varactor are simulated from their extracted netlists.",
+        "",
+        "## Unpowered circuit at one drain",
+        "",
+        "The circuit stands at the start-up bench's operating point at t = 0, with the supply off, and a current "
+        "source at dp is the noise input. Densities are in pA/√Hz at the code's carrier (2.20 GHz at code 0, "
+        "2.75 GHz at code 15). The .noise column is what the start-up bench sizes its seed from, the racnoise 2 "
+        "column is the same run with both varicap groups' accumulation-layer noise taken from their bias-dependent "
+        "conductance, and 4kT Re(Y) is the thermal density that the passive circuit's own admittance at dp gives. "
+        "tt_hot is the typical process at 85 C.",
+        "",
+        "| Corner | Temperature | Code | .noise | racnoise 2 | 4kT Re(Y) | Largest shares of the noise power | Same, with racnoise 2 |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in circuit:
+        lines.append(f"| {row['corner']} | {row['temperature']:.0f} C | {row['code']} | {row['density']:.1f} | "
+                     f"{row['fixed']:.1f} | {row['nyquist']:.1f} | {shares_text(row['top'])} | {shares_text(row['fixed_top'])} |")
+    lines += [
+        "",
+        "## Resistors alone",
+        "",
+        "One rhigh of the bank's plate feeds (w 0.5 um, l 92 um) carries 4 uA and one rppd of the pair's divider "
+        "(w 0.5 um, l 38.4 um) carries 32 uA, each fed from an ideal current source. The ratios are the .noise "
+        "current density over the thermal density 4kT/R at the resistor's DC resistance. The flicker corner is "
+        "where the excess over 4kT/R, extrapolated from 1 kHz and 1 MHz, equals 4kT/R, at that current.",
+        "",
+        "| Corner | Temperature | Resistor | R | 4kT/R | Ratio at 1 kHz | Ratio at 1 MHz | Ratio at 1 GHz | Flicker corner |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in resistors:
+        found = row["corner_frequency"]
+        corner_text = "none found" if found is None else f"{found[0] / 1e3:.1f} kHz (slope {found[1]:.2f})"
+        lines.append(f"| {row['corner']} | {row['temperature']:.0f} C | {row['kind']} | {row['kohm']:.1f} kΩ | "
+                     f"{row['thermal']:.3f} pA/√Hz | {row['1k']:.3f} | {row['1meg']:.4f} | {row['1g']:.4f} | {corner_text} |")
+    lines += [
+        "",
+        "## Varicap gate group alone",
+        "",
+        "One sg13_hv_svaricap of the gate group (w 9.74 um, l 0.72 um, Nx 3) has its well at 0.6 V and both gates "
+        "at the stated share of vdd, and one gate is the noise input at 2.2 GHz. Densities are in fA/√Hz.",
+        "",
+        "| Corner | Temperature | Gates, share of vdd | .noise | racnoise 2 | 4kT Re(Y) | .noise over 4kT Re(Y) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for row in varicaps:
+        lines.append(f"| {row['corner']} | {row['temperature']:.0f} C | {row['share']} % | {row['density']:.0f} | "
+                     f"{row['fixed']:.0f} | {row['nyquist']:.0f} | {row['density'] / row['nyquist']:.2f} |")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        circuit = circuit_rows()
+        resistors, varicaps = device_rows()
+    except RecordError as error:
+        print(f"no record written: {error}", file=sys.stderr)
+        return 1
+    logs = [run_folder(bench, corner) / "run.log" for bench in (CIRCUIT_BENCH, DEVICE_BENCH) for corner in CORNERS]
+    finished = datetime.fromtimestamp(max(log.stat().st_mtime for log in logs), timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    RECORD.write_text(render(circuit, resistors, varicaps, finished))
+    print(f"wrote {RECORD.relative_to(ROOT)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
