@@ -140,13 +140,13 @@ MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 model-codes: venv
 	mkdir -p build/model-codes
 	for code in 0 15; do for corner in $(MODEL_CORNERS); do echo "$$code $$corner"; done; done | \
-	  xargs -P 3 -n 2 sh -c 'signoff sim tools/model_runs.toml model -D part=code$$0_$$1 -D args="--code $$0" --corner $$1 > build/model-codes/code$$0_$$1.log 2>&1 || true'
+	  xargs -P 3 -n 2 sh -c 'signoff sim tools/model_runs.toml model -D part=code$$0_$$1 -D args="--codes $$0" --corner $$1 > build/model-codes/code$$0_$$1.log 2>&1 || true'
 	$(PYTHON) tools/record_model.py runs/model_codes.md --command "make model-codes" \
 	  $(foreach code,0 15,$(foreach corner,$(MODEL_CORNERS),build/signoff/model_code$(code)_$(corner).sim.model/spec/model/$(corner)))
 
 # kicks of zero charge at code 15, beside a normal train that gives each node's q_max
 model-null: venv
-	signoff sim tools/model_runs.toml model -D part=null -D 'args=--code 15 --null' --corner tt | tee build/model-null.log
+	{ signoff sim tools/model_runs.toml model -D part=null -D 'args=--codes 15 --null' --corner tt || true; } | tee build/model-null.log
 	$(PYTHON) tools/record_model.py runs/model_null.md --command "make model-null" \
 	  build/signoff/model_null.sim.model/spec/model/tt
 
@@ -156,8 +156,8 @@ xfmr-q: venv layout
 	git ls-files -z | xargs -0 cp --parents -t build/xfmrq
 	cp -r build/layout build/xfmrq/build/layout
 	cd build/xfmrq && patch -p1 < tools/xfmr_low_q.patch
-	cd build/xfmrq && signoff sim tools/model_runs.toml model -D part=lowq -D 'args=--code 0' --corner ss_hot | tee ../xfmrq-model.log
-	cd build/xfmrq && signoff sim tools/model_runs.toml startup -D part=lowq --corner ss_hot | tee ../xfmrq-startup.log
+	cd build/xfmrq && { signoff sim tools/model_runs.toml model -D part=lowq -D 'args=--codes 0' --corner ss_hot || true; } | tee ../xfmrq-model.log
+	cd build/xfmrq && { signoff sim tools/model_runs.toml startup -D part=lowq --corner ss_hot --samples 0 || true; } | tee ../xfmrq-startup.log
 	$(PYTHON) tools/record_model.py runs/xfmr_q.md --command "make xfmr-q" \
 	  --note "Both transformer windings at 20 % lower Q (tools/xfmr_low_q.patch, applied to a copy of the project), ss_hot, code 0. The start-up bench on the same copy printed: $$(grep '^row startup' build/xfmrq-startup.log | tr '\n' ' ')" \
 	  build/xfmrq/build/signoff/model_lowq.sim.model/spec/model/ss_hot

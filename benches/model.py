@@ -31,7 +31,6 @@ KICKS = 16
 KICK_WIDTH = 10e-12
 KICK_CHARGE = {"dp": 6e-15, "gp": 12e-15, "pgp": 8e-15}
 KICK_NODES = {"dp": "xdut.dp", "gp": "xdut.gp", "pgp": "xdut.xpair.pgp"}
-PAIRS = {"dp": ("xdut.dp", "xdut.dn"), "gp": ("xdut.gp", "xdut.gn"), "pgp": ("xdut.xpair.pgp", "xdut.xpair.pgn")}
 KICK_SPACING = 3e-9
 SETTLE = 90e-9
 DRIFT_WINDOW = 15e-9
@@ -117,7 +116,7 @@ def window_mean(time, values, start, stop):
 # runs from the powered dc point, for the presets, Kvco and the transistors' frequency
 
 def preruns(workdir, code, codes):
-    runs = [(code, VTUNE, "pre_mid"), (code, VTUNE + VTUNE_STEP, "pre_tune")]
+    runs = [(code, VTUNE, f"pre_code{code}"), (code, VTUNE + VTUNE_STEP, "pre_tune")]
     runs += [(other, VTUNE, f"pre_code{other}") for other in codes if other != code]
     control = []
     saved = sorted(set(HELD_AT_DC + HELD_RUNNING + COMMON_MODE_HELD))
@@ -197,10 +196,6 @@ def main_run(workdir, code, preset, period, scale, name):
     control += ["save " + " ".join(saved), f"tran {STEP} {stop:.6e} 0 {STEP}", f"write {name}.raw"]
     simulate(workdir, name, netlist, control)
     return rawfile.read(workdir / f"{name}.raw"), kicks, (train_end, bias_step, head_step, stop)
-
-
-def drift_before(time, signal, start, stop):
-    return waveform.frequency_drift(time, signal, start, stop)
 
 
 def node_capacitance(time, values, kicks, charge, period):
@@ -419,7 +414,7 @@ def settled_main(workdir, code, preset, period, scale, name):
         vectors, kicks, marks = main_run(workdir, code, preset, period, scale, name)
         time = rawfile.vector(vectors, "time")
         first = min(times[0] for times in kicks.values())
-        drift = drift_before(time, differential(vectors), first - DRIFT_WINDOW, first - KICK_WIDTH)
+        drift = waveform.frequency_drift(time, differential(vectors), first - DRIFT_WINDOW, first - KICK_WIDTH)
         if abs(drift) < DRIFT_LIMIT:
             return vectors, kicks, marks, drift
         print(f"# settling attempt {attempt + 1}: drift {drift * 1e-15:.5f} MHz/ns before the kicks", file=sys.stderr)
@@ -427,31 +422,21 @@ def settled_main(workdir, code, preset, period, scale, name):
     raise ModelError(f"the carrier still drifts {drift * 1e-15:.5f} MHz/ns before the kicks")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--code", type=int, default=8)
-    parser.add_argument("--null", action="store_true", help="also run the train with kicks of zero charge")
-    args = parser.parse_args()
-    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    code = args.code
-    compared = (0, 8, 15)
-
-    checked = compared if code in compared else compared + (code,)
-    pre = preruns(workdir, code, checked)
-    f_code = pre["pre_mid"]["f"]
-    kvco = (pre["pre_tune"]["f"] - f_code) / VTUNE_STEP
-    period = 1 / f_code
-    preset = presets(pre["pre_mid"])
-
-    vectors, kicks, marks, drift = settled_main(workdir, code, preset, period, 1.0, "main")
+def estimate(workdir, code, pre, kvco, slow_bias, slow_wells, scale=1.0, name="main"):
+    """Phase noise and sensitivities of one code, printed with the code in each name."""
+    start = pre[f"pre_code{code}"]
+    period = 1 / start["f"]
+    vectors, kicks, marks, drift = settled_main(workdir, code, presets(start), period, scale, f"{name}_code{code}")
     train_end, bias_step, head_step, stop = marks
     time = rawfile.vector(vectors, "time")
     signal = differential(vectors)
     first = min(times[0] for times in kicks.values())
     carrier = window_frequency(time, signal, first - DRIFT_WINDOW, first - KICK_WIDTH)
-    print(f"model_drift_mhz_per_ns = {drift * 1e-15:.6f}")
+    figures = {"drift_mhz_per_ns": drift * 1e-15, "carrier": carrier}
 
-    found = sensitivities(vectors, kicks, bias_step, period, 1.0)
+    found = sensitivities(vectors, kicks, bias_step, period, scale)
+    if scale == 0:
+        return figures, found
     isfs, gammas, samples = {}, {}, []
     for node, result in found.items():
         model = isf.Isf(result["phases"], result["per_charge"])
@@ -460,13 +445,16 @@ def main():
         capacitance = node_capacitance(time, values, kicks[node], KICK_CHARGE[node], period)
         window = (time > first - 5 * period) & (time < first)
         q_max = capacitance * 0.5 * np.ptp(values[window])
-        gammas[node] = (model.dc * q_max, model.rms * q_max, q_max, result["recovery"], result["residual"])
+        gammas[node] = q_max
+        figures.update({f"gamma_dc_{node}": model.dc * q_max, f"gamma_rms_{node}": model.rms * q_max,
+                        f"q_max_{node}_fc": q_max * 1e15, f"recovery_{node}_ns": result["recovery"] * 1e9,
+                        f"crossing_residual_{node}_fs": result["residual"] * 1e15})
         samples.extend((node, phase, value * q_max) for phase, value in zip(result["phases"], result["per_charge"]))
-    with open(workdir / "isf.csv", "w") as handle:
+    with open(workdir / f"isf_code{code}.csv", "w") as handle:
         handle.write("node,phase_rad,gamma\n")
         handle.writelines(f"{node},{phase:.5f},{gamma:.6f}\n" for node, phase, gamma in samples)
 
-    # slow nodes: settled frequency change after each step, against the trend before it
+    # slow nodes: settled frequency change after each step, with a single pole fitted
     def settled_change(step_time, settle):
         change, _ = isf.settled_change(time, signal, step_time, step_time - QUIET + 1e-9,
                                        step_time + settle + STEP_WINDOW)
@@ -477,88 +465,106 @@ def main():
     bias_volts = (window_mean(time, common, bias_step + BIAS_SETTLE, bias_step + BIAS_SETTLE + STEP_WINDOW)
                   - window_mean(time, common, bias_step - QUIET + 1e-9, bias_step))
     k_bias = bias_change / bias_volts
-    head_change = settled_change(head_step, HEAD_SETTLE)
-    k_head = head_change / HEAD_STEP
+    k_head = settled_change(head_step, HEAD_SETTLE) / HEAD_STEP
 
     points = phase_points(vectors, first, period)
     low = noise_run(workdir, code, vectors, points, carrier)
     fast, fast_blocks = fast_node_noise(workdir, PHASES, carrier, low, isfs)
 
-    def in_block(*blocks):
-        return lambda name: noise.block(name) in blocks
-
-    bias_white, bias_flicker = slow_density(workdir / "slow_bias.raw", in_block("xpair"))
-    well_white, well_flicker = 0.0, 0.0
-    for well in ("well_d", "well_g"):
-        w, b = slow_density(workdir / f"slow_{well}.raw", in_block("xvaractor"))
-        well_white, well_flicker = well_white + w, well_flicker + b
-    loop_white, loop_flicker = slow_density(workdir / "slow_tune.raw", lambda name: noise.block(name) == "")
-    # the head's current into the forced vtop, read at the two low octaves
+    # the head's current into the held vtop, read at the two low octaves
     frequency, generators = noise.generators(workdir / "noise_vtop.raw")
     head_white, head_flicker = 0.0, 0.0
-    for name, density in generators.items():
-        if noise.block(name) == "xbias":
+    for generator, density in generators.items():
+        if noise.block(generator) == "xbias":
             b, w = phase_noise.split_flicker(noise.at(frequency, density, low), noise.at(frequency, density, 2 * low),
                                              low, 2 * low)
             head_white, head_flicker = head_white + w, head_flicker + b
 
-    slow = {
-        "bias": (k_bias, bias_white, bias_flicker),
-        "vtop": (k_head, head_white, head_flicker),
-        "vtune": (kvco, well_white, well_flicker),
-    }
-    contributions = {}
-    for node, (d, c) in fast.items():
-        # dn, gn and pgn are held as ports of their own, so each name covers both sides
-        contributions[node] = (d, c)
+    slow = {"bias": (k_bias,) + slow_bias, "vtop": (k_head, head_white, head_flicker), "vtune": (kvco,) + slow_wells}
+    contributions = dict(fast)
     for node, (k, white, flicker) in slow.items():
         contributions[node] = (phase_noise.slow_diffusion(k, white), phase_noise.slow_flicker_weight_squared(k, flicker))
-
     diffusion = sum(d for d, _ in contributions.values())
     weight = sum(c for _, c in contributions.values())
     level = phase_noise.spectrum(diffusion, weight, OFFSET)
-    corner_hz = phase_noise.corner(diffusion, weight)
+    figures.update({"pn_1mhz_dbc": phase_noise.dbc(level), "corner_khz": phase_noise.corner(diffusion, weight) / 1e3,
+                    "diffusion_rad2_per_s": diffusion, "flicker_weight_rad2_per_s2": weight,
+                    "df_di_head_mhz_per_ma": k_head / 1e9, "df_dv_pmos_bias_mhz_per_v": k_bias / 1e6})
+    for node, (d, c) in contributions.items():
+        figures[f"share_{node}_pct"] = 100 * phase_noise.spectrum(d, c, OFFSET) / level
+        figures[f"corner_part_{node}_khz"] = c / (2 * diffusion) / 1e3
+    for block, (d, c) in sorted(fast_blocks.items()):
+        figures[f"share_fast_{block}_pct"] = 100 * phase_noise.spectrum(d, c, OFFSET) / level
+    return figures, found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--codes", type=int, nargs="+", default=[8])
+    parser.add_argument("--null", action="store_true", help="also run the train with kicks of zero charge")
+    args = parser.parse_args()
+    workdir = Path(os.environ.get("SIGNOFF_DIR", "."))
+    codes = args.codes
+    compared = (0, 8, 15)
+    checked = tuple(sorted(set(compared) | set(codes)))
+
+    pre = preruns(workdir, codes[0], checked)
+    kvco = (pre["pre_tune"]["f"] - pre[f"pre_code{codes[0]}"]["f"]) / VTUNE_STEP
+
+    # the slow nodes' own densities at the dc point of the first code
+    def in_block(*blocks):
+        return lambda generator: noise.block(generator) in blocks
+
+    slow_bias = slow_density(workdir / "slow_bias.raw", in_block("xpair"))
+    slow_wells = tuple(map(sum, zip(*(slow_density(workdir / f"slow_{well}.raw", in_block("xvaractor"))
+                                     for well in ("well_d", "well_g")))))
+    loop_white, loop_flicker = slow_density(workdir / "slow_tune.raw", lambda generator: noise.block(generator) == "")
     loop = phase_noise.spectrum(phase_noise.slow_diffusion(kvco, loop_white),
                                 phase_noise.slow_flicker_weight_squared(kvco, loop_flicker), OFFSET)
 
-    f_transistors = {c: (carrier if c == code else pre[f"pre_code{c}"]["f"]) for c in checked}
-    f_model = tank_frequencies(workdir, sorted(f_transistors))
-    errors = {c: 100 * abs(f_model[c] / f_transistors[c] - 1) for c in f_transistors}
+    results = {}
+    for code in codes:
+        results[code], _ = estimate(workdir, code, pre, kvco, slow_bias, slow_wells)
 
-    print(f"model_code = {code}")
-    print(f"pn_1mhz_dbc = {phase_noise.dbc(level):.2f}")
-    print(f"corner_khz = {corner_hz / 1e3:.1f}")
-    for c in sorted(errors):
+    f_transistors = {c: pre[f"pre_code{c}"]["f"] for c in compared}
+    for code in codes:
+        if code in compared:
+            f_transistors[code] = results[code]["carrier"]
+    f_model = tank_frequencies(workdir, compared)
+    errors = {c: 100 * abs(f_model[c] / f_transistors[c] - 1) for c in compared}
+
+    worst = max(codes, key=lambda c: results[c]["pn_1mhz_dbc"])
+    print(f"model_code = {codes[0]}")
+    print(f"model_codes = {len(codes)}")
+    print(f"pn_1mhz_dbc = {max(r['pn_1mhz_dbc'] for r in results.values()):.2f}")
+    print(f"corner_khz = {max(r['corner_khz'] for r in results.values()):.1f}")
+    print(f"f_error_pct = {max(errors.values()):.3f}")
+    print(f"worst_code = {worst}")
+    for c in compared:
         print(f"f_transistors_code{c}_ghz = {f_transistors[c] / 1e9:.4f}")
         print(f"f_model_code{c}_ghz = {f_model[c] / 1e9:.4f}")
-    print(f"f_error_pct = {max(errors.values()):.3f}")
-    print(f"diffusion_rad2_per_s = {diffusion:.4g}")
-    print(f"flicker_weight_rad2_per_s2 = {weight:.4g}")
-    for node, (dc, rms, q_max, recovery, residual) in gammas.items():
-        print(f"gamma_dc_{node} = {dc:.4f}")
-        print(f"gamma_rms_{node} = {rms:.4f}")
-        print(f"q_max_{node}_fc = {q_max * 1e15:.1f}")
-        print(f"recovery_{node}_ns = {recovery * 1e9:.3f}")
-        print(f"crossing_residual_{node}_fs = {residual * 1e15:.2f}")
-    for node, (d, c) in contributions.items():
-        share = phase_noise.spectrum(d, c, OFFSET) / level
-        print(f"share_{node}_pct = {100 * share:.1f}")
-    for block, (d, c) in sorted(fast_blocks.items()):
-        share = phase_noise.spectrum(d, c, OFFSET) / level
-        print(f"share_fast_{block}_pct = {100 * share:.1f}")
-    for node, (d, c) in contributions.items():
-        print(f"corner_part_{node}_khz = {c / (2 * diffusion) / 1e3:.1f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"df_di_head_mhz_per_ma = {k_head / 1e9:.3f}")
-    print(f"df_dv_pmos_bias_mhz_per_v = {k_bias / 1e6:.2f}")
     print(f"loop_filter_pn_1mhz_dbc = {phase_noise.dbc(loop):.2f}")
+    for index, code in enumerate(codes):
+        # the first code's figures also go unsuffixed, for its ISF and spectrum records
+        suffixes = [f"_code{code}"] + ([""] if index == 0 else [])
+        for name, value in results[code].items():
+            if name in ("carrier",):
+                continue
+            for suffix in suffixes:
+                unit = re.search(r"_(pct|dbc|khz|ns|fs|fc|mhz_per_ma|mhz_per_v|mhz_per_ns|rad2_per_s|rad2_per_s2)$", name)
+                label = (name[:unit.start()] + suffix + name[unit.start():]) if unit else name + suffix
+                if suffix == "" and name in ("pn_1mhz_dbc", "corner_khz"):
+                    label = name.replace("_dbc", "_first_dbc").replace("_khz", "_first_khz")
+                print(f"{label} = {value:.6g}")
+    (workdir / "isf.csv").write_text((workdir / f"isf_code{codes[0]}.csv").read_text())
 
     if args.null:
-        null_vectors, null_kicks, null_marks, _ = settled_main(workdir, code, preset, period, 0.0, "null")
-        null = sensitivities(null_vectors, null_kicks, null_marks[1], period, 0.0)
+        gammas = {node: results[codes[0]][f"q_max_{node}_fc"] * 1e-15 for node in KICK_NODES}
+        _, null = estimate(workdir, codes[0], pre, kvco, slow_bias, slow_wells, scale=0.0, name="null")
         for node, result in null.items():
             model = isf.Isf(result["phases"], result["per_charge"])
-            print(f"null_gamma_dc_{node} = {model.dc * gammas[node][2]:.5f}")
+            print(f"null_gamma_dc_{node} = {model.dc * gammas[node]:.5f}")
     return 0
 
 

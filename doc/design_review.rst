@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3. R1 and R2 were then worked through with the first circuits, and R3 waits for the model. After the first circuit, the revised pair bias was reviewed (R2-1 to R2-5, with M1 to M6 found by running the landed project), and the concrete bias network and common-mode damping were reviewed once more before they were built (R3-1 to R3-7). The bank resize for the extracted core and the plate pull-downs were reviewed before they were built (R4-1). Every test or run named below exists in the project unless it is listed as pending.
+The plan was reviewed twice before any circuit existed, each time by reading and hand calculation against the specification, with no circuit simulation. The first round found findings 1 to 10, and the plan was fixed for them. The second round found cases R1 to R3. R1 and R2 were then worked through with the first circuits, and R3 with the model. After the first circuit, the revised pair bias was reviewed (R2-1 to R2-5, with M1 to M6 found by running the landed project), and the concrete bias network and common-mode damping were reviewed once more before they were built (R3-1 to R3-7). The bank resize for the extracted core and the plate pull-downs were reviewed before they were built (R4-1). Every test or run named below exists in the project unless it is listed as pending.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ The plan was reviewed twice before any circuit existed, each time by reading and
    * - 3
      - The pair's Cgd (about 16 fF per gate node) bridges the windings, raises ωH/ω0 by 3 to 5 % and moves a two-capacitor model's frequency by about 1 %.
      - serious
-     - X is centred with the real pair in the tank bench, whose matrix carries the bridge. The model row waits for the model.
-     - aux rows; model_frequency (pending)
+     - X is centred with the real pair in the tank bench, whose matrix carries the bridge. The model's own frequency comes from the same block simulations, with the bridge, at codes 0, 8 and 15.
+     - aux rows; model_frequency (model bench, 0.82 % at tt)
    * - 4
      - An off bank switch with plates returned to vdd sees up to 2.08 V across gate and drain; with plates returned to ground the gate-side junctions forward-bias on every negative peak.
      - serious
@@ -45,13 +45,13 @@ The plan was reviewed twice before any circuit existed, each time by reading and
    * - 7
      - The head source's noise reaches the tank unfiltered, and a filter slow enough for the flicker band breaks start-up.
      - serious
-     - To be counted in the model, with an ISF at vtop.
-     - pending with the model (flicker_corner, pn_1mhz)
+     - The model counts the head as a slow node: a 50 uA step at vtop in the kick run gives df/dI (-48 MHz/mA at tt), and the head's current noise comes from .noise with vtop held. The head's noise then made 83 % of the level at 1 MHz, so the mirror's channel length went from 0.5 to 2 um (doc/notes/head-mirror-noise.md). A slower filter was not tried, because it breaks start-up.
+     - rows flicker_corner and pn_1mhz (model bench, which prints df_di_head_mhz_per_ma and share_vtop_pct); runs/model_attempts.md
    * - 8
      - 129 separate injection runs would cost about 16 CPU-minutes a corner.
      - serious
-     - One transient per injection node in the model. The CPU time of each bench is recorded.
-     - runs/cpu_time.md; the model's own time is pending with the model
+     - One transient carries all 48 kicks (16 at each fast node) and the slow-node steps, and needs no reference run, because the phase steps are read against the run's own crossings. The .noise runs at 16 operating points are separate and cheap.
+     - runs/cpu_time.md (the model bench's CPU time at each corner of the CI run)
    * - 9
      - The pushing bench with vtune at vdd/2 adds about 50 MHz/V.
      - minor
@@ -60,8 +60,8 @@ The plan was reviewed twice before any circuit existed, each time by reading and
    * - 10
      - The lumped transformer has no temperature dependence.
      - minor
-     - None in the design, because the specification defines the transformer by its Q alone. A sensitivity run with both Q 20 % lower waits for the model.
-     - pending with the model
+     - None in the design, because the specification defines the transformer by its Q alone. A sensitivity run with both Q 20 % lower is recorded for the datasheet.
+     - ``make xfmr-q``, recorded in runs/xfmr_q.md (model and start-up at ss_hot, code 0)
    * - R1
      - The varactor on the drain winding alone has little leverage, and tuning towards either end of vtune pulls the upper resonance off 3f0 (ratios of 2.84 and 3.23 at the ends of the fine range on a lumped tank).
      - serious
@@ -75,8 +75,8 @@ The plan was reviewed twice before any circuit existed, each time by reading and
    * - R3
      - Phase noise and the 1/f^3 corner are judged at code 8 only, where the PMOS-to-NMOS ratio nulls the ISF's DC term.
      - serious
-     - The model, when it is built, runs at codes 0, 8 and 15 at each corner and reports the worst to the existing rows.
-     - pending with the model
+     - The model bench runs code 8, and ``make model-codes`` runs codes 0 and 15 at every corner for the datasheet, which reports the worst code.
+     - runs/model_codes.md
 
 Revised pair bias
 -----------------
@@ -105,18 +105,18 @@ At ss_cold codes 0 to 8 of the first circuit did not start, because the joined c
    * - R2-3
      - A kick train misreads the slow nodes (bias tap, vtop, vtune).
      - serious
-     - Slow nodes enter the model through stepped sensitivities.
-     - pending with the model
+     - The PMOS bias and the head enter the model through current steps in the kick run, read as settled frequency changes with a single pole fitted, and vtune through Kvco from two runs 50 mV apart. Their densities come from .noise. The PMOS gate's kicks keep only their fast part, since its slow part is the bias node's.
+     - tests/test_isf.py (a node with a known 10 ns pole is read within 3 %, where a 4 ns wait reads a third of it); the model bench prints kvco_mhz_per_v, df_dv_pmos_bias_mhz_per_v and loop_filter_pn_1mhz_dbc
    * - R2-4
      - The bank plates drift after the supply ramp, so a frequency window and the model's kicks see a moving carrier.
      - serious
      - The tuning and pushing benches start from the powered DC point, where the plates and the PMOS bias begin at their DC values, and print their drift. The swing still moves the plates (R3-2).
-     - drift_codeN_mhz_per_ns and drift_max_mhz_per_ns (tuning), drift_supplyN_mhz_per_ns (pushing); the model's threshold is pending with the model
+     - drift_codeN_mhz_per_ns and drift_max_mhz_per_ns (tuning), drift_supplyN_mhz_per_ns (pushing); the model bench presets the plates, wells and bias nodes from a short run, waits 90 ns, prints model_drift_mhz_per_ns and stops if it is not below 0.001 MHz/ns after a second, longer wait; ``make model-null`` records the zero-charge kicks at code 15 in runs/model_null.md
    * - R2-5
      - The model's run costs more than its CPU budget.
      - minor
-     - Waits for the model.
-     - pending with the model
+     - The model starts from the powered DC point with its nodes preset and one start kick, keeps the slow nodes out of the kick train, and runs 16 kicks a node 3 ns apart.
+     - runs/cpu_time.md (the model bench's CPU time at each corner)
    * - M1
      - ``make sim`` printed nothing, because it parsed the first line of ``signoff sim``, which is cut after 20 figures.
      - serious
@@ -125,8 +125,8 @@ At ss_cold codes 0 to 8 of the first circuit did not start, because the joined c
    * - M2
      - The start-up bench's .noise reads about three times more at the hot corners, for a reason not found.
      - serious
-     - Not examined yet. The start-up bench still sizes its noise from .noise of the unpowered circuit, now at one drain.
-     - pending with the model
+     - The excess comes from the varicap's accumulation-layer noise, which the kit's model takes from the zero-bias conductance with a mobility exponent of 40 in temperature. The benches that use .noise set racnoise 2 on both varicap groups, which brings .noise within 1 % of 4kT Re(Y) at every corner (doc/notes/varicap-noise-hot.md). The rhigh and rppd resistors make thermal and flicker noise in .noise.
+     - ``make noise-sources``, recorded in runs/noise_sources.md
    * - M3
      - A code step while the oscillator runs let the plates half-conduct and dropped or stopped the oscillation.
      - serious
@@ -141,7 +141,7 @@ At ss_cold codes 0 to 8 of the first circuit did not start, because the joined c
      - The raw ISF is flat over the bottom of the drain wave but not over the top, where the PMOS conducts.
      - serious
      - The tuning bench prints the drain's rise-to-fall slew ratio and the shares of a period near its top and bottom at codes 0, 8 and 15. The capacitor on the drain tap (R3-1) was chosen with them in view.
-     - slew_ratio_codeN, top_flat_codeN and bottom_flat_codeN (tuning); flicker_corner pending with the model
+     - slew_ratio_codeN, top_flat_codeN and bottom_flat_codeN (tuning); row flicker_corner (model bench, which prints Γdc and Γrms at dp, gp and the PMOS gate); tests/test_isf.py (a sine and a symmetric square give no DC term, edge asymmetry gives its DC term with the right sign in both orders)
    * - M6
      - With the centre taps joined, the drains' common mode rings at about 9 GHz whenever the differential mode is small.
      - serious
@@ -170,18 +170,18 @@ The concrete circuit was then reviewed before it was built, with one-off simulat
    * - R3-2
      - Starting from the powered DC point does not settle the plates, because the swing moves them (about 120 ns). The carrier still drifts 0.01 MHz/ns, which the model's kicks cannot accept.
      - serious for the model, minor for the frequency rows
-     - The drift is printed (0.015 to 0.04 MHz/ns at 60 to 80 ns on the schematic). Presets in oscillation or a faster plate bias wait for the model.
-     - drift figures of the tuning and pushing benches; pending with the model
+     - The drift is printed (0.015 to 0.04 MHz/ns at 60 to 80 ns on the schematic). The model presets the drains and gates at their running common mode and the plates at their DC bias, so the swing finds the plates where they settle, and waits 90 ns: the drift before its kicks is 0.0004 MHz/ns or less at tt.
+     - drift figures of the tuning and pushing benches; model_drift_mhz_per_ns (model bench)
    * - R3-3
      - The drains' top reached vtop at ff_cold and ff_hot, code 15, with the taps apart and no drain-tap capacitor.
      - serious
      - With the drain-tap capacitor the drains' top stays below vtop at four corners, but at ff_hot it rises 2.3 to 2.7 mV above it at codes 3, 7 and 15 (CI run of commit b879829). The drains are voltage-limited at the top of the wave at the fast corners. The budget miss is listed in the pending list, and the model must judge what it does to the 1/f^3 corner.
-     - vtop_minus_drain_top_codeN_v (tuning); flicker_corner pending with the model
+     - vtop_minus_drain_top_codeN_v (tuning); row flicker_corner (148 to 155 kHz on the model at the five corners)
    * - R3-4
      - The bias network's thermal noise, with about 150 MHz/V from the PMOS gates, is about -116 dBc/Hz at 1 MHz by itself.
      - serious
-     - None yet. The model must count the tap and both gate resistors as slow nodes. A lower network resistance costs bias current and gate-winding Q.
-     - pn_1mhz, pending with the model
+     - The model counts the divider and both gate resistors through the PMOS gates' common mode, stepped in the kick run (about 100 MHz/V). The bias network makes 8 to 10 % of the level at 1 MHz, about -121 dBc/Hz alone at tt.
+     - pn_1mhz (model bench, share_bias_pct)
    * - R3-5
      - The MOS shares of CD and CG cannot be brought within 3 points without breaking the frequency rows, and about 30 % of the ff_cold shift of the upper-resonance ratio does not follow the MIM corner.
      - serious
@@ -195,8 +195,8 @@ The concrete circuit was then reviewed before it was built, with one-off simulat
    * - R3-7
      - Separating the taps moves the carrier by -0.23 % (tt, code 8), which the tank bench, with its taps on a fixed source, cannot see.
      - minor
-     - Counted against the model row when the model is built.
-     - model_frequency, pending with the model
+     - Counted against the model row. The model's frequency is 0.82 % above the transistors' at code 0, 0.18 % at code 8 and 0.40 % at code 15 at tt.
+     - model_frequency (model bench)
 
 Bank resize for the extracted core and plate pull-downs
 -------------------------------------------------------

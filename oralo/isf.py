@@ -60,9 +60,15 @@ def phase_steps(times, kinds, kicks, start=None):
         target = times[keep]
         if matrix.shape[0] < 2 * matrix.shape[1]:
             raise waveform.MeasureError("too few crossings for the kicks")
-        solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+        # columns scaled to unit length, so the rank test does not depend on their units
+        norms = np.linalg.norm(matrix, axis=0)
+        if np.any(norms == 0):
+            continue
+        scaled, _, rank, _ = np.linalg.lstsq(matrix / norms, target - target[0], rcond=1e-12)
         if rank < matrix.shape[1]:
             continue
+        solution = scaled / norms
+        solution[0] += target[0]
         residual = float(np.sqrt(np.mean((matrix @ solution - target) ** 2)))
         if best is None or residual < best[0]:
             best = (residual, recovery, solution)
