@@ -227,7 +227,7 @@ def sensitivities(vectors, kicks, window_end, period, scale):
         # the window opens half a spacing before the earliest kick fitted, so each kick has crossings on both sides
         select = (times > first - 3.5 * spacing) & (times < last + spacing)
         all_kicks = np.concatenate(list(kicks.values()))
-        nearby = all_kicks[(all_kicks > first - 3.2 * spacing) & (all_kicks < last + spacing)]
+        nearby = all_kicks[(all_kicks > first - 3.2 * spacing) & (all_kicks < last + 0.5 * spacing)]
         steps, recovery, residual, fitted_period = isf.phase_steps(times[select], kinds[select], nearby)
         own = np.isin(nearby, kick_times)
         phases = isf.kick_phases(times, kinds, kick_times + KICK_WIDTH / 2, fitted_period)

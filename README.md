@@ -76,10 +76,21 @@ The project needs ngspice 45, Magic 8.3, Netgen and KLayout, the IHP SG13G2 kit 
 | `make codestep` | steps the code 7 to 8, 8 to 7, 0 to 15 and 15 to 0 in the running oscillator at tt and writes runs/codestep.md |
 | `make crossings` | runs the tuning, startup, common-mode, tank and pair benches at the crossings of the specification's ranges in tools/crossings.toml |
 | `make plots` | redraws the layout plots under doc/layout |
+| `make tuning-curves` | runs every code over vtune 0.1 to 1.0 V at tt, and codes 7 and 8 at the other corners, and writes runs/tuning_curves.md and .csv |
+| `make model-codes` | runs the model at codes 0 and 15 at every corner and writes runs/model_codes.md |
+| `make model-null` | runs the model's kick train with zero charge at code 15 beside a normal one and writes runs/model_null.md |
+| `make xfmr-q` | runs the model and the start-up bench at ss_hot, code 0, on a copy with both transformer Q 20 % lower, and writes runs/xfmr_q.md |
+| `make mismatch` | runs 32 mismatch samples of the start-up bench at ss_cold, code 0, and of the tank bench at tt, and 8 of the model at tt, and writes runs/mismatch.md |
+| `make noise-sources` | finds each device's share of the unpowered tank's .noise at every corner and checks the poly resistors' noise, and writes runs/noise_sources.md |
+| `make datasheet` | redraws the datasheet's plots under doc/datasheet from the records under runs/ |
 
-`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times) and runs/signoff_table.md from the run's output. The planted faults are `gate_winding_inductance` in signoff/oralo.toml, which gives the gate winding the drain winding's inductance and must fail the least upper-resonance ratio, `joined_centre_taps` in the same file, which wires the gate winding's tap to the drain winding's and is meant to fail the common-mode row, and `pair_coupling_mim_size` in signoff/oralo_pair.toml, which draws the coupling MIMs 15 um square and must fail LVS. Since the bank's plate pull-downs damp the common mode as well, `joined_centre_taps` passes the common-mode row, and it stands in `signoff/pending` as a listed miss.
+`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times), runs/signoff_table.md, and the model's runs/model.md, runs/model_spectrum.csv and runs/model_isf.csv from the run's output. The planted faults are `gate_winding_inductance` in signoff/oralo.toml, which gives the gate winding the drain winding's inductance and must fail the least upper-resonance ratio, `joined_centre_taps` in the same file, which wires the gate winding's tap to the drain winding's and is meant to fail the common-mode row, and `pair_coupling_mim_size` in signoff/oralo_pair.toml, which draws the coupling MIMs 15 um square and must fail LVS. Since the bank's plate pull-downs damp the common mode as well, `joined_centre_taps` passes the common-mode row, and it stands in `signoff/pending` as a listed miss.
 
 The phase-noise model, the datasheet, the fault that must move a model figure and the transformer-Q run are not built yet. They stand in `signoff/pending` with their reasons, beside the two budget misses and the missed fault.
+
+## Phase-noise model
+
+The model (`benches/model.py`, with `oralo/isf.py`, `oralo/phase_noise.py` and `oralo/noise.py`) estimates the phase noise at 1 MHz and the 1/f^3 corner from the extracted core, with no trim. At each corner it first runs the oscillator for 30 ns from the powered DC point at codes 0, 8 and 15 and at vtune 0.65 V, which gives the transistors' frequencies, Kvco and the presets. For each modelled code one transient then starts with the drains and gates at their running common mode and the bank plates, wells and PMOS bias preset, waits until the carrier drifts less than 0.001 MHz/ns (printed), and carries 16 charge kicks of a few per cent of q_max at each fast node (dp, gp and the PMOS gate), 3 ns apart at stepped phases. Every kick's lasting phase step comes from one least-squares fit of the run's own zero crossings, with the drift and each kick's amplitude recovery fitted out, and gives the ISF as a Fourier series. The same run then steps a current into the PMOS bias and into vtop, and the settled frequency changes give the slow nodes' sensitivities. `.noise` at 16 operating points along one cycle, with the fast nodes and vtop held, gives every generator's density into each node and the cross densities between the nodes of a winding, at the carrier and at two low octaves that split off the 1/f part. The phase diffusion D is the sum over generators of half the period mean of h·X·h, L(f) is the Lorentzian of D plus the 1/f^3 part (amplitude-to-phase noise reference, Section 2.4), and the corner is where the two meet. The model's own frequency comes from the tank bench's block simulations at the same corner, solved with the transformer's inductance matrix, and is compared with the transistors at codes 0, 8 and 15. The tests under tests/test_isf.py and tests/test_phase_noise.py check the fit and the equations on signals with known answers.
 
 ## Benches
 
@@ -89,11 +100,12 @@ The phase-noise model, the datasheet, the fault that must move a model figure an
 | startup | deck, `benches/startup.sp` | codes 0 and 15 from the start of a 10 ns supply ramp, with the tank's thermal noise injected into each drain as independent seeded random currents, held 50 ps a sample and sized from `.noise` at one drain at the code's carrier frequency, so both the differential and the common mode are seeded |
 | pushing | deck, `benches/pushing.sp` | code 8 at 1.08, 1.20 and 1.32 V with vtune held at 0.6 V |
 | common_mode | deck, `benches/common_mode.sp` | codes 0 and 15, equal 10 fC kicks into both drains with no differential seed; the common-mode envelope is fitted while the differential mode is still small |
+| model | command, `benches/model.py` | the phase-noise model at codes 8, 0 and 15, described below; the rows take the worst code |
 | tank | command, `benches/tank.py` | each block driven with the running swings at 2.45 GHz, its fundamental charge turned into the tank's capacitance matrix, and both resonances solved with the transformer's inductance matrix at all 16 codes and three vtune settings. A second run of every block with the kit's MIM and wiring capacitance 5 % higher gives each winding's MOS share at codes 0, 8 and 15 |
 
 The tuning, pushing and common-mode decks start from the powered DC point, so the bank plates and the PMOS bias begin at their DC values, and a 50 uA, 200 ps current kick at 1 ns starts the oscillation. Tuning and pushing measure over 60 to 80 ns. The swing still moves the bank plates, so the frequency drifts 0.02 to 0.04 MHz/ns over that window (printed). The startup deck keeps the supply ramp and the real settling, and starts from the injected noise alone.
 
-The `.noise` that sizes the start-up noise runs at the deck's operating point at t = 0, where the supply is still off, so it is the noise of the unpowered circuit. It reads 12.5 to 17.9 pA/√Hz at tt, ss_cold and ff_cold and 29 to 66 pA/√Hz at ss_hot and ff_hot. Why the unpowered circuit is that much noisier when hot was not examined, and a larger injected noise shortens the growth from noise, so the start-up times at the hot corners may be optimistic by a few nanoseconds.
+The `.noise` that sizes the start-up noise runs at the deck's operating point at t = 0, where the supply is still off, so it is the noise of the unpowered circuit. With the kit's default the varicap's accumulation-layer noise is taken from its zero-bias conductance, which the card's mobility exponent inflates many times at 85 C, so every bench that uses `.noise` sets racnoise 2 on both varicap groups (doc/notes/varicap-noise-hot.md, runs/noise_sources.md).
 
 Every bench feeds vdd through 2 Ω and 1 nH, ibias from a 50 uA source with 1 MΩ in parallel, vtune from 0.6 V through a loop-filter impedance, and the codes through 1 kΩ. Each output carries 50 fF. The measurement scripts under `oralo/`, `benches/` and `tools/` are tested under `tests/`.
 
