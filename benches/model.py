@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oralo import isf, noise, phase_noise, rawfile, tank, waveform  # noqa: E402
+from oralo import isf, noise, phase_noise, rawfile, spice, tank, waveform  # noqa: E402
 
 OFFSET = 1e6
 DRIFT_LIMIT = 1e12  # Hz/s, 0.001 MHz/ns
@@ -85,16 +85,7 @@ def simulate(workdir, name, netlist_lines, control_lines):
     lines += netlist_lines
     lines += [".option method=gear reltol=1e-4", ".control", "set filetype=binary"]
     lines += control_lines + [".endc", ".end"]
-    deck = workdir / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = workdir / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=1800)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
-        raise ModelError(f"{deck.name} failed, see {log}")
-    return text
+    return spice.run(workdir / f"{name}.sp", lines, timeout=1800)
 
 
 def differential(vectors, plus="xdut.dp", minus="xdut.dn"):

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from oralo import netlist, rawfile, tank, waveform  # noqa: E402
+from oralo import netlist, rawfile, spice, tank, waveform  # noqa: E402
 
 DRIVE_HZ = 2.45e9
 PERIODS = 12
@@ -78,14 +78,7 @@ def deck(title, body, runs, workdir):
                   f"write {raw} v(dp) v(dn) v(gp) v(gn) i(vdp) i(vdn) i(vgp) i(vgn)"]
     lines += [".endc", ".end"]
     name = workdir / (title.split()[0] + ".sp")
-    name.write_text("\n".join(lines) + "\n")
-    log = workdir / (title.split()[0] + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(name)], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=600)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error\b", text, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"{name.name} failed, see {log}")
+    spice.run(name, lines, timeout=600)
     for _, raw in runs:
         if not (workdir / raw).exists():
             raise RuntimeError(f"{name.name} wrote no {raw}")
