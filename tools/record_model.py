@@ -19,7 +19,7 @@ COLUMNS = [
     ("pn_1mhz_dbc", "L(1 MHz) (dBc/Hz)"),
     ("corner_khz", "1/f^3 corner (kHz)"),
     ("f_error_pct", "f error, codes 0, 8, 15 (%)"),
-    ("model_drift_mhz_per_ns", "drift before kicks (MHz/ns)"),
+    ("drift_mhz_per_ns", "drift before kicks (MHz/ns)"),
     ("gamma_dc_dp", "Γdc dp"), ("gamma_rms_dp", "Γrms dp"),
     ("gamma_dc_gp", "Γdc gp"), ("gamma_rms_gp", "Γrms gp"),
     ("gamma_dc_pgp", "Γdc pgp"), ("gamma_rms_pgp", "Γrms pgp"),
@@ -30,6 +30,32 @@ COLUMNS = [
     ("null_gamma_dc_dp", "null Γdc dp"), ("null_gamma_dc_gp", "null Γdc gp"), ("null_gamma_dc_pgp", "null Γdc pgp"),
 ]
 OFFSETS = np.geomspace(1e4, 1e8, 41)
+UNIT = re.compile(r"_(pct|dbc|khz|ns|fs|fc|mhz_per_ma|mhz_per_v|mhz_per_ns|rad2_per_s|rad2_per_s2)$")
+# figures that the model bench prints once for the whole run, not for each code
+SHARED = {"f_error_pct", "kvco_mhz_per_v", "loop_filter_pn_1mhz_dbc"}
+
+
+def coded(name, code):
+    """A figure's name for one code, as the model bench prints it: the code goes before the unit."""
+    unit = UNIT.search(name)
+    return name[:unit.start()] + f"_code{code}" + name[unit.start():] if unit else f"{name}_code{code}"
+
+
+def per_code(values):
+    """The run's figures for each code that it modelled, in the order printed."""
+    codes = [int(match.group(1)) for name in values for match in [re.fullmatch(r"pn_1mhz_code(\d+)_dbc", name)] if match]
+    if not codes:
+        return [(int(values.get("model_code", -1)), values)]
+    runs = []
+    for code in codes:
+        own = {name: values[coded(name, code)] for name, _ in COLUMNS if coded(name, code) in values}
+        own.update({name: values[name] for name in SHARED | {"null_gamma_dc_dp", "null_gamma_dc_gp", "null_gamma_dc_pgp"}
+                    if name in values})
+        for name in ("diffusion_rad2_per_s", "flicker_weight_rad2_per_s2"):
+            if coded(name, code) in values:
+                own[name] = values[coded(name, code)]
+        runs.append((code, own))
+    return runs
 
 
 class RecordError(ValueError):
@@ -89,28 +115,26 @@ def main():
     lines += ["| Run | Code | " + " | ".join(label for _, label in COLUMNS) + " |",
               "|---" * (len(COLUMNS) + 2) + "|"]
     for folder, values in rows:
-        code = int(values.get("model_code", -1))
-        error = values.get("f_error_pct", values.get("f_error_code8_pct"))
-        cells = []
-        for name, _ in COLUMNS:
-            value = error if name == "f_error_pct" else values.get(name)
-            cells.append("" if value is None else f"{value:g}")
-        lines.append(f"| {describe(folder)} | {code} | " + " | ".join(cells) + " |")
+        for code, own in per_code(values):
+            cells = ["" if own.get(name) is None else f"{own[name]:.4g}" for name, _ in COLUMNS]
+            lines.append(f"| {describe(folder)} | {code} | " + " | ".join(cells) + " |")
     if failures:
         lines += ["", "## Failed runs", ""]
         lines += [f"- {folder}: {reason}" for folder, reason in failures]
-    lines += ["", "The f error column holds the largest error over codes 0, 8 and 15 where the run compared all "
-              "three (the typical corner and runs at other codes), and the error at code 8 alone elsewhere."]
+    lines += ["", "The f error column holds the largest error of the model's frequency over codes 0, 8 and 15 in "
+              "that run, whichever code the row models. The shares are of L(1 MHz) and may add to more than 100 %, "
+              "because the 1/f^3 part is shared out by each node's own weight."]
     args.record.write_text("\n".join(lines) + "\n")
 
     if args.spectrum:
         with open(args.spectrum, "w") as handle:
             handle.write("corner,code,offset_hz,l_dbc\n")
             for folder, values in rows:
-                diffusion, weight = values["diffusion_rad2_per_s"], values["flicker_weight_rad2_per_s2"]
-                for offset in OFFSETS:
-                    level = phase_noise.dbc(phase_noise.spectrum(diffusion, weight, offset))
-                    handle.write(f"{describe(folder)},{int(values['model_code'])},{offset:.4g},{level:.2f}\n")
+                for code, own in per_code(values):
+                    diffusion, weight = own["diffusion_rad2_per_s"], own["flicker_weight_rad2_per_s2"]
+                    for offset in OFFSETS:
+                        level = phase_noise.dbc(phase_noise.spectrum(diffusion, weight, offset))
+                        handle.write(f"{describe(folder)},{code},{offset:.4g},{level:.2f}\n")
     if args.isf:
         with open(args.isf, "w") as handle:
             handle.write("corner,code,node,phase_rad,gamma\n")
