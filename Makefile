@@ -107,6 +107,7 @@ datasheet: venv
 define mismatch_part
 	mkdir -p build/mismatch
 	rm -f build/mismatch/time_$(1) build/mismatch/status_$(1) build/mismatch/sim_$(1).log
+	{ git rev-parse --short HEAD && git status --porcelain circuits layout benches oralo; } > build/mismatch/state_$(1) 2>&1 || true
 	status=0; /usr/bin/time -f '%U %S %e' -o build/mismatch/time_$(1) \
 	  signoff sim tools/mismatch.toml $(1) -j 1 --corner $(2) --samples $(3) \
 	  > build/mismatch/sim_$(1).log 2>&1 || status=$$?; \

@@ -29,7 +29,7 @@ VTUNE_STEP = 0.05
 # kick train: 16 kicks a node, each a few per cent of the node's charge swing
 KICKS = 16
 KICK_WIDTH = 10e-12
-KICK_CHARGE = {"dp": 6e-15, "gp": 12e-15, "pgp": 8e-15}
+KICK_CHARGE = {"dp": 12e-15, "gp": 12e-15, "pgp": 8e-15}
 KICK_NODES = {"dp": "xdut.dp", "gp": "xdut.gp", "pgp": "xdut.xpair.pgp"}
 KICK_SPACING = 3e-9
 SETTLE = 90e-9

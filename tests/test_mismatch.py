@@ -107,8 +107,16 @@ def test_the_model_part_is_needed_unless_left_out(tmp_path):
         (tmp_path / "mismatch" / f"status_{part.bench}").write_text("0\n")
     record = tmp_path / "mismatch.md"
     with pytest.raises(RECORD.RecordError, match="mismatch-model"):
-        RECORD.write(tmp_path, False, record)
-    RECORD.write(tmp_path, True, record)
+        RECORD.write(tmp_path, False, record, root=tmp_path)
+    assert RECORD.write(tmp_path, True, record, root=tmp_path)
     text = record.read_text()
     assert text.startswith("# Mismatch samples, written by `tools/record_mismatch.py`")
     assert "Not run. This record was written with `--without-model`" in text
+
+
+def test_a_source_written_during_the_run_is_found(tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "oralo_bias.sp").write_text("* bias\n")
+    written = (tmp_path / "circuits" / "oralo_bias.sp").stat().st_mtime
+    assert RECORD.changed_during(written - 10, written + 10, tmp_path) == ["circuits/oralo_bias.sp"]
+    assert RECORD.changed_during(written + 1, written + 10, tmp_path) == []

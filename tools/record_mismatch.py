@@ -5,7 +5,6 @@ import dataclasses
 import math
 import re
 import statistics
-import subprocess
 import sys
 import tomllib
 from datetime import datetime, timezone
@@ -270,28 +269,35 @@ def part_lines(part, samples, rows, missed):
     return lines
 
 
-def work_tree_state():
+def work_tree_state(build, bench):
+    """What make saved of the work tree as the part started: the commit and the changed paths."""
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, check=True,
-                                capture_output=True, text=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain", *CHECKED_PATHS], cwd=ROOT, check=True,
-                                 capture_output=True, text=True).stdout.split("\n")
-    except (OSError, subprocess.CalledProcessError):
-        return "The state of the work tree could not be read when this record was written."
-    folders = sorted({line[3:].split("/")[0] for line in changed if line.strip()})
-    if folders:
-        where = " and ".join(", ".join(f"{folder}/" for folder in folders).rsplit(", ", 1))
-        return (f"When this record was written, the work tree stood at commit {commit} with uncommitted changes "
-                f"under {where}, and those changes were simulated.")
-    return (f"When this record was written, the work tree stood at commit {commit} with no changes under "
+        lines = (Path(build) / "mismatch" / f"state_{bench}").read_text().split("\n")
+    except OSError:
+        return f"The work tree's state when the {bench} part started was not saved."
+    commit, changed = lines[0].strip(), [line[3:].strip() for line in lines[1:] if line.strip()]
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
+        return f"The work tree's state when the {bench} part started could not be read."
+    if changed:
+        return f"The {bench} part started at commit {commit}, with {', '.join(changed)} changed and not committed."
+    return (f"The {bench} part started at commit {commit} with no changes under "
             + ", ".join(f"{folder}/" for folder in CHECKED_PATHS) + ".")
+
+
+def changed_during(start, end, root=ROOT):
+    """Sources of the run that were written while it ran, so that its runs may differ in version."""
+    root = Path(root)
+    sources = [path for folder in ("circuits", "benches", "oralo") for path in (root / folder).rglob("*")]
+    sources += [*(root / "build" / "layout").glob("*_extracted.spice"), *(root / "tools").glob("mismatch*")]
+    return sorted(str(path.relative_to(root)) for path in sources
+                  if path.is_file() and path.suffix in (".sp", ".spice", ".py", ".toml") and start < path.stat().st_mtime < end)
 
 
 def minutes(seconds):
     return f"{seconds / 60:.1f}"
 
 
-def write(build, without_model, record=RECORD, limits=LIMITS):
+def write(build, without_model, record=RECORD, limits=LIMITS, root=ROOT):
     rows = load_rows(limits)
     parts = [part for part in PARTS if not (without_model and part.bench == "model")]
     for part in parts:
@@ -315,7 +321,7 @@ def write(build, without_model, record=RECORD, limits=LIMITS):
         "injected into both drains, and its start-up time is the time to settle within 2 % of the final amplitude. "
         "Its deck is written by make from the startup bench with the code list cut to code 0. The tank bench solves "
         "both resonances at all 16 codes and three vtune settings, and the model bench estimates phase noise at 1 MHz, "
-        "the 1/f^3 corner and the frequency error at code 8.",
+        "the 1/f^3 corner and the frequency error at codes 8, 0 and 15 and prints the worst of each.",
         "",
     ]
     for part in PARTS:
@@ -349,6 +355,8 @@ def write(build, without_model, record=RECORD, limits=LIMITS):
     spans = sorted((time["start"], time["end"]) for time in times.values())
     side_by_side = any(later[0] < earlier[1] for earlier, later in zip(spans, spans[1:]))
     command = "tools/record_mismatch.py" + " --without-model" * without_model
+    states = " ".join(work_tree_state(build, part.bench) for part in parts)
+    moved = {part.bench: changed_during(times[part.bench]["start"], times[part.bench]["end"], root) for part in parts}
     lines += [
         "",
         f"Written by `{command}` from the run folders under build/signoff/mismatch.sim.*. Each part is run by its own "
@@ -356,10 +364,14 @@ def write(build, without_model, record=RECORD, limits=LIMITS):
         "on one thread, and its times include the nominal run. The CPU time is the user and system time of signoff, "
         f"ngspice and the scripts, {minutes(cpu)} CPU-minutes in all"
         + (", and the parts ran side by side on two cores." if side_by_side else ".")
-        + f" {work_tree_state()}",
+        + f" {states}",
     ]
+    for bench, paths in moved.items():
+        if paths:
+            lines += ["", f"These sources were written while the {bench} part ran, so its runs may not all have "
+                          f"simulated the same version: {', '.join(paths)}."]
     Path(record).write_text("\n".join(lines) + "\n")
-    return not failed and not statuses
+    return not failed and not statuses and not any(moved.values())
 
 
 def main(argv=None):
