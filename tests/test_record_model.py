@@ -1,53 +1,68 @@
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"import subprocess
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"import sys
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"from pathlib import Path
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"ROOT = Path(__file__).resolve().parent.parent
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"SCRIPT = ROOT / "tools" / "record_model.py"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"def model_folder(path, level=-110.5, corner=150.0):
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    path.mkdir(parents=True)
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    (path / "command.log").write_text(
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"        f"model_code = 8\npn_1mhz_dbc = {level}\ncorner_khz = {corner}\nf_error_pct = 0.8\n"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"        "diffusion_rad2_per_s = 350\nflicker_weight_rad2_per_s2 = 1e8\n")
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    (path / "isf.csv").write_text("node,phase_rad,gamma\ndp,0.1,0.05\n")
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    return path
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"def record(tmp_path, *folders, extra=()):
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    out = tmp_path / "model.md"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    result = subprocess.run([sys.executable, str(SCRIPT), str(out), *map(str, folders), "--command", "test",
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"                             *extra], capture_output=True, text=True)
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    return result, out
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"def test_record_lists_each_run_and_writes_the_spectrum(tmp_path):
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    tt = model_folder(tmp_path / "tt")
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    hot = model_folder(tmp_path / "ff_hot", level=-108.3)
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    spectrum = tmp_path / "spectrum.csv"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    result, out = record(tmp_path, tt, hot, extra=("--spectrum", str(spectrum), "--isf", str(tmp_path / "isf.csv")))
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert result.returncode == 0, result.stderr
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    text = out.read_text()
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert "| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |" in text
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    rows = spectrum.read_text().splitlines()
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert rows[0] == "corner,code,offset_hz,l_dbc"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    # D = 350 rad^2/s gives -110.52 dBc/Hz at 1 MHz, and the corner C / 2D = 143 kHz adds a seventh of it
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    at_1mhz = [row for row in rows if row.startswith("tt,8,1e+06,")][0]
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert abs(float(at_1mhz.split(",")[3]) + 109.94) < 0.02
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"def test_a_failed_run_stays_in_the_record_and_fails(tmp_path):
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    tt = model_folder(tmp_path / "tt")
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    broken = tmp_path / "ss_cold"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    broken.mkdir()
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    (broken / "command.log").write_text("model bench failed: the kicks cannot be told apart\n")
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    result, out = record(tmp_path, tt, broken)
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert result.returncode == 1
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert "ss_cold" in out.read_text().split("## Failed runs")[1]
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"def test_a_missing_log_fails(tmp_path):
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    result, out = record(tmp_path, tmp_path / "absent")
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert result.returncode == 1
-| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |"    assert "is missing" in out.read_text()
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "tools" / "record_model.py"
+
+
+def model_folder(path, level=-110.5, corner=150.0):
+    path.mkdir(parents=True)
+    (path / "command.log").write_text(
+        f"model_code = 8\npn_1mhz_dbc = {level}\ncorner_khz = {corner}\nf_error_pct = 0.8\n"
+        "diffusion_rad2_per_s = 350\nflicker_weight_rad2_per_s2 = 1e8\n")
+    (path / "isf.csv").write_text("node,phase_rad,gamma\ndp,0.1,0.05\n")
+    return path
+
+
+def record(tmp_path, *folders, extra=()):
+    out = tmp_path / "model.md"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(out), *map(str, folders), "--command", "test",
+                             *extra], capture_output=True, text=True)
+    return result, out
+
+
+def test_record_lists_each_run_and_writes_the_spectrum(tmp_path):
+    tt = model_folder(tmp_path / "tt")
+    hot = model_folder(tmp_path / "ff_hot", level=-108.3)
+    spectrum = tmp_path / "spectrum.csv"
+    result, out = record(tmp_path, tt, hot, extra=("--spectrum", str(spectrum), "--isf", str(tmp_path / "isf.csv")))
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |" in text
+    rows = spectrum.read_text().splitlines()
+    assert rows[0] == "corner,code,offset_hz,l_dbc"
+    # D = 350 rad^2/s gives -110.52 dBc/Hz at 1 MHz, and the corner C / 2D = 143 kHz adds a seventh of it
+    at_1mhz = [row for row in rows if row.startswith("tt,8,1e+06,")][0]
+    assert abs(float(at_1mhz.split(",")[3]) + 109.94) < 0.02
+
+
+def test_each_modelled_code_gets_its_row(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    (folder / "command.log").write_text(
+        "model_code = 8\npn_1mhz_dbc = -106.5\ncorner_khz = 200\nf_error_pct = 0.8\n"
+        "pn_1mhz_code8_dbc = -110.1\ncorner_code8_khz = 150\ndiffusion_code8_rad2_per_s = 350\n"
+        "flicker_weight_code8_rad2_per_s2 = 1e8\npn_1mhz_code15_dbc = -106.5\ncorner_code15_khz = 200\n"
+        "diffusion_code15_rad2_per_s = 800\nflicker_weight_code15_rad2_per_s2 = 3e8\n")
+    result, out = record(tmp_path, folder, extra=("--spectrum", str(tmp_path / "spectrum.csv")))
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    assert "| tt | 8 | -110.1 | 150 | 0.8 |" in text and "| tt | 15 | -106.5 | 200 | 0.8 |" in text
+    assert any(row.startswith("tt,15,") for row in (tmp_path / "spectrum.csv").read_text().splitlines())
+
+
+def test_a_failed_run_stays_in_the_record_and_fails(tmp_path):
+    tt = model_folder(tmp_path / "tt")
+    broken = tmp_path / "ss_cold"
+    broken.mkdir()
+    (broken / "command.log").write_text("model bench failed: the kicks cannot be told apart\n")
+    result, out = record(tmp_path, tt, broken)
+    assert result.returncode == 1
+    assert "ss_cold" in out.read_text().split("## Failed runs")[1]
+
+
+def test_a_missing_log_fails(tmp_path):
+    result, out = record(tmp_path, tmp_path / "absent")
+    assert result.returncode == 1
+    assert "is missing" in out.read_text()
