@@ -26,7 +26,7 @@ The plan was reviewed twice before any circuit existed, each time by reading and
      - The pair's Cgd (about 16 fF per gate node) bridges the windings, raises ωH/ω0 by 3 to 5 % and moves a two-capacitor model's frequency by about 1 %.
      - serious
      - X is centred with the real pair in the tank bench, whose matrix carries the bridge. The model's own frequency comes from the same block simulations, with the bridge, at codes 0, 8 and 15.
-     - aux rows; model_frequency (model bench, 0.82 % at tt)
+     - aux rows; model_frequency (model bench, 0.75 % at tt, CI run of commit 1265507)
    * - 4
      - An off bank switch with plates returned to vdd sees up to 2.08 V across gate and drain; with plates returned to ground the gate-side junctions forward-bias on every negative peak.
      - serious
@@ -170,17 +170,17 @@ The concrete circuit was then reviewed before it was built, with one-off simulat
    * - R3-2
      - Starting from the powered DC point does not settle the plates, because the swing moves them (about 120 ns). The carrier still drifts 0.01 MHz/ns, which the model's kicks cannot accept.
      - serious for the model, minor for the frequency rows
-     - The drift is printed (0.015 to 0.04 MHz/ns at 60 to 80 ns on the schematic). The model presets the drains and gates at their running common mode and the plates at their DC bias, so the swing finds the plates where they settle, and waits 90 ns: the drift before its kicks is 0.0004 MHz/ns or less at tt.
+     - The drift is printed (0.015 to 0.04 MHz/ns at 60 to 80 ns on the schematic). The model presets the drains and gates at their running common mode and the plates at their DC bias, so the swing finds the plates where they settle, and waits 90 ns: the drift before its kicks was 0.0002 to 0.0008 MHz/ns in the CI run of commit 1265507.
      - drift figures of the tuning and pushing benches; model_drift_mhz_per_ns (model bench)
    * - R3-3
      - The drains' top reached vtop at ff_cold and ff_hot, code 15, with the taps apart and no drain-tap capacitor.
      - serious
-     - With the drain-tap capacitor the drains' top stays below vtop at four corners, but at ff_hot it rises 2.3 to 2.7 mV above it at codes 3, 7 and 15 (CI run of commit b879829). The drains are voltage-limited at the top of the wave at the fast corners. The budget miss is listed in the pending list, and the model must judge what it does to the 1/f^3 corner.
-     - vtop_minus_drain_top_codeN_v (tuning); row flicker_corner (148 to 155 kHz on the model at the five corners)
+     - With the drain-tap capacitor the drains' top stays below vtop at four corners, but at ff_hot it rises 2.3 to 2.7 mV above it at codes 3, 7 and 15 (CI run of commit b879829). The drains are voltage-limited at the top of the wave at the fast corners. With the 2 um mirror it rises 0.4 and 4.9 mV above vtop at ff_hot, codes 7 and 15 (CI run of commit 1265507). The budget miss is listed in the pending list. The model judges that region through the ISF, and the 1/f^3 corner meets its row.
+     - vtop_minus_drain_top_codeN_v (tuning); row flicker_corner (at most 317 kHz over codes 0, 8 and 15 at the five corners, CI run of commit 1265507)
    * - R3-4
      - The bias network's thermal noise, with about 150 MHz/V from the PMOS gates, is about -116 dBc/Hz at 1 MHz by itself.
      - serious
-     - The model counts the divider and both gate resistors through the PMOS gates' common mode, stepped in the kick run (about 100 MHz/V). The bias network makes 8 to 10 % of the level at 1 MHz, about -121 dBc/Hz alone at tt.
+     - The model counts the divider and both gate resistors through the PMOS gates' common mode, stepped in the kick run (about 100 MHz/V). The bias network makes 4 to 23 % of the level at 1 MHz over codes and corners, about -120 dBc/Hz alone at tt, code 8 (CI run of commit 1265507).
      - pn_1mhz (model bench, share_bias_pct)
    * - R3-5
      - The MOS shares of CD and CG cannot be brought within 3 points without breaking the frequency rows, and about 30 % of the ff_cold shift of the upper-resonance ratio does not follow the MIM corner.
@@ -195,7 +195,7 @@ The concrete circuit was then reviewed before it was built, with one-off simulat
    * - R3-7
      - Separating the taps moves the carrier by -0.23 % (tt, code 8), which the tank bench, with its taps on a fixed source, cannot see.
      - minor
-     - Counted against the model row. The model's frequency is 0.82 % above the transistors' at code 0, 0.18 % at code 8 and 0.40 % at code 15 at tt.
+     - Counted against the model row. In the CI run of commit 1265507 the model's frequency is 0.75 % above the transistors' at code 0, 0.16 % at code 8 and 0.27 % at code 15 at tt.
      - model_frequency (model bench)
 
 Bank resize for the extracted core and plate pull-downs

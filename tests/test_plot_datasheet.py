@@ -39,10 +39,28 @@ def codestep_md(path, rows):
     return path
 
 
-def test_synthetic_spectrum_gives_the_png_and_the_worst_corner(tmp_path):
+def test_synthetic_spectrum_gives_the_png_and_the_worst_code_and_corner(tmp_path):
     written, notes = PLOT.plot_phase_noise(CASES / "datasheet_model_spectrum.csv", tmp_path / "pn.png", LIMITS)
     assert png_size(written) == (640, 400)
-    assert notes == ["worst corner at 1 MHz, code 8: ss_hot"]
+    assert notes == ["worst at 1 MHz: ss_hot, code 0, -101.86 dBc/Hz"]
+
+
+def test_the_typical_code_can_be_the_worst(tmp_path):
+    path = tmp_path / "spectrum.csv"
+    lines = (CASES / "datasheet_model_spectrum.csv").read_text().splitlines()
+    path.write_text("\n".join(line.replace(",-111.21", ",-100.5") for line in lines) + "\n")
+    written, notes = PLOT.plot_phase_noise(path, tmp_path / "pn.png", LIMITS)
+    assert png_size(written) == (640, 400)
+    assert notes == ["worst at 1 MHz: tt, code 8, -100.50 dBc/Hz"]
+
+
+def test_a_spectrum_that_stops_short_of_1_mhz_fails(tmp_path):
+    path = tmp_path / "spectrum.csv"
+    lines = [line for line in (CASES / "datasheet_model_spectrum.csv").read_text().splitlines()
+             if not line.startswith(("ss_hot,0,1e+06", "ss_hot,0,3e+06", "ss_hot,0,1e+07"))]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(PLOT.PlotError, match="ss_hot, code 0 does not span 1e"):
+        PLOT.plot_phase_noise(path, tmp_path / "pn.png", LIMITS)
 
 
 def test_synthetic_isf_gives_the_png(tmp_path):

@@ -168,29 +168,35 @@ def level_at(points, offset, path, key):
     return float(np.interp(np.log10(offset), np.log10(offsets), levels))
 
 
-def worst_corner(spectra, path, offset=1e6):
-    others = [corner for corner, code in spectra if code == MODEL_CODE and corner != "tt"]
-    if not others:
-        raise PlotError(f"{path}: no corner other than tt at code {MODEL_CODE}")
-    return max(others, key=lambda corner: level_at(spectra[corner, MODEL_CODE], offset, path, (corner, MODEL_CODE)))
+def worst_spectrum(spectra, path, offset=1e6):
+    if not any(corner != "tt" for corner, _ in spectra):
+        raise PlotError(f"{path}: no corner other than tt")
+    return max(spectra, key=lambda key: level_at(spectra[key], offset, path, key))
 
 
 def plot_phase_noise(path, out, limits):
     spectra = read_spectrum(path)
-    if ("tt", MODEL_CODE) not in spectra:
+    typical = ("tt", MODEL_CODE)
+    if typical not in spectra:
         raise PlotError(f"{path}: no spectrum for code {MODEL_CODE} at tt")
-    worst = worst_corner(spectra, path)
+    worst = worst_spectrum(spectra, path)
     limit = spec_limit(limits, "pn_1mhz", "max")
     figure, axes = new_figure()
-    for corner, style in (("tt", "-"), (worst, "--")):
-        offsets, levels = zip(*spectra[corner, MODEL_CODE])
-        axes.semilogx(offsets, levels, linestyle=style, label=f"{corner}, code {MODEL_CODE}")
+    curves = [(typical, "-", f"tt, code {MODEL_CODE}")]
+    if worst == typical:
+        curves = [(typical, "-", f"tt, code {MODEL_CODE}, worst")]
+    else:
+        curves.append((worst, "--", f"worst: {worst[0]}, code {worst[1]}"))
+    for key, style, label in curves:
+        offsets, levels = zip(*spectra[key])
+        axes.semilogx(offsets, levels, linestyle=style, label=label)
     axes.plot([1e6], [limit], marker="v", color="black", linestyle="none", label=f"limit at 1 MHz ({limit:g} dBc/Hz)")
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3, which="both")
-    return save(figure, out), [f"worst corner at 1 MHz, code {MODEL_CODE}: {worst}"]
+    level = level_at(spectra[worst], 1e6, path, worst)
+    return save(figure, out), [f"worst at 1 MHz: {worst[0]}, code {worst[1]}, {level:.2f} dBc/Hz"]
 
 
 # impulse sensitivity from the model

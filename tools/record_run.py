@@ -38,14 +38,16 @@ FIGURES = [
     ("tank", "aux_ratio_tune_max", "largest ratio, vtune 0.1 V and 1.0 V"),
     ("tank", "tank_f8_ghz", "tank-bench carrier at code 8 (GHz)"),
     ("tank", "mos_share_gap_pct", "largest gap between the windings' MOS shares (points)"),
-    ("model", "pn_1mhz_dbc", "phase noise at 1 MHz, code 8, model estimate (dBc/Hz)"),
-    ("model", "corner_khz", "1/f^3 corner, code 8, model estimate (kHz)"),
+    ("model", "pn_1mhz_dbc", "phase noise at 1 MHz, worst of codes 0, 8 and 15, model estimate (dBc/Hz)"),
+    ("model", "corner_khz", "1/f^3 corner, worst of codes 0, 8 and 15, model estimate (kHz)"),
     ("model", "f_error_pct", "largest model frequency error at codes 0, 8, 15 (%)"),
-    ("model", "model_drift_mhz_per_ns", "carrier drift before the kicks (MHz/ns)"),
-    ("model", "gamma_dc_dp", "ISF DC term at the drain"),
-    ("model", "gamma_dc_gp", "ISF DC term at the gate"),
-    ("model", "share_vtop_pct", "share of the head current's noise at 1 MHz (%)"),
-    ("model", "df_di_head_mhz_per_ma", "frequency change with head current (MHz/mA)"),
+    ("model", "pn_1mhz_code8_dbc", "phase noise at 1 MHz, code 8, model estimate (dBc/Hz)"),
+    ("model", "corner_code8_khz", "1/f^3 corner, code 8, model estimate (kHz)"),
+    ("model", "drift_mhz_per_ns", "carrier drift before the kicks, code 8 (MHz/ns)"),
+    ("model", "gamma_dc_dp", "ISF DC term at the drain, code 8"),
+    ("model", "gamma_dc_gp", "ISF DC term at the gate, code 8"),
+    ("model", "share_vtop_pct", "share of the head current's noise at 1 MHz, code 8 (%)"),
+    ("model", "df_di_head_mhz_per_ma", "frequency change with head current, code 8 (MHz/mA)"),
     ("model", "kvco_mhz_per_v", "Kvco at vtune 0.6 V (MHz/V)"),
     ("model", "loop_filter_pn_1mhz_dbc", "phase noise the bench's loop filter adds at 1 MHz (dBc/Hz)"),
 ]
@@ -103,7 +105,7 @@ def main():
         lines.append(f"| {label} | " + " | ".join(cells) + " |")
 
     lines += ["", "## Run times", "",
-              "Each run is one ngspice process on one thread, so its wall time, taken from its run folder's file times, stands for its CPU time while no more runs than cores were going (8 on this machine). The tuning run covers six codes, the startup run two codes, the pushing run three supplies, the common-mode run two codes, and the tank run its block simulations.", "",
+              "Each run is one ngspice process on one thread, so its wall time, taken from its run folder's file times, stands for its CPU time while no more runs than cores were going (8 on this machine). The tuning run covers six codes, the startup run two codes, the pushing run three supplies, the common-mode run two codes, the tank run its block simulations, and the model run its short runs, one kick run and one set of .noise runs for each of codes 8, 0 and 15, and its block simulations.", "",
               "| Bench | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for bench in LOGS:
         cells = []

@@ -21,32 +21,39 @@ ORALO is a 2.4 GHz LC oscillator for the radio of a wearable health patch, on IH
 
 ## Results
 
-Every figure below is from the whole CI run of commit 5da0036 on 2026-12-23 (runs/figures.md, runs/signoff_table.md), simulated in ngspice with the pair, bank and varactor extracted from their layouts and the bias, transformer and buffer as schematics. The sign-off's table calls every row "met on the schematic", because part of the oscillator is still a schematic; no block that is drawn was simulated from its schematic. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot. The phase-noise model is not built, so no figure comes from it.
+Every figure below is from the whole CI run of commit 1265507 on 2026-12-23 (runs/figures.md, runs/signoff_table.md, runs/model.md), simulated in ngspice with the pair, bank and varactor extracted from their layouts and the bias, transformer and buffer as schematics. The sign-off's table calls every row "met on the schematic", because part of the oscillator is still a schematic; no block that is drawn was simulated from its schematic. The model's rows are estimates of the phase-noise model on that extracted core, taken without trim. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Corner range | Source | Status |
 |---|---|---|---|---|---|
-| frequency at code 0 | at most 2.30 GHz | 2.172 GHz | 2.118 to 2.227 GHz | extracted core | met |
-| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.445 GHz | | extracted core | met |
-| frequency at code 15 | at least 2.60 GHz | 2.788 GHz | 2.774 to 2.802 GHz | extracted core | met |
+| frequency at code 0 | at most 2.30 GHz | 2.172 GHz | 2.117 to 2.228 GHz | extracted core | met |
+| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.446 GHz | | extracted core | met |
+| frequency at code 15 | at least 2.60 GHz | 2.789 GHz | 2.773 to 2.805 GHz | extracted core | met |
 | output swing, share of vdd | at least 0.9 | 1.044 | 1.025 to 1.044 | extracted core | met |
-| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.231 V | 1.231 to 1.330 V | extracted core | met |
-| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.277 V | 1.256 to 1.330 V | extracted core | met |
-| power at code 8 (tt only) | at most 4.8 mW | 2.032 mW | | extracted core | met |
-| start-up, codes 0 and 15 | at most 200 ns | 46.1 ns | 41.8 to 49.3 ns | extracted core | met |
-| start-up under mismatch, 8 samples at tt | at most 200 ns | 45.7 to 46.1 ns | | extracted core | met |
-| supply pushing at code 8 | at most 150 MHz/V | 17.6 MHz/V | 11.7 to 22.0 MHz/V | extracted core | met |
-| common-mode envelope 10 ns after a kick, share of the kick | at most 0.5 | below 1e-16 | below 1e-16 | extracted core | met |
+| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.222 V | 1.222 to 1.330 V | extracted core | met |
+| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.276 V | 1.276 to 1.330 V | extracted core | met |
+| power at code 8 (tt only) | at most 4.8 mW | 2.019 mW | | extracted core | met |
+| start-up, codes 0 and 15 | at most 200 ns | 116.6 ns | 17.2 to 129.1 ns | extracted core | met |
+| start-up under mismatch, 8 samples at tt | at most 200 ns | 109.1 to 121.5 ns | | extracted core | met |
+| supply pushing at code 8 | at most 150 MHz/V | 12.5 MHz/V | 8.6 to 14.7 MHz/V | extracted core | met |
+| common-mode envelope 10 ns after a kick, share of the kick | at most 0.5 | below 1e-16 | below 1e-15 | extracted core | met |
 | upper-resonance ratio, least | at least 2.85 | 2.954 | 2.923 to 2.979 | extracted core | met |
 | upper-resonance ratio, largest | at most 3.15 | 2.964 | 2.945 to 2.985 | extracted core | met |
 | ratio at vtune 0.1 V and 1.0 V, least | at least 2.85 | 2.955 | 2.924 to 2.979 | extracted core | met |
 | ratio at vtune 0.1 V and 1.0 V, largest | at most 3.15 | 2.965 | 2.947 to 2.992 | extracted core | met |
-| phase noise at 1 MHz, 1/f^3 corner, model frequency | see the specification | | | model | pending: the model is not built |
+| phase noise at 1 MHz, worst of codes 0, 8 and 15 | at most -110 dBc/Hz | -106.5 dBc/Hz (code 15) | -105.8 to -107.4 dBc/Hz (code 15) | model | missed, pending |
+| phase noise at 1 MHz, code 8 | (the same row) | -110.0 dBc/Hz | -108.3 to -112.4 dBc/Hz | model | |
+| 1/f^3 corner, worst of codes 0, 8 and 15 | at most 400 kHz | 304.5 kHz (code 0) | 218.8 to 316.7 kHz | model | met |
+| model frequency against the transistors, codes 0, 8, 15 (tt only) | at most 1 % | 0.75 % | | model | met |
+| phase noise at 1 MHz, stretch (tt only) | at most -116 dBc/Hz | -106.5 dBc/Hz | | model | missed, stretch |
+| 1/f^3 corner, stretch (tt only) | at most 150 kHz | 304.5 kHz | | model | missed, stretch |
 
-The drawn blocks' own rows, from the same run: the pair keeps 0.156 V of head-source headroom at ss_cold (at least 0.15 V), and the gate-to-drain ratio of the capacitance steps is 0.856 to 0.857 for the bank and 0.809 to 0.823 for the varactor (0.80 to 0.88 for both).
+The drawn blocks' own rows, from the same run: the pair keeps 0.156 V of head-source headroom at ss_cold (at least 0.15 V), and the gate-to-drain ratio of the capacitance steps is 0.856 to 0.857 for the bank and 0.809 to 0.823 for the varactor (0.80 to 0.88 for both). All three configurations signed off with SIGNOFF PASS, and the oscillator's with SIGNOFF OPEN: the phase-noise row and the listed missed fault are open.
 
-The PMOS gates are coupled from the gate winding through 16 x 16 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.167 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting (runs/codestep.md). The same pull-downs damp the common mode through the bank's MIMs.
+The phase noise is set by the head current's noise. The oscillator's frequency falls by 33 to 61 MHz per mA of head current at code 8 and about 85 MHz/mA at code 15, mostly through the amplitude, and the mirror copies its 50 uA diode 29 times, so the head's noise makes 50 to 81 % of the level at 1 MHz. The mirror was lengthened from 0.5 to 2 um in three recorded attempts (runs/model_attempts.md), which gained 3 dB at code 8 and slowed the start-up to at most 129 ns. The row stays missed by 1.3 to 1.7 dB at the fast corners for code 8 and by 2.6 to 4.2 dB for code 15 (doc/notes/head-mirror-noise.md). The ISF's DC term at the drain and the gate is below 0.012 of q_max at every corner, about the resolution that zero-charge kicks show (runs/model_null.md), and the 1/f^3 corner meets its row. The model's frequency lies 0.61 to 0.85 % above the transistors'.
 
-The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 0.93 at tt, code 8, with 0.20 and 0.23 of a period near the top and the bottom. The frequency still drifts 0.01 to 0.03 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 24 to 31 points against the plan's 3, and the drains' top rises up to 7.5 mV above vtop at ff_hot; both are listed in `signoff/pending` with the reason. The crossings of the specification's ranges were run once outside CI on the extracted core (runs/crossings.md), and the code steps are recorded in runs/codestep.md. CPU and wall times are in runs/cpu_time.md.
+The PMOS gates are coupled from the gate winding through 16 x 16 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.165 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting (runs/codestep.md). The same pull-downs damp the common mode through the bank's MIMs.
+
+The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 0.93 at tt, code 8, with 0.20 and 0.23 of a period near the top and the bottom. The frequency still drifts 0.016 to 0.044 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 24 to 31 points against the plan's 3, and the drains' top rises up to 4.9 mV above vtop at ff_hot; both are listed in `signoff/pending` with the reason. The crossings of the specification's ranges were run once outside CI on the extracted core (runs/crossings.md), and the code steps are recorded in runs/codestep.md. CPU and wall times are in runs/cpu_time.md.
 
 ## Blocks
 
@@ -55,7 +62,7 @@ The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 t
 | oralo | vdd vss ibias vtune code0 code1 code2 code3 outp outn | top level, with estimated wire loads on the tank nets |
 | oralo_xfmr | dp dn gp gn ctd ctg | lumped transformer, LD 4 nH and LG 16 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps ctd and ctg brought out |
 | oralo_pair | dp dn gp gn ctd ctg vtop vss | NMOS pair on the gate winding, PMOS pair coupled through MIM and biased from vtop, the centre taps' damping resistor and the drain tap's capacitor (drawn) |
-| oralo_bias | vdd vss ibias code2 code3 vtop | PMOS mirror from the 50 uA reference, head current stepped by code3 and code2, vtop and supply decoupling |
+| oralo_bias | vdd vss ibias code2 code3 vtop | PMOS mirror from the 50 uA reference, 2 um long for low noise, head current stepped by code3 and code2, vtop and supply decoupling |
 | oralo_bank | dp dn gp gn code0 code1 code2 code3 vdd vss | binary MIM-switch-MIM bits on both windings in the ratio X, the fixed drain capacitance, drivers, plate bias and a pull-down on every plate that grounds it as its bit turns on (drawn) |
 | oralo_varactor | dp dn gp gn vtune vss | sg13_hv_svaricap groups on both windings in the ratio X, wells on vtune (drawn) |
 | oralo_buffer | dp dn outp outn vdd vss | per side a MIM coupling capacitor, a self-biased inverter and an output inverter |
@@ -84,9 +91,9 @@ The project needs ngspice 45, Magic 8.3, Netgen and KLayout, the IHP SG13G2 kit 
 | `make noise-sources` | finds each device's share of the unpowered tank's .noise at every corner and checks the poly resistors' noise, and writes runs/noise_sources.md |
 | `make datasheet` | redraws the datasheet's plots under doc/datasheet from the records under runs/ |
 
-`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times), runs/signoff_table.md, and the model's runs/model.md, runs/model_spectrum.csv and runs/model_isf.csv from the run's output. The planted faults are `gate_winding_inductance` in signoff/oralo.toml, which gives the gate winding the drain winding's inductance and must fail the least upper-resonance ratio, `joined_centre_taps` in the same file, which wires the gate winding's tap to the drain winding's and is meant to fail the common-mode row, and `pair_coupling_mim_size` in signoff/oralo_pair.toml, which draws the coupling MIMs 15 um square and must fail LVS. Since the bank's plate pull-downs damp the common mode as well, `joined_centre_taps` passes the common-mode row, and it stands in `signoff/pending` as a listed miss.
+`bash .ci/run` installs what is missing and runs `make test`, as CI does. After a whole run, `make record` writes runs/figures.md (every bench's figures at every corner, and the run times), runs/signoff_table.md, and the model's runs/model.md, runs/model_spectrum.csv and runs/model_isf.csv from the run's output. The planted faults are `gate_winding_inductance` in signoff/oralo.toml, which gives the gate winding the drain winding's inductance and must fail the least upper-resonance ratio, `head_mirror_doubled` in the same file, which enters the head source with twice its fingers and must fail the model's frequency row (the running carrier falls about 2.6 % below the tank equations' frequency), `joined_centre_taps`, which wires the gate winding's tap to the drain winding's and is meant to fail the common-mode row, and `pair_coupling_mim_size` in signoff/oralo_pair.toml, which draws the coupling MIMs 15 um square and must fail LVS. Since the bank's plate pull-downs damp the common mode as well, `joined_centre_taps` passes the common-mode row, and it stands in `signoff/pending` as a listed miss.
 
-The phase-noise model, the datasheet, the fault that must move a model figure and the transformer-Q run are not built yet. They stand in `signoff/pending` with their reasons, beside the two budget misses and the missed fault.
+The reference manual of the IP, with every row's figure, corner, source and run, the tuning curves, the model's spectra and ISFs, the special cases and the layouts, is doc/datasheet.rst.
 
 ## Phase-noise model
 
@@ -103,7 +110,7 @@ The model (`benches/model.py`, with `oralo/isf.py`, `oralo/phase_noise.py` and `
 | model | command, `benches/model.py` | the phase-noise model at codes 8, 0 and 15, described below; the rows take the worst code |
 | tank | command, `benches/tank.py` | each block driven with the running swings at 2.45 GHz, its fundamental charge turned into the tank's capacitance matrix, and both resonances solved with the transformer's inductance matrix at all 16 codes and three vtune settings. A second run of every block with the kit's MIM and wiring capacitance 5 % higher gives each winding's MOS share at codes 0, 8 and 15 |
 
-The tuning, pushing and common-mode decks start from the powered DC point, so the bank plates and the PMOS bias begin at their DC values, and a 50 uA, 200 ps current kick at 1 ns starts the oscillation. Tuning and pushing measure over 60 to 80 ns. The swing still moves the bank plates, so the frequency drifts 0.02 to 0.04 MHz/ns over that window (printed). The startup deck keeps the supply ramp and the real settling, and starts from the injected noise alone.
+The tuning, pushing and common-mode decks start from the powered DC point, so the bank plates and the PMOS bias begin at their DC values, and a 50 uA, 200 ps current kick at 1 ns starts the oscillation. Tuning and pushing measure over 60 to 80 ns. The swing still moves the bank plates, so the frequency drifts 0.016 to 0.044 MHz/ns over that window (printed). The startup deck keeps the supply ramp and the real settling, and starts from the injected noise alone.
 
 The `.noise` that sizes the start-up noise runs at the deck's operating point at t = 0, where the supply is still off, so it is the noise of the unpowered circuit. With the kit's default the varicap's accumulation-layer noise is taken from its zero-bias conductance, which the card's mobility exponent inflates many times at 85 C, so every bench that uses `.noise` sets racnoise 2 on both varicap groups (doc/notes/varicap-noise-hot.md, runs/noise_sources.md).
 

@@ -1,16 +1,16 @@
 # CPU time
 
-The whole CI run (`bash .ci/run` in a fresh clone of commit 5da0036, with an empty HOME and CI=true) took 1308 s of wall time on this machine's 8 cores on 2026-12-23, and 8849 s of user and system time (147 CPU-minutes) in all: the unit tests, the layouts and their extraction, the four configurations and their planted faults together. The pair, bank and varactor were simulated extracted, the first two from netlists with merged fingers. An earlier whole run of commit 7139460, with one planted fault fewer and the code-step run going beside it, took 1114 s and 116 CPU-minutes.
+The whole CI run (`bash .ci/run` in a fresh clone of commit 1265507, with an empty HOME and CI=true) took 10094 s of user and system time (168 CPU-minutes) on 2026-12-23, from 21:51 to 22:40 UTC: the unit tests, the layouts and their extraction, the four configurations and their planted faults together. Its wall time was 2929 s (48.8 minutes), but it is not a fair reading of the 8 cores, because other runs of this project went on beside it the whole time (the model at codes 0 and 15 at every corner, three at a time until 21:58, and two to three mismatch runs after that), so the machine carried 10 to 13 single-thread processes. The pair, bank and varactor were simulated extracted. The run before the model was added (commit a080dc6, no other load) took 152 CPU-minutes and 22.2 minutes.
 
 | Bench at tt | Runs | Wall time in that CI run |
 |---|---|---|
-| tuning | 6 codes, 80 ns each from the powered DC point | 321 s |
-| startup | 2 codes, 260 ns each from the supply ramp | 385 s |
-| pushing | 3 supplies, 80 ns each | 160 s |
-| common_mode | 2 codes, 12 ns each | 33 s |
-| tank | 16 bank codes, 3 varactor settings, pair and loads, each block again with the MIM capacitance raised | 76 s |
-| all five | | 975 s, 16.3 minutes |
+| tuning | 6 codes, 80 ns each from the powered DC point | 379 s |
+| startup | 2 codes, 260 ns each from the supply ramp | 414 s |
+| pushing | 3 supplies, 80 ns each | 161 s |
+| common_mode | 2 codes, 12 ns each | 27 s |
+| tank | 16 bank codes, 3 varactor settings, pair and loads, each block again with the MIM capacitance raised | 65 s |
+| model | five 30 ns runs, one kick run of about 250 ns and 209 .noise analyses for each of codes 8, 0 and 15, and the block simulations | 553 s |
 
-Against the plan's budgets: a corner takes 16.3 minutes of wall time under load against 16 CPU-minutes, just over, the whole run 147 CPU-minutes against 150, and 21.8 minutes on 8 cores against 30. On a 2-core machine the run would take about 75 minutes, inside CI's 120. The eight mismatch samples of the startup bench at tt are the largest single part (53 minutes). The code-step run, kept out of CI, is in runs/codestep.md.
+Under that load the wall times of single runs overstate their CPU time. The model bench at tt alone, with no other load, took 316 s of CPU for codes 8 and 15 and 158 to 176 s for code 8 alone (signoff sim runs of 2026-12-23 between 20:20 and 20:50 UTC), so about 7 CPU-minutes a corner for the three codes, against the plan's 3 CPU-minutes a corner for code 8. The three codes are in the bench because the estimates at codes 0 and 15 come within 3 dB of the phase-noise limit, and the plan then has them join the bench.
 
-With the sign-off's own extraction, which keeps every finger as a device, the tuning bench took about 12.5 CPU-minutes at one corner and the eight mismatch samples of the startup bench 130 CPU-minutes at ss_cold, so the pair and the bank are simulated from merged netlists (doc/notes/extracted-bench-time.md).
+Against the plan's budgets: the whole run took 168 CPU-minutes against 150, so the budget is missed; on a 2-core machine it would take about 85 minutes, inside CI's 120. The eight mismatch samples of the startup bench at tt are still the largest single part (56 minutes of wall time under the load above). The planted fault on the head mirror reruns the model bench at tt (about 7 CPU-minutes). The code-step run, the tuning curves, the model at the other codes and the mismatch record are kept out of CI; their own records give their times.
