@@ -320,8 +320,8 @@ def write(build, without_model, record=RECORD, limits=LIMITS, root=ROOT):
         "The start-up testbench runs code 0 alone, from the start of the supply ramp with the tank's thermal noise "
         "injected into both drains, and its start-up time is the time to settle within 2 % of the final amplitude. "
         "Its deck is written by make from the startup bench with the code list cut to code 0. The tank bench solves "
-        "both resonances at all 16 codes and three vtune settings, and the model bench estimates phase noise at 1 MHz, "
-        "the 1/f^3 corner and the frequency error at codes 8, 0 and 15 and prints the worst of each.",
+        "both resonances at all 16 codes and three vtune settings, and the model bench estimates phase noise at 1 MHz "
+        "and the 1/f^3 corner at code 8, and the model's frequency error over codes 0, 8 and 15.",
         "",
     ]
     for part in PARTS:

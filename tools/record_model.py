@@ -47,10 +47,11 @@ def per_code(values):
     if not codes:
         return [(int(values.get("model_code", -1)), values)]
     runs = []
-    for code in codes:
+    for index, code in enumerate(codes):
         own = {name: values[coded(name, code)] for name, _ in COLUMNS if coded(name, code) in values}
-        own.update({name: values[name] for name in SHARED | {"null_gamma_dc_dp", "null_gamma_dc_gp", "null_gamma_dc_pgp"}
-                    if name in values})
+        # Kvco and the loop filter's share are the first code's, so only its row shows them
+        shared = {"f_error_pct"} if index else SHARED | {"null_gamma_dc_dp", "null_gamma_dc_gp", "null_gamma_dc_pgp"}
+        own.update({name: values[name] for name in shared if name in values})
         for name in ("diffusion_rad2_per_s", "flicker_weight_rad2_per_s2"):
             if coded(name, code) in values:
                 own[name] = values[coded(name, code)]

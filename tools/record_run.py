@@ -24,6 +24,8 @@ FIGURES = [
     ("tuning", "dc_head_vds_code0_v", "Vds of the head source at the DC point, code 0 (V)"),
     ("tuning", "dc_pair_code0_ma", "pair block current (channels and bias divider) at the DC point, code 0 (mA)"),
     ("tuning", "vtop_minus_cm_min_v", "least vtop less the drains' common mode (V)"),
+    ("tuning", "vtop_minus_drain_top_code7_v", "vtop less the drains' top, code 7 (V)"),
+    ("tuning", "vtop_minus_drain_top_code15_v", "vtop less the drains' top, code 15 (V)"),
     ("tuning", "drift_max_mhz_per_ns", "largest frequency drift over the window (MHz/ns)"),
     ("tuning", "slew_ratio_code8", "drain rise-to-fall slew ratio, code 8"),
     ("tuning", "top_flat_code8", "share of a period near the drain's top, code 8"),

@@ -49,7 +49,7 @@ Every figure below is from the whole CI run of commit 1265507 on 2026-12-23 (run
 
 The drawn blocks' own rows, from the same run: the pair keeps 0.156 V of head-source headroom at ss_cold (at least 0.15 V), and the gate-to-drain ratio of the capacitance steps is 0.856 to 0.857 for the bank and 0.809 to 0.823 for the varactor (0.80 to 0.88 for both). All three configurations signed off with SIGNOFF PASS, and the oscillator's with SIGNOFF OPEN: the phase-noise row and the listed missed fault are open.
 
-The phase noise is set by the head current's noise. The oscillator's frequency falls by 33 to 61 MHz per mA of head current at code 8 and about 85 MHz/mA at code 15, mostly through the amplitude, and the mirror copies its 50 uA diode 29 times, so the head's noise makes 50 to 81 % of the level at 1 MHz. The mirror was lengthened from 0.5 to 2 um in three recorded attempts (runs/model_attempts.md), which gained 3 dB at code 8 and slowed the start-up to at most 129 ns. The row stays missed by 1.3 to 1.7 dB at the fast corners for code 8 and by 2.6 to 4.2 dB for code 15 (doc/notes/head-mirror-noise.md). The ISF's DC term at the drain and the gate is below 0.012 of q_max at every corner, about the resolution that zero-charge kicks show (runs/model_null.md), and the 1/f^3 corner meets its row. The model's frequency lies 0.61 to 0.85 % above the transistors'.
+The phase noise is set by the head current's noise. The oscillator's frequency falls by 33 to 61 MHz per mA of head current at code 8 and about 85 MHz/mA at code 15, mostly through the amplitude, and the mirror copies its 50 uA diode 29 times, so the head's noise makes 37 to 81 % of the level at 1 MHz over the three codes and five corners. The mirror was lengthened from 0.5 to 2 um in three recorded attempts (runs/model_attempts.md), which gained 3 dB at code 8 and slowed the start-up to at most 129 ns. The row stays missed by 1.3 to 1.7 dB at the fast corners for code 8 and by 2.6 to 4.2 dB for code 15 (doc/notes/head-mirror-noise.md). The ISF's DC term at the drain and the gate is below 0.012 of q_max at every corner, about the resolution that zero-charge kicks show (runs/model_null.md), and the 1/f^3 corner meets its row. The model's frequency lies 0.61 to 0.85 % above the transistors'.
 
 The PMOS gates are coupled from the gate winding through 16 x 16 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.165 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting (runs/codestep.md). The same pull-downs damp the common mode through the bank's MIMs.
 

@@ -15,6 +15,8 @@ Written by `tools/record_run.py` (`make record`) from the figures that each benc
 | Vds of the head source at the DC point, code 0 (V) | 0.373433 | 0.164763 | 0.209592 | 0.545609 | 0.597482 |
 | pair block current (channels and bias divider) at the DC point, code 0 (mA) | 1.45943 | 1.35259 | 1.38095 | 1.48369 | 1.48852 |
 | least vtop less the drains' common mode (V) | 0.3011 | 0.3178 | 0.3100 | 0.2888 | 0.2747 |
+| vtop less the drains' top, code 7 (V) | 0.0218 | 0.0334 | 0.0367 | 0.0041 | -0.0004 |
+| vtop less the drains' top, code 15 (V) | 0.0099 | 0.0208 | 0.0171 | 0.0006 | -0.0049 |
 | largest frequency drift over the window (MHz/ns) | 0.0295 | 0.0441 | 0.0360 | 0.0241 | 0.0159 |
 | drain rise-to-fall slew ratio, code 8 | 0.9323 | 0.8946 | 0.9639 | 0.9283 | 1.0400 |
 | share of a period near the drain's top, code 8 | 0.1972 | 0.1527 | 0.1687 | 0.2104 | 0.1680 |

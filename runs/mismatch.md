@@ -2,7 +2,7 @@
 
 Each sample simulates ORALO with the kit's mismatch model sections (`mos_*_mismatch`, `res_*_mismatch`, `cap_*_mismatch`) at one corner, and ngspice draws every device's deviation from the sample's fixed seed (`.option seed`), so a seed gives the same sample in every run. The nominal run uses the plain corner models. The pair, bank and varactor are simulated from their extracted netlists (merged extraction) and the other blocks from their schematics. Each figure is judged against every row of the specification and of the project that names it at the sample's corner, read from `signoff/oralo.toml` and the limits it includes. Stretch rows gate nothing and are not applied. A run that gave no figure counts as a failure.
 
-The start-up testbench runs code 0 alone, from the start of the supply ramp with the tank's thermal noise injected into both drains, and its start-up time is the time to settle within 2 % of the final amplitude. Its deck is written by make from the startup bench with the code list cut to code 0. The tank bench solves both resonances at all 16 codes and three vtune settings, and the model bench estimates phase noise at 1 MHz, the 1/f^3 corner and the frequency error at codes 8, 0 and 15 and prints the worst of each.
+The start-up testbench runs code 0 alone, from the start of the supply ramp with the tank's thermal noise injected into both drains, and its start-up time is the time to settle within 2 % of the final amplitude. Its deck is written by make from the startup bench with the code list cut to code 0. The tank bench solves both resonances at all 16 codes and three vtune settings, and the model bench estimates phase noise at 1 MHz and the 1/f^3 corner at code 8, and the model's frequency error over codes 0, 8 and 15.
 
 ## Start-up at ss_cold, code 0
 

@@ -1,6 +1,6 @@
 # Noise sources of the unpowered circuit and of the kit's resistors and varicap
 
-Written by `tools/record_noise_sources.py` (`make noise-sources`) from the runs of `signoff sim tools/noise_sources.toml noise_sources` and `signoff sim tools/noise_sources.toml noise_devices`, which finished at 2026-12-23 20:15 UTC. When this record was written, the work tree stood at commit 5b07dd7 with uncommitted changes to the circuits, layouts or these decks, and those changes were simulated. The pair, bank and varactor are simulated from their extracted netlists.
+Written by `tools/record_noise_sources.py` (`make noise-sources`) from the runs of `signoff sim tools/noise_sources.toml noise_sources` and `signoff sim tools/noise_sources.toml noise_devices`, which finished at 2026-12-23 22:44 UTC. When this record was written, the work tree stood at commit 1265507 with no changes to the circuits, layouts or these decks. The pair, bank and varactor are simulated from their extracted netlists.
 
 ## Unpowered circuit at one drain
 
