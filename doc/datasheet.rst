@@ -3,7 +3,7 @@ ORALO datasheet
 
 ORALO is a 2.4 GHz LC oscillator on IHP SG13G2, made for the radio of a wearable health patch. A complementary cross-coupled pair of sg13_lv devices drives the primary of a 1:2 transformer, and the NMOS gates are driven from the secondary. The PMOS gates are coupled from the secondary through MIM capacitors and biased at 0.2 of the pair's supply node (vtop). The gate winding's capacitance is set to 0.84 of the drain winding's, which places the tank's upper resonance at three times the carrier. The third-harmonic current of the pair then flows into the tank's resistance, the drain wave takes the squarish class-F shape, and little of the devices' 1/f noise is converted into close-in phase noise (Chen et al., "Flicker Phase-Noise Reduction Using Gate–Drain Phase Shift in Transformer-Based Oscillators", Sections III and IV). A 4-bit MIM bank tunes coarsely, an accumulation-mode MOS varactor on both windings tunes finely, and an inverter buffer drives 50 fF per side.
 
-At the typical corner the oscillator runs at 2.446 GHz at code 8 with vtune at 0.6 V and draws 2.02 mW from 1.2 V, core and buffer together. The 16 codes and the fine range of vtune cover 2.14 to 2.84 GHz. At tt the phase-noise model estimates -110.0 dBc/Hz at 1 MHz for code 8 and -106.5 dBc/Hz for code 15, so the phase-noise row of the specification is missed (Known shortfalls).
+At the typical corner the oscillator runs at 2.446 GHz at code 8 with vtune at 0.6 V and draws 2.02 mW from 1.2 V, core and buffer together. The 16 codes and the fine range of vtune cover 2.140 to 2.842 GHz (tuning-curve run). At tt the phase-noise model estimates -110.0 dBc/Hz at 1 MHz for code 8 and -106.5 dBc/Hz for code 15, so the phase-noise row of the specification is missed (Known shortfalls).
 
 Block diagram
 -------------
@@ -378,8 +378,8 @@ The last three rows belong to the drawn blocks' own configurations. The CI run j
      - Mismatch samples
    * - tuning curves
      - ``make tuning-curves``
-     - 2026-12-23 20:06 UTC
-     - commit 5b07dd7, 0.5 um mirror
+     - 2026-12-23 23:08 UTC
+     - commit e873edf, 2 um mirror
      - Tuning curves
    * - code steps
      - ``make codestep``, tt only
@@ -393,8 +393,8 @@ The last three rows belong to the drawn blocks' own configurations. The CI run j
      - Crossings
    * - noise sources
      - ``make noise-sources``
-     - 2026-12-23 20:15 UTC
-     - commit 5b07dd7 with uncommitted changes
+     - 2026-12-23 22:44 UTC
+     - commit 1265507, in the clean clone of the CI run
      - Noise sources of the unpowered circuit and of the kit's resistors and varicap
 
 Between the commits of the older runs and the CI run the circuits changed in the bias block's mirror (0.5 um to 2 um), in a comment of the pair's netlist and in the varactor's extraction script. Figures from the runs on the 0.5 um mirror are given where no later run exists, and their sections say so. Every run used one ngspice process on one thread.
@@ -402,7 +402,7 @@ Between the commits of the older runs and the CI run the circuits changed in the
 Tuning
 ------
 
-Every code was run at tt at six settings of vtune from 0.1 V to 1.0 V, and codes 7 and 8 also at the other four corners. Each point starts from the powered DC point at its own vtune, and the frequency is the mean over whole periods from 60 ns to 80 ns. The plots are drawn by ``make datasheet`` from the tuning-curve run, which simulated the 0.5 um mirror. The CI run on the 2 um mirror gives code 8 at tt 0.6 MHz above the tuning curves' 2.4452 GHz.
+Every code was run at tt at six settings of vtune from 0.1 V to 1.0 V, and codes 7 and 8 also at the other four corners. Each point starts from the powered DC point at its own vtune, and the frequency is the mean over whole periods from 60 ns to 80 ns. The plots are drawn by ``make datasheet`` from the tuning-curve run on the 2 um mirror.
 
 .. image:: datasheet/tuning_tt.png
    :alt: frequency against vtune for codes 0 to 15 at tt
@@ -422,26 +422,26 @@ Frequency against vtune for codes 7 and 8, which straddle the largest bit's step
      - Value
      - Where
    * - Fine range, f(1.0 V) less f(0.1 V)
-     - 59.2 to 118.8 MHz
+     - 59.2 to 119.2 MHz
      - codes 0 to 15, tt
    * - Kvco at 0.6 V
-     - 72.2 to 143.3 MHz/V, 105.3 MHz/V at code 8
+     - 72.3 to 143.9 MHz/V, 105.8 MHz/V at code 8
      - codes 0 to 15, tt
    * - Step between adjacent codes at 0.6 V
      - 26.7 to 58.1 MHz
      - 0 to 1, and 14 to 15, tt
    * - Least overlap of adjacent codes
-     - 32.4 MHz
+     - 32.3 MHz
      - codes 3 and 4, tt
    * - Least overlap of codes 7 and 8
-     - 26.8 MHz
+     - 26.0 MHz
      - ss_hot
    * - Least fine range of codes 7 and 8
-     - 68.2 MHz (code 7), 75.6 MHz (code 8)
+     - 67.9 MHz (code 7), 75.5 MHz (code 8)
      - ss_hot
    * - Largest frequency drift in the measuring window
-     - 0.0212 MHz/ns
-     - code 15 at 0.1 V, tt
+     - 0.0307 MHz/ns
+     - code 7 at 1.0 V, ss_cold
 
 Adjacent codes overlap at every code at tt, so the band has no gap there. The overlap at the other corners was run for codes 7 and 8 only. The frequency still drifts slowly in the window because the swing moves the bank plates after the powered start, and the CI run's tuning bench gives 0.016 to 0.044 MHz/ns over the corners.
 
