@@ -1,18 +1,19 @@
 * lumped 1:2 transformer, the one block with no layout in the kit
 .subckt oralo_xfmr dp dn gp gn ctd ctg
 
-* drain winding, 4 nH differential, q 10 at 2.45 GHz
-* halves of 4n/(2*(1+0.5)) with k 0.5 between them
-ldp dp d1 1.3333n
-rdp d1 ctd 3.079
-ldn ctd d2 1.3333n
-rdn d2 dn 3.079
+* drain winding, 3.74 nH differential, q 10 at 2.45 GHz; 0.935 of 4 nH brings the carrier
+* back up by the 3.5 % that the 0.18 um pmos of the pair takes off it, code 8 near 2.445 ghz at tt
+* halves of 3.74n/(2*(1+0.5)) with k 0.5 between them
+ldp dp d1 1.2467n
+rdp d1 ctd 2.8789
+ldn ctd d2 1.2467n
+rdn d2 dn 2.8789
 
-* gate winding, 16 nH differential, q 7 at 2.45 GHz
-lgp gp g1 5.3333n
-rgp g1 ctg 17.593
-lgn ctg g2 5.3333n
-rgn g2 gn 17.593
+* gate winding, 14.96 nH differential (four times the drain winding), q 7 at 2.45 GHz
+lgp gp g1 4.9867n
+rgp g1 ctg 16.449
+lgn ctg g2 4.9867n
+rgn g2 gn 16.449
 
 * half-to-half coupling 0.525 gives k = 2*0.525/(1+0.5) = 0.7 between windings
 kd ldp ldn 0.5

@@ -35,9 +35,9 @@ Block diagram
    * - Cell
      - Content
    * - oralo_xfmr
-     - Lumped transformer, LD 4 nH and LG 16 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps brought out.
+     - Lumped transformer, LD 3.74 nH and LG 14.96 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps brought out.
    * - oralo_pair
-     - NMOS pair on the gate winding, PMOS pair coupled through 14 x 14 um MIMs and biased from vtop by an rppd divider, about 0.5 kΩ between the centre taps and 1.1 pF from the drain tap to vss. Drawn.
+     - NMOS pair (18 um / 0.13 um) on the gate winding, PMOS pair (72.2 um / 0.18 um) coupled through 14 x 14 um MIMs and biased from vtop by an rppd divider, about 0.5 kΩ between the centre taps and 1.1 pF from the drain tap to vss. Drawn.
    * - oralo_bias
      - The 50 uA reference diode, a current gain of six into a feed diode, and the head's gate line filtered from the feed by 40 kΩ of rhigh and 95 pF returned to vdd (the head's own gate and 75 pF of MIM). A transmission gate bypasses the filter from the supply ramp and for about 450 ns after every edge of any code bit, timed by a one-shot that charges from a copy of the reference. The head is three segments on the line (18.9, 3.5 and 6.8 units of 50 uA); code2 and code3 steer the last two into a dump node held near vtop's level instead of vtop. A start-up latch compares a copy of the line's current with a copy of the reference and pulls the line down until it is near its level. Every PMOS of the mirror is 2 um long for the head's own flicker noise.
    * - oralo_bank

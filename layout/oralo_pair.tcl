@@ -1,9 +1,10 @@
 # device sizes, as in circuits/oralo_pair.sp (um)
 set nmos_w 2.25
 set nmos_fingers 8
-set pmos_w 2.0
-set pmos_fingers 26
-set pair_l 0.13
+set pmos_w 1.9
+set pmos_fingers 38
+set nmos_l 0.13
+set pmos_l 0.18
 set dummy_fingers 2
 set couple_mim 14
 set damp_mim 27
@@ -15,7 +16,9 @@ set damp_w 1.0
 set damp_l 1.7
 
 # floorplan (um), mirrored about x = 0 with the dp side at negative x
-set finger_pitch 0.51
+# the generator's contact columns sit at the channel length plus 0.38 um
+set pitch(sg13_lv_nmos) [expr {$nmos_l + 0.38}]
+set pitch(sg13_lv_pmos) [expr {$pmos_l + 0.38}]
 set diffusion_gap 0.5
 set rail_gap 1.0
 set gate_bus_w 0.6
@@ -91,8 +94,8 @@ proc place {cell x y {orient 0}} {
 
 # gate contacts on one side only, side 1 putting them above the channel; the generator
 # counts its drains from the left end, and only the columns that leave on metal2 get vias
-proc mos_cell {kind cell width fingers side {via_even 0} {via_odd 0}} {
-    device $kind $cell [list w $width l $::pair_l nf $fingers guard 0 \
+proc mos_cell {kind cell width length fingers side {via_even 0} {via_odd 0}} {
+    device $kind $cell [list w $width l $length nf $fingers guard 0 \
         topc [expr {$side > 0}] botc [expr {$side < 0}] conn_gates 1 viagate 0 \
         viadrn $via_even viasrc $via_odd doports 0]
 }
@@ -104,10 +107,10 @@ proc res_cell {cell width length} {
 load oralo_pair -silent
 set group_n [expr {$nmos_fingers / 2}]
 set group_p [expr {$pmos_fingers / 2}]
-mos_cell sg13_lv_nmos oralo_pair_nmos $nmos_w $group_n 1 0 100
-mos_cell sg13_lv_nmos oralo_pair_nmos_dummy $nmos_w $dummy_fingers -1
-mos_cell sg13_lv_pmos oralo_pair_pmos $pmos_w $group_p -1 100 0
-mos_cell sg13_lv_pmos oralo_pair_pmos_dummy $pmos_w $dummy_fingers 1
+mos_cell sg13_lv_nmos oralo_pair_nmos $nmos_w $nmos_l $group_n 1 0 100
+mos_cell sg13_lv_nmos oralo_pair_nmos_dummy $nmos_w $nmos_l $dummy_fingers -1
+mos_cell sg13_lv_pmos oralo_pair_pmos $pmos_w $pmos_l $group_p -1 100 0
+mos_cell sg13_lv_pmos oralo_pair_pmos_dummy $pmos_w $pmos_l $dummy_fingers 1
 device cap_cmim oralo_pair_couple_mim [list w $couple_mim l $couple_mim doports 0]
 device cap_cmim oralo_pair_damp_mim [list w $damp_mim l $damp_mim doports 0]
 res_cell oralo_pair_top_res $bias_w $top_l
@@ -118,29 +121,29 @@ load oralo_pair -silent
 
 # generator geometry: contact columns at the finger pitch, the channel 0.095 um
 # off the cell origin away from the gate contacts
-proc diffusion_half {fingers} { return [expr {$fingers * $::finger_pitch / 2.0 + 0.15}] }
-proc contact_x {fingers index} { return [expr {($index - $fingers / 2.0) * $::finger_pitch}] }
+proc diffusion_half {fingers pitch} { return [expr {$fingers * $pitch / 2.0 + 0.15}] }
+proc contact_x {fingers index pitch} { return [expr {($index - $fingers / 2.0) * $pitch}] }
 
 # a row of groups, left to right: {cell fingers flip net}, centred on x = 0
-proc row_layout {groups} {
+proc row_layout {pitch groups} {
     set width [expr {$::diffusion_gap * ([llength $groups] - 1)}]
-    foreach group $groups { set width [expr {$width + 2 * [diffusion_half [lindex $group 1]]}] }
+    foreach group $groups { set width [expr {$width + 2 * [diffusion_half [lindex $group 1] $pitch]}] }
     set x [expr {-$width / 2.0}]
     set placed {}
     foreach group $groups {
-        set half [diffusion_half [lindex $group 1]]
+        set half [diffusion_half [lindex $group 1] $pitch]
         lappend placed [concat [expr {$x + $half}] $group]
         set x [expr {$x + 2 * $half + $::diffusion_gap}]
     }
     return [list [expr {$width / 2.0}] $placed]
 }
 
-lassign [row_layout [list \
+lassign [row_layout $pitch(sg13_lv_nmos) [list \
     [list oralo_pair_nmos_dummy $dummy_fingers 1 vss] \
     [list oralo_pair_nmos $group_n 1 a] [list oralo_pair_nmos $group_n 1 b] \
     [list oralo_pair_nmos $group_n -1 b] [list oralo_pair_nmos $group_n -1 a] \
     [list oralo_pair_nmos_dummy $dummy_fingers 1 vss]]] nmos_half nmos_row
-lassign [row_layout [list \
+lassign [row_layout $pitch(sg13_lv_pmos) [list \
     [list oralo_pair_pmos_dummy $dummy_fingers 1 vtop] \
     [list oralo_pair_pmos $group_p 1 a] [list oralo_pair_pmos $group_p 1 b] \
     [list oralo_pair_pmos $group_p -1 b] [list oralo_pair_pmos $group_p -1 a] \
@@ -185,13 +188,13 @@ foreach group $nmos_row {
     if {$net eq "vss"} {
         # dummy: gate, drain and source all on the rail
         place $cell $x -0.095
-        set half [diffusion_half $fingers]
+        set half [diffusion_half $fingers $pitch(sg13_lv_nmos)]
         rect m1 [expr {$x - $half + 0.02}] $vss_y [expr {$x + $half - 0.02}] [expr {$bottom + 0.3}]
         continue
     }
     place $cell $x 0.095
     for {set index 0} {$index <= $fingers} {incr index} {
-        set cx [expr {$x + [contact_x $fingers $index]}]
+        set cx [expr {$x + [contact_x $fingers $index $pitch(sg13_lv_nmos)]}]
         if {$index % 2 == 0} {
             vline m1 $cx $vss_y [expr {$bottom + 0.1}] 0.3
         } else {
@@ -217,13 +220,13 @@ foreach group $pmos_row {
     set top [expr {$pmos_y + $pmos_h - 0.07}]
     if {$net eq "vtop"} {
         place $cell $x [expr {$pmos_y + 0.095}]
-        set half [diffusion_half $fingers]
+        set half [diffusion_half $fingers $pitch(sg13_lv_pmos)]
         rect m1 [expr {$x - $half + 0.02}] [expr {$top - 0.3}] [expr {$x + $half - 0.02}] $vtop_y
         continue
     }
     place $cell $x [expr {$pmos_y - 0.095}] [expr {$flip > 0 ? 0 : "h"}]
     for {set index 0} {$index <= $fingers} {incr index} {
-        set cx [expr {$x + $flip * [contact_x $fingers $index]}]
+        set cx [expr {$x + $flip * [contact_x $fingers $index $pitch(sg13_lv_pmos)]}]
         if {$index % 2 == 1} {
             vline m1 $cx [expr {$top - 0.1}] $vtop_y 0.3
         } else {
@@ -238,7 +241,7 @@ foreach group $pmos_row {
         }
     }
     set target [dict get $pmos_gate $net]
-    set gx [expr {$x + $flip * [contact_x $fingers [expr {($fingers + 1) / 2}]]}]
+    set gx [expr {$x + $flip * [contact_x $fingers [expr {($fingers + 1) / 2}] $pitch(sg13_lv_pmos)]}]
     vline m1 $gx [expr {$bus($target) - 0.2}] [expr {$pmos_y - $pmos_h - 0.2}] 0.26
     via 1 $gx $bus($target) 0 0
     rect m2 [expr {$gx - 0.15}] [expr {$bus($target) - 0.25}] [expr {$gx + 0.15}] [expr {$bus($target) + 0.25}]

@@ -66,7 +66,7 @@ The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 t
 | Cell | Ports | Content |
 |---|---|---|
 | oralo | vdd vss ibias vtune code0 code1 code2 code3 outp outn | top level, with estimated wire loads on the tank nets |
-| oralo_xfmr | dp dn gp gn ctd ctg | lumped transformer, LD 4 nH and LG 16 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps ctd and ctg brought out |
+| oralo_xfmr | dp dn gp gn ctd ctg | lumped transformer, LD 3.74 nH and LG 14.96 nH differential, k 0.7, Q 10 and 7 at 2.45 GHz, centre taps ctd and ctg brought out |
 | oralo_pair | dp dn gp gn ctd ctg vtop vss | NMOS pair on the gate winding, PMOS pair coupled through MIM and biased from vtop, the centre taps' damping resistor and the drain tap's capacitor (drawn) |
 | oralo_bias | vdd vss ibias code0 code1 code2 code3 vtop | the 50 uA reference diode, a current gain of six into a feed diode, the head's gate line filtered by 40 kΩ of rhigh and 95 pF returned to vdd, a transmission-gate bypass of the filter closed by a one-shot from the supply ramp and for about 450 ns after every edge of any code bit, head segments steered by code2 and code3 into vtop or a dump node, a start-up latch that compares the line with the reference, vtop and supply decoupling |
 | oralo_bank | dp dn gp gn code0 code1 code2 code3 vdd vss | binary MIM-switch-MIM bits on both windings in the ratio X, the fixed drain capacitance, drivers, plate bias and a pull-down on every plate that grounds it as its bit turns on (drawn) |

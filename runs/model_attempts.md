@@ -42,3 +42,22 @@ The 14 um coupling was then run at all five corners, codes 0, 8 and 15, in the s
 | ff_hot | -110.99 (code 15) | -111.3 | 518.5 (code 0) | 607.5 |
 
 At four corners the level at 1 MHz moved by 0.3 dB or less. At ff_cold, code 15 the gate node's ISF DC term reads -0.021, in line with the other corners, where the 16 um pair read -0.21, so the 2.4 dB there is mostly the fit of that node no longer falling on its bound, not a lower noise. The PMOS gate node's recovery reaches the fit's 3 ns bound at ff_cold and ff_hot, code 0 and 15, with both sizes; that node carries about 1 % of the level. The 14 um coupling is kept: pn_1mhz is met at every corner by the model's estimate, and the 1/f^3 corner stays missed. The whole run of the project with it is runs/model.md.
+
+## Attempts on the PMOS channel length
+
+With the 14 um coupling the 1/f^3 corner stayed missed at four corners, with the pair's PMOS flicker noise making 645 of the 686.6 kHz at ff_cold, code 0 (whole run of commit cce51ec). The first attempt on the pair had shown that a longer PMOS takes that part down but the carrier with it. Each run below changed the pair in circuits/oralo_pair.sp (width scaled with the length, 2 um or 1.9 um fingers, source and drain areas for the generator's 0.38 um contact columns) and both transformer windings' inductance and series resistance by one factor (Q and coupling unchanged), in a copy of the project at commit ebfa567 with the pair's cell entry removed from tools/core.toml, so the pair ran from its schematic. Each ran `signoff sim tools/model_runs.toml model -D "args=--codes 0 8 15" --corner CORNER` on 2026-12-24 between 16:15 and 16:54 UTC. The columns are the worst of codes 0, 8 and 15; the PMOS part is the device-group split's part of the corner at the worst code, and the PMOS bias level is that group's own L(1 MHz) at its worst code.
+
+| PMOS (W / L, fingers) | Coupling | Windings | Gate and divider resistors | Corner | L(1 MHz) (dBc/Hz) | 1/f^3 corner (kHz) | PMOS part (kHz) | PMOS bias (dBc/Hz) | f error (%) | f at codes 0, 8, 15 (GHz) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 52 um / 0.13 um, 26 (as built) | 14 um | 1.00 | as built | ff_cold | -110.63 (code 15) | 821.8 (code 0) | 771.4 | -120.0 | 0.663 | 2.2515, 2.5182, 2.8525 |
+| 80 um / 0.2 um, 40 | 14 um | 0.90 | as built | ff_cold | -111.18 (code 15) | 139.2 (code 0) | 117.4 | -115.1 | 0.946 | 2.2804, 2.5283, 2.8305 |
+| 80 um / 0.2 um, 40 | 14 um | 0.90 | as built | tt | -110.44 (code 15) | 113.8 (code 15) | 77.0 | -113.9 | 0.663 | 2.2256, 2.4889, 2.8217 |
+| 80 um / 0.2 um, 40 | 17 um | 0.88 | as built | ff_cold | -110.32 (code 15) | 109.4 (code 0) | 90.4 | -113.4 | 1.156 | 2.2790, 2.5218, 2.8159 |
+| 80 um / 0.2 um, 40 | 14 um | 0.90 | half length | ff_cold | -112.04 (code 15) | 223.9 (code 0) | 185.2 | -117.1 | 1.250 | 2.2860, 2.5351, 2.8402 |
+| 104 um / 0.26 um, 52 | 17 um | 0.84 | as built | ff_cold | -108.34 (code 15) | 43.6 (code 0) | 28.9 | -110.0 | 1.544 | 2.2449, 2.4671, 2.7311 |
+| 104 um / 0.26 um, 52 | 14 um | 0.86 | as built | ff_cold | -110.08 (code 15) | 60.9 (code 0) | 46.9 | -112.4 | 1.304 | 2.2648, 2.4967, 2.7751 |
+| 72 um / 0.18 um, 36 | 14 um | 0.92 | as built | ff_cold | -111.04 (code 15) | 192.2 (code 0) | 163.5 | -116.3 | 0.764 | 2.2807, 2.5342, 2.8455 |
+| 72 um / 0.18 um, 36 | 14 um | 0.92 | as built | tt | -111.32 (code 15) | 130.3 (code 15) | 87.5 | -115.4 | 0.470 | 2.2266, 2.4959, 2.8387 |
+| 72 um / 0.18 um, 36 | 14 um | 0.92 | half length | ff_cold | -111.04 (code 15) | 323.1 (code 0) | 279.7 | -118.1 | 1.087 | 2.2871, 2.5419, 2.8565 |
+
+The PMOS part of the corner falls with the channel length, from 771 kHz at 0.13 um to 164 kHz at 0.18 um, 117 kHz at 0.2 um and 29 to 47 kHz at 0.26 um, but the longer gate makes the frequency follow the PMOS gate bias more, so the divider and gate resistors' noise rises by 4 to 10 dB, and the model's frequency moves away from the transistors' (the frequency row's limit is 1 % at typical) as the PMOS's share of the tank capacitance grows. Halving the resistors' length takes that group down by 1 to 2 dB but moves the model's frequency error past 1 % at ff_cold. The 0.18 um PMOS with 0.92 of the windings' inductance keeps the frequency error at 0.47 % at tt and the level at 1 MHz where it was, and takes the corner to 192 kHz at ff_cold on the schematic pair; it was drawn (38 fingers of 1.9 um, 72.2 um, so that each of the four groups has an odd count and a source column next to the vtop strap on the axis; the 40-finger row put a drain's metal4 0.05 um from it) and run extracted below.
