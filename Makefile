@@ -209,13 +209,14 @@ df-di-check: df-di-modulation
 
 .PHONY: reference-noise
 
-# the model at ff_hot, code 15, without and with the reference noise that the whole run named as costing 0.5 dB there
-REFERENCE_PA ?= 13.52
+# the model at the corner that the whole run named, code 15, without and with the reference noise that the whole run named as costing 0.5 dB there
+REFERENCE_PA ?= 13.10
+REFERENCE_CORNER ?= ff_cold
 reference-noise: venv
 	rm -rf build/signoff/model_reference_none.sim.model build/signoff/model_reference.sim.model
-	{ signoff sim tools/model_runs.toml model -D part=reference_none -D "args=--codes 15" --corner ff_hot > build/reference-none.log 2>&1 || true; } & \
-	{ signoff sim tools/model_runs.toml model -D part=reference -D "args=--codes 15 --reference-noise $(REFERENCE_PA)e-12" --corner ff_hot > build/reference-noise.log 2>&1 || true; } & \
+	{ signoff sim tools/model_runs.toml model -D part=reference_none -D "args=--codes 15" --corner $(REFERENCE_CORNER) > build/reference-none.log 2>&1 || true; } & \
+	{ signoff sim tools/model_runs.toml model -D part=reference -D "args=--codes 15 --reference-noise $(REFERENCE_PA)e-12" --corner $(REFERENCE_CORNER) > build/reference-noise.log 2>&1 || true; } & \
 	wait
 	$(PYTHON) tools/record_model.py runs/reference_noise.md --command "make reference-noise" \
-	  --note "The first row is the model at ff_hot, code 15, as it stands; the second adds a white noise of $(REFERENCE_PA) pA/√Hz in the reference current at ibias to the head path, through the reference's gain into the head (read from the vtop .noise with the reference as its input). $(REFERENCE_PA) pA/√Hz is the least reference_noise_half_db_pa that the whole signoff run printed over codes 0, 8 and 15 and the five corners (ff_hot, code 15). With code 15 alone the slow nodes' densities are taken at code 15's DC point, not code 8's as in the whole run, so the first row differs slightly from the whole run's." \
-	  build/signoff/model_reference_none.sim.model/spec/model/ff_hot build/signoff/model_reference.sim.model/spec/model/ff_hot
+	  --note "The first row is the model at $(REFERENCE_CORNER), code 15, as it stands; the second adds a white noise of $(REFERENCE_PA) pA/√Hz in the reference current at ibias to the head path, through the reference's gain into the head (read from the vtop .noise with the reference as its input). $(REFERENCE_PA) pA/√Hz is the least reference_noise_half_db_pa that the whole signoff run printed over codes 0, 8 and 15 and the five corners ($(REFERENCE_CORNER), code 15). With code 15 alone the slow nodes' densities are taken at code 15's DC point, not code 8's as in the whole run, so the first row differs slightly from the whole run's." \
+	  build/signoff/model_reference_none.sim.model/spec/model/$(REFERENCE_CORNER) build/signoff/model_reference.sim.model/spec/model/$(REFERENCE_CORNER)

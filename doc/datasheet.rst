@@ -3,7 +3,7 @@ ORALO datasheet
 
 ORALO is a 2.4 GHz LC oscillator on IHP SG13G2, made for the radio of a wearable health patch. A complementary cross-coupled pair of sg13_lv devices drives the primary of a 1:2 transformer, and the NMOS gates are driven from the secondary. The PMOS gates are coupled from the secondary through MIM capacitors and biased at 0.2 of the pair's supply node (vtop). The gate winding's capacitance is set to 0.84 of the drain winding's, which places the tank's upper resonance at three times the carrier. The third-harmonic current of the pair then flows into the tank's resistance, the drain wave takes the squarish class-F shape, and little of the devices' 1/f noise is converted into close-in phase noise (Chen et al., "Flicker Phase-Noise Reduction Using Gate–Drain Phase Shift in Transformer-Based Oscillators", Sections III and IV). A 4-bit MIM bank tunes coarsely, an accumulation-mode MOS varactor on both windings tunes finely, and an inverter buffer drives 50 fF per side.
 
-At the typical corner the oscillator runs at 2.4505 GHz at code 8 with vtune at 0.6 V and draws 2.99 mW from 1.2 V, core, bias and buffer together (whole run). The 16 codes and the fine range of vtune cover 2.140 to 2.843 GHz at tt (tuning-curve run). At tt the phase-noise model estimates -113.8 dBc/Hz at 1 MHz for code 8 and -112.1 dBc/Hz for code 15 (whole run). The phase-noise row of the specification is met at every corner, with -110.99 dBc/Hz at worst (ff_hot, code 15), and the 1/f\ :sup:`3` corner row is missed at four of the five corners (Known shortfalls).
+At the typical corner the oscillator runs at 2.4430 GHz at code 8 with vtune at 0.6 V and draws 2.99 mW from 1.2 V, core, bias and buffer together (whole run). The 16 codes and the fine range of vtune cover 2.1555 to 2.8161 GHz at tt (tuning-curve run). At tt the phase-noise model estimates -113.9 dBc/Hz at 1 MHz for code 8 and -112.6 dBc/Hz for code 15 (whole run). The phase-noise row of the specification is met at every corner, with -111.80 dBc/Hz at worst (ff_hot, code 15), and so is the 1/f\ :sup:`3` corner row, with 339.4 kHz at worst (ff_cold, code 0).
 
 Block diagram
 -------------
@@ -168,7 +168,7 @@ The corners of the specification are listed below. Every figure in this datashee
 Specification
 -------------
 
-Every row of the specification is listed with its limit, the worst figure over its corners, the corner (and for the model's rows the code) where that figure occurs, the source of the figure, its status and the run that made it. The runs are described in the table that follows. In the Source column, extracted layout means that the pair, bank and varactor were simulated from netlists extracted from their layouts and the bias, transformer and buffer from their schematics, because those three blocks are not drawn. For that reason the sign-off tool marks these rows "met on the schematic". Model means an estimate of the phase-noise model on the same extracted core, taken without trim. The model runs codes 8, 0 and 15 at every corner, and each of its rows takes the worst of the three codes, although the sign-off table names code 8 in these rows. The Corner column gives the code that set the figure. The stretch rows gate nothing. The whole run ended with SIGNOFF FAIL on ``flicker_corner``, which is listed under Known shortfalls, and on the list of unmet items, which still held ``pn_1mhz`` although that row was met at every corner. The ``pn_1mhz`` row has since been removed from the list.
+Every row of the specification is listed with its limit, the worst figure over its corners, the corner (and for the model's rows the code) where that figure occurs, the source of the figure, its status and the run that made it. The runs are described in the table that follows. In the Source column, extracted layout means that the pair, bank and varactor were simulated from netlists extracted from their layouts and the bias, transformer and buffer from their schematics, because those three blocks are not drawn. For that reason the sign-off tool marks these rows "met on the schematic". Model means an estimate of the phase-noise model on the same extracted core, taken without trim. The model runs codes 8, 0 and 15 at every corner, and each of its rows takes the worst of the three codes, although the sign-off table names code 8 in these rows. The Corner column gives the code that set the figure. The stretch rows gate nothing. In the whole run the oscillator's configuration met its 21 gated rows and ended SIGNOFF OPEN on the planted fault ``joined_centre_taps`` alone, which is a listed miss (Known shortfalls). The pair, bank and varactor configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -183,140 +183,140 @@ Every row of the specification is listed with its limit, the worst figure over i
      - Run
    * - ``f_lowest_code``, frequency at code 0, vtune 0.6 V
      - at most 2.30 GHz
-     - 2.2343 GHz (2.1787)
+     - 2.2418 GHz (2.1868)
      - ff_hot
      - extracted layout
      - met
      - whole
    * - ``f_mid``, frequency at code 8, vtune 0.6 V, tt only
      - 2.40 to 2.48 GHz
-     - 2.4505 GHz
+     - 2.4430 GHz
      - tt
      - extracted layout
      - met
      - whole
    * - ``f_highest_code``, frequency at code 15, vtune 0.6 V
      - at least 2.60 GHz
-     - 2.7888 GHz (2.8019)
-     - ss_cold
+     - 2.7515 GHz (2.7666)
+     - ss_hot
      - extracted layout
      - met
      - whole
    * - ``swing``, least output swing over codes 0, 8 and 15, peak to peak as a share of vdd
      - at least 0.9
-     - 1.0250 (1.0441)
-     - ff_hot
+     - 1.0004 (1.0410)
+     - ss_cold
      - extracted layout
      - met
      - whole
    * - ``power``, supply power of core and buffer at code 8, tt only
      - at most 4.8 mW
-     - 2.9923 mW
+     - 2.9919 mW
      - tt
      - extracted layout
      - met
      - whole
    * - ``pushing``, largest frequency slope against supply at code 8, 1.08 to 1.32 V
      - at most 150 MHz/V
-     - 32.59 MHz/V (26.62)
+     - 30.66 MHz/V (24.32)
      - ff_cold
      - extracted layout
      - met
      - whole
    * - ``pn_1mhz``, phase noise at 1 MHz offset, worst of codes 8, 0 and 15
      - at most -110 dBc/Hz
-     - -110.99 dBc/Hz (-112.08)
+     - -111.80 dBc/Hz (-112.63)
      - ff_hot, code 15 (tt: code 15)
      - model
      - met
      - whole
    * - ``flicker_corner``, 1/f\ :sup:`3` corner, worst of codes 8, 0 and 15
      - at most 400 kHz
-     - 686.6 kHz (511.0)
-     - ff_cold, code 0 (tt: code 8)
+     - 339.4 kHz (176.5)
+     - ff_cold, code 0 (tt: code 0)
      - model
-     - missed
+     - met
      - whole
    * - ``model_frequency``, largest error of the model's frequency against the transistors at codes 0, 8 and 15, tt only
      - at most 1 %
-     - 0.726 %
+     - 0.513 %
      - tt, codes 0, 8 and 15
      - model
      - met
      - whole
    * - ``pn_1mhz_stretch``, phase noise at 1 MHz offset, worst of codes 8, 0 and 15, tt only, stretch
      - at most -116 dBc/Hz
-     - -112.08 dBc/Hz
+     - -112.63 dBc/Hz
      - tt, code 15
      - model
      - missed (stretch)
      - whole
    * - ``flicker_corner_stretch``, 1/f\ :sup:`3` corner, worst of codes 8, 0 and 15, tt only, stretch
      - at most 150 kHz
-     - 511.0 kHz
-     - tt, code 8
+     - 176.5 kHz
+     - tt, code 0
      - model
      - missed (stretch)
      - whole
    * - ``startup``, start-up from the supply ramp to within 2 % of the final amplitude, codes 0 and 15
      - at most 200 ns
-     - 149.91 ns (119.91)
+     - 150.05 ns (115.93)
      - ss_cold, code 0
      - extracted layout
      - met
      - whole
    * - ``startup_mismatch``, start-up under mismatch, every one of 8 samples at tt, codes 0 and 15
      - at most 200 ns
-     - 128.6 ns
+     - 123.28 ns
      - tt, sample 6
      - extracted layout
      - met
      - whole
    * - ``vgs_peak``, largest peak \|Vgs\| or \|Vgd\| of any sg13_lv device, bank switches included, codes 0, 8 and 15
      - at most 1.5 V
-     - 1.3303 V (1.2088)
+     - 1.3304 V (1.2112)
      - ff_hot
      - extracted layout
      - met
      - whole
    * - ``vgs_peak_step_tops``, the same at codes 3, 7 and 11
      - at most 1.5 V
-     - 1.3315 V (1.2491)
-     - ff_hot
+     - 1.3329 V (1.2141)
+     - ff_cold
      - extracted layout
      - met
      - whole
    * - ``common_mode_damping``, drains' common-mode envelope 10 ns after a common-mode kick, as a share of the kick, codes 0 and 15
      - at most 0.5
-     - 4.0e-16 (4.0e-27)
+     - 7.7e-18 (1.9e-23)
      - ss_cold
      - extracted layout
      - met
      - whole
    * - ``aux_ratio_low``, least ratio of the upper resonance to the carrier over all 16 codes
      - at least 2.85
-     - 2.9086 (2.9418)
+     - 2.9832 (3.0084)
      - ss_hot
      - extracted layout
      - met
      - whole
    * - ``aux_ratio_high``, largest ratio of the upper resonance to the carrier over all 16 codes
      - at most 3.15
-     - 2.9726 (2.9545)
+     - 3.0609 (3.0268)
      - ff_cold
      - extracted layout
      - met
      - whole
    * - ``aux_ratio_tuned_low``, least ratio over all 16 codes, vtune 0.1 V and 1.0 V
      - at least 2.85
-     - 2.9097 (2.9431)
+     - 2.9841 (3.0085)
      - ss_hot
      - extracted layout
      - met
      - whole
    * - ``aux_ratio_tuned_high``, largest ratio over all 16 codes, vtune 0.1 V and 1.0 V
      - at most 3.15
-     - 2.9783 (2.9560)
+     - 3.0700 (3.0329)
      - ff_cold
      - extracted layout
      - met
@@ -330,7 +330,7 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``head_noise``, largest output noise of the head into a held vtop at 1 MHz, bypass open, codes 0 and 15
      - at most 30 pA/√Hz
-     - 27.46 pA/√Hz (22.39)
+     - 27.46 pA/√Hz (22.40)
      - ff_hot
      - bias bench
      - met
@@ -364,7 +364,7 @@ Every row of the specification is listed with its limit, the worst figure over i
      - judged in the whole run
      - whole
 
-Bias bench means the bias bench's second bias block, a schematic, simulated beside the oscillator with its vtop held at the oscillator's DC level. The last three rows belong to the drawn blocks' own configurations. The whole run judged them, but its record keeps only the figures of the oscillator's configuration, so their figures are not given here. In the oscillator's own configuration the head source's Vds at the DC point, code 0, is 0.171 V at ss_cold, 0.373 V at tt and 0.538 V at ff_cold, and its least Vds in oscillation is 0.292 V at ss_cold and 0.293 V at ss_hot (whole run). The pair's headroom at the crossings is given under Corners and crossings.
+Bias bench means the bias bench's second bias block, a schematic, simulated beside the oscillator with its vtop held at the oscillator's DC level. The last three rows belong to the drawn blocks' own configurations. The whole run judged them, but its record keeps only the figures of the oscillator's configuration, so their figures are not given here. In the oscillator's own configuration the head source's Vds at the DC point, code 0, is 0.201 V at ss_cold, 0.385 V at tt and 0.543 V at ff_cold, and its least Vds in oscillation is 0.296 V at ss_hot and 0.300 V at ss_cold (whole run). The pair's headroom at the crossings is given under Corners and crossings.
 
 Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and ``bypass_gates_swapped`` failed their rows in the whole run, and ``joined_centre_taps`` passed the common-mode row and stays a listed miss (Known shortfalls).
 
@@ -379,71 +379,71 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Record
    * - whole
      - ``make signoff`` (``signoff run signoff/oralo.toml`` with the three drawn blocks' configurations), then ``make record``
-     - sign-off 2026-12-24 08:06 UTC, model record 08:20 UTC. ``make signoff`` took 195.5 CPU-minutes (11663.9 s user, 69.0 s system) and 31.8 minutes of wall time, with the code-step, tuning-curve and df/dI runs beside it in its last 2.5 minutes (CPU time record).
-     - commit cce51ec, filtered head line, 14 x 14 um coupling MIMs
+     - sign-off 2026-12-24 17:51 UTC, records 17:55 UTC. ``make signoff`` took 249.8 CPU-minutes (14901.2 s user, 89.2 s system) and 35.5 minutes of wall time (2130.3 s), with no other load on the 8 cores (CPU time record).
+     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Figures of the last whole run, Sign-off table of the last whole run, Model runs: signoff run signoff/oralo.toml
    * - tuning curves
      - ``make tuning-curves``
-     - 2026-12-24 08:52 UTC
-     - commit cce51ec, filtered head line, 14 x 14 um coupling MIMs
+     - 2026-12-24 18:56 UTC
+     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Tuning curves
    * - code steps
      - ``make codestep``, tt only
-     - 2026-12-24 09:05 UTC
-     - commit cce51ec, filtered head line, 14 x 14 um coupling MIMs
+     - 2026-12-24 19:10 UTC
+     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Code steps in the running oscillator
    * - long start-up
      - ``make startup-long``, code 15
-     - 2026-12-24 09:16 UTC
-     - commit cce51ec, filtered head line, 14 x 14 um coupling MIMs
+     - 2026-12-24 18:24 UTC
+     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Start-up through the opening of the head filter's bypass
    * - reference noise
-     - ``make reference-noise``, ff_hot, code 15
-     - 2026-12-24 08:55 UTC
-     - commit cce51ec, filtered head line, 14 x 14 um coupling MIMs
+     - ``make reference-noise``, ff_cold, code 15
+     - 2026-12-24 18:17 UTC
+     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Model runs: make reference-noise
    * - noise sources
      - ``make noise-sources``
      - 2026-12-24 05:30 UTC
-     - commit 29f6a14, filtered head line, 16 x 16 um coupling MIMs
+     - commit 29f6a14, filtered head line, 0.13 um PMOS, 16 x 16 um coupling MIMs
      - Noise sources of the unpowered circuit and of the kit's resistors and varicap
    * - df/dI check
      - ``make df-di-check``, tt, codes 8 and 15
-     - 2026-12-24 08:50 UTC
-     - commit cce51ec, filtered head line, 14 x 14 um coupling MIMs
+     - 2026-12-24 18:50 UTC
+     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Head-current sensitivity against a 1 MHz modulation
    * - df/dA
      - ``signoff sim signoff/oralo.toml tank`` at each corner, and block runs of four attempts
      - 2026-12-24 03:33 UTC (tank bench)
-     - commit 93b4efa, earlier bias block, 16 x 16 um coupling MIMs
+     - commit 93b4efa, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
      - Attempts on the frequency's sensitivity to the swing
    * - zero-charge kicks
      - ``make model-null``, tt, code 15
      - 2026-12-23 22:50 UTC
-     - commit ec8352b, earlier bias block, 16 x 16 um coupling MIMs
+     - commit ec8352b, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
      - Model runs: make model-null
    * - transformer Q
      - ``make xfmr-q``, ss_hot, code 0
      - 2026-12-23 22:51 UTC
-     - commit ec8352b with both windings' Q lowered, earlier bias block, 16 x 16 um coupling MIMs
+     - commit ec8352b with both windings' Q lowered, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
      - Model runs: make xfmr-q
    * - mismatch
      - ``make mismatch-startup`` (ss_cold), ``make mismatch-tank`` and ``make mismatch-model`` (tt)
      - 2026-12-23 22:41, 22:04 and 22:33 UTC
-     - commit 59b4227 with benches/model.py changed (start-up, tank) and commit 1265507 (model), earlier bias block, 16 x 16 um coupling MIMs
+     - commit 59b4227 with benches/model.py changed (start-up, tank) and commit 1265507 (model), earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
      - Mismatch samples
    * - earlier whole run
      - ``bash .ci/run`` in a fresh clone, then ``make record``
      - 2026-12-23 22:40 UTC
-     - commit 1265507, earlier bias block, 16 x 16 um coupling MIMs
+     - commit 1265507, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
      - Model runs: signoff run signoff/oralo.toml, as committed in 6def070
    * - crossings
      - ``make crossings``
      - 2026-12-23 16:11 UTC
-     - commit 6eb04c2, earlier bias block with the 0.5 um mirror, 16 x 16 um coupling MIMs
+     - commit 6eb04c2, earlier bias block with the 0.5 um mirror, 0.13 um PMOS, 16 x 16 um coupling MIMs
      - Crossings
 
-The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise and df/dI check runs were made with the 14 um coupling. The others ran with the 16 um coupling and have not been repeated with it. Every run used one ngspice process on one thread.
+The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise and df/dI check runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
 
 Tuning
 ------
@@ -468,36 +468,38 @@ Frequency against vtune for codes 7 and 8, which straddle the largest bit's step
      - Value
      - Where
    * - Band, f(0.1 V) of code 0 to f(1.0 V) of code 15
-     - 2.1462 to 2.8558 GHz
+     - 2.1555 to 2.8161 GHz
      - tt
    * - Fine range, f(1.0 V) less f(0.1 V)
-     - 59.6 to 120.3 MHz
+     - 57.8 to 111.2 MHz
      - codes 0 to 15, tt
    * - Kvco at 0.6 V
-     - 72.7 to 145.1 MHz/V, 103.1 MHz/V at code 8
+     - 71.1 to 135.1 MHz/V, 98.9 MHz/V at code 8
      - codes 0 to 15, tt
    * - Step between adjacent codes at 0.6 V
-     - 27.0 to 62.9 MHz
+     - 25.7 to 58.2 MHz
      - 0 to 1, and 11 to 12, tt
    * - Least overlap of adjacent codes
-     - 32.4 MHz
+     - 32.1 MHz
      - codes 3 and 4, tt
    * - Least overlap of codes 7 and 8
-     - 29.9 MHz
+     - 30.0 MHz
      - ss_hot
    * - Least fine range of codes 7 and 8
-     - 69.5 MHz (code 7), 75.4 MHz (code 8)
+     - 66.5 MHz (code 7), 72.0 MHz (code 8)
      - ss_hot
    * - Largest frequency drift in the measuring window
-     - 0.0231 MHz/ns
-     - code 15 at 1.0 V, tt
+     - 0.0218 MHz/ns
+     - code 15 at 0.65 V, tt
 
-Adjacent codes overlap at every code at tt, so the band has no gap there. The overlap at the other corners was run for codes 7 and 8 only. The frequency still drifts slowly in the window because the swing moves the bank plates after the powered start, and the whole run's tuning bench gives 0.016 to 0.028 MHz/ns over the corners.
+Adjacent codes overlap at every code at tt, so the band has no gap there. The overlap at the other corners was run for codes 7 and 8 only. The frequency still drifts slowly in the window because the swing moves the bank plates after the powered start, and the whole run's tuning bench gives 0.015 to 0.027 MHz/ns over the corners.
 
 Power and swing
 ---------------
 
-Supply power at code 8 is 2.99 mW at tt and ranges from 2.43 mW (ss_cold) to 3.74 mW (ff_hot) over the corners, core, bias and buffer together (whole run). The earlier bias block drew 2.02 mW at tt (earlier whole run). The output swing is a share of the supply peak to peak, and its least value over codes 0, 8 and 15 is 1.025 at ff_hot (whole run).
+Supply power at code 8 is 2.99 mW at tt and ranges from 2.40 mW (ss_cold) to 3.76 mW (ff_hot) over the corners, core, bias and buffer together (whole run). The earlier bias block drew 2.02 mW at tt (earlier whole run). The output swing is a share of the supply peak to peak, and its least value over codes 0, 8 and 15 is 1.000 at ss_cold (whole run).
+
+The design keeps the drains' top below vtop in oscillation, and it stays below at every corner. The tuning bench reads the margin at the largest-swing code of each head step (codes 7, 11 and 15), where it is at least 24.7 mV at tt and 8.9 mV at ff_hot, code 15, the least (whole run). With the 0.13 um PMOS the drains' top rose up to 8.3 mV above vtop at ff_hot (whole run of commit cce51ec).
 
 Phase noise
 -----------
@@ -507,7 +509,7 @@ All figures in this section are estimates of the phase-noise model on the extrac
 Model
 ~~~~~
 
-The model works on the running oscillator at one corner and one code, with vtune at 0.6 V (a second short run at 0.65 V gives Kvco). A transient is started from the running common mode and bias, and once the carrier drifts by less than 0.001 MHz/ns, small charge kicks are placed on the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at 16 phases each. The lasting phase step of each kick, found by one least-squares fit of the run's zero crossings, gives the impulse sensitivity function (ISF) Γ of each node as a Fourier series. The slow nodes enter through their frequency sensitivities. A current step into vtop and then into the PMOS bias is followed for 80 and 40 ns. The frequency after each step is fitted with two exponentials, and the sensitivity (df/dI of the head current) is taken from the fit at 1 MHz. The settled sensitivity is printed beside it. In the whole run the two agree within 0.4 % at every corner and code but ss_cold, code 0, where the fit gives -29.13 MHz/mA at 1 MHz against -23.90 MHz/mA settled. The head's noise at 1 MHz is read by ``.noise`` at vtop with every device of the bias block counted, so it is taken behind the line filter, and the same run gives the current gain from ibias to the head at 1 MHz. vtune enters through Kvco. ``.noise`` at 16 points along one cycle gives every device's noise density into each node at the carrier and at two low octaves, from which the white and 1/f parts are separated. The phase diffusion follows from the densities weighted by the ISF, L(f) is its Lorentzian plus the 1/f\ :sup:`3` part, and the 1/f\ :sup:`3` corner is where the two meet. The level at 1 MHz is also split by device group (transformer, pair NMOS, pair PMOS, PMOS bias, the pair's other parts, head, bank, varactor and buffer), with the Lorentzian shared in proportion to each group's diffusion, so the groups add up to the total. The model's own frequency comes from the tank bench's block simulations with the transformer's inductance matrix and is compared with the transistors at codes 0, 8 and 15. Both varicap groups use RACNOISE 2 (see Varicap noise at the hot corners).
+The model works on the running oscillator at one corner and one code, with vtune at 0.6 V (a second short run at 0.65 V gives Kvco). A transient is started from the running common mode and bias, and once the carrier drifts by less than 0.001 MHz/ns, small charge kicks are placed on the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at 16 phases each. The lasting phase step of each kick, found by one least-squares fit of the run's zero crossings, gives the impulse sensitivity function (ISF) Γ of each node as a Fourier series. The slow nodes enter through their frequency sensitivities. A current step into vtop and then into the PMOS bias is followed for 80 and 40 ns. The frequency after each step is fitted with two exponentials, and the sensitivity (df/dI of the head current) is taken from the fit at 1 MHz. The settled sensitivity is printed beside it. In the whole run the two agree within 0.6 % at every corner and code but ss_cold, code 0, where the fit gives -23.83 MHz/mA at 1 MHz against -20.33 MHz/mA settled. At ff_cold and ff_hot, code 15 the fit's slow time constant reaches the 80 ns length of the step. The head's noise at 1 MHz is read by ``.noise`` at vtop with every device of the bias block counted, so it is taken behind the line filter, and the same run gives the current gain from ibias to the head at 1 MHz. vtune enters through Kvco. ``.noise`` at 16 points along one cycle gives every device's noise density into each node at the carrier and at two low octaves, from which the white and 1/f parts are separated. The phase diffusion follows from the densities weighted by the ISF, L(f) is its Lorentzian plus the 1/f\ :sup:`3` part, and the 1/f\ :sup:`3` corner is where the two meet. The level at 1 MHz is also split by device group (transformer, pair NMOS, pair PMOS, PMOS bias, the pair's other parts, head, bank, varactor and buffer), with the Lorentzian shared in proportion to each group's diffusion, so the groups add up to the total. The model's own frequency comes from the tank bench's block simulations with the transformer's inductance matrix and is compared with the transistors at codes 0, 8 and 15. Both varicap groups use RACNOISE 2 (see Varicap noise at the hot corners).
 
 The bench runs codes 8, 0 and 15 at every corner, and the specification's rows take the worst code.
 
@@ -526,49 +528,49 @@ Phase noise per code and corner
      - code 0
      - code 15
    * - tt
-     - -113.8
-     - -115.6
-     - -112.1
-     - 511.0
-     - 411.1
-     - 455.0
-   * - ss_cold
-     - -116.1
-     - -117.7
-     - -113.2
-     - 251.7
-     - 176.9
-     - 472.6
-   * - ss_hot
-     - -114.6
-     - -116.4
+     - -113.9
+     - -115.3
      - -112.6
-     - 254.5
-     - 148.8
-     - 386.5
+     - 140.3
+     - 176.5
+     - 108.9
+   * - ss_cold
+     - -115.2
+     - -116.6
+     - -113.1
+     - 69.4
+     - 47.1
+     - 126.4
+   * - ss_hot
+     - -114.0
+     - -115.2
+     - -112.0
+     - 32.9
+     - 46.9
+     - 141.0
    * - ff_cold
-     - -113.7
-     - -114.1
-     - -112.2
-     - 442.0
-     - 686.6
-     - 428.4
+     - -113.9
+     - -114.6
+     - -112.8
+     - 193.5
+     - 339.4
+     - 123.2
    * - ff_hot
-     - -112.4
-     - -113.6
-     - -111.0
-     - 426.8
-     - 518.5
-     - 406.6
+     - -112.9
+     - -113.8
+     - -111.8
+     - 158.7
+     - 247.2
+     - 117.5
 
-Code 15 is the worst code for the level at 1 MHz at every corner. It meets the limit at every corner, with 0.99 dB to spare at ff_hot (-110.99 dBc/Hz), and the other corners give -112.08 to -113.16 dBc/Hz. Codes 8 and 0 meet the limit with 2.3 dB to spare or more. The 1/f\ :sup:`3` corner is worst at code 8 at tt, at code 15 at ss_cold and ss_hot and at code 0 at ff_cold and ff_hot, and it exceeds 400 kHz at every corner but ss_hot (whole run).
+Code 15 is the worst code for the level at 1 MHz at every corner. It meets the limit at every corner, with 1.80 dB to spare at ff_hot (-111.80 dBc/Hz), and the other corners give -111.99 to -113.13 dBc/Hz, so the design budget of -111 dBc/Hz is met as well. Codes 8 and 0 meet the limit with 2.9 dB to spare or more. The 1/f\ :sup:`3` corner is worst at code 0 at tt, ff_cold and ff_hot and at code 15 at ss_cold and ss_hot, and it stays below 400 kHz at every corner and code, with 339.4 kHz at worst (ff_cold, code 0, whole run).
 
-With the 16 um coupling MIMs the gate node's ISF read a DC term of -0.213 at ff_cold, code 15, where every other corner and code read 0.016 or less in size, and the fit of its kicks ended with the amplitude recovery at its 3 ns bound (whole run of commit 29f6a14). That estimate, -109.85 dBc/Hz, was suspect and was the only one that missed ``pn_1mhz``. With the 14 um coupling the gate node reads about -0.021 there, in line with the other corners (-0.010 to -0.017 in the whole run), and its recovery stays at 0.10 ns. In the whole run the PMOS gate node's recovery reaches the 3 ns bound at tt, code 0, at ff_cold at all three codes and at ff_hot, code 0. That node carries 0.4 to 1.8 % of the level.
+With the 16 um coupling MIMs the gate node's ISF read a DC term of -0.213 at ff_cold, code 15, where every other corner and code read 0.016 or less in size, and the fit of its kicks ended with the amplitude recovery at its 3 ns bound (whole run of commit 29f6a14). That estimate, -109.85 dBc/Hz, was suspect and was the only one that missed ``pn_1mhz``. With the 14 um coupling and the 0.18 um PMOS the gate node reads 0.011 there, in line with the 0.001 to 0.023 in size of the other corners and codes, and its recovery is 0.08 ns (whole run). In the whole run the PMOS gate node's recovery reaches the 3 ns bound at all three codes at tt, at code 0 at ss_cold and at codes 0 and 15 at ss_hot, ff_cold and ff_hot. That node carries 0.4 to 1.5 % of the level.
 
 .. image:: datasheet/phase_noise.png
    :alt: L(f) at code 8 at tt and at the worst code and corner
 
-L(f) at code 8 at tt and at the worst code and corner at 1 MHz (code 15 at ff_hot, -110.99 dBc/Hz), with the limit at 1 MHz marked (whole run).
+L(f) at code 8 at tt and at the worst code and corner at 1 MHz (code 15 at ff_hot, -111.80 dBc/Hz), with the limit at 1 MHz marked (whole run).
 
 Head path
 ~~~~~~~~~
@@ -587,42 +589,42 @@ The head current's noise reaches the phase through the frequency's sensitivity t
      - code 0
      - code 15
    * - tt
-     - -53.8
-     - -34.0
-     - -90.6
-     - -122.8 (12.5 %)
-     - -125.3 (10.5 %)
-     - -119.3 (19.1 %)
+     - -50.2
+     - -31.1
+     - -87.9
+     - -123.4 (11.2 %)
+     - -126.1 (8.3 %)
+     - -119.5 (20.5 %)
    * - ss_cold
-     - -43.5
-     - -29.1
-     - -91.6
-     - -125.8 (10.7 %)
-     - -127.9 (9.5 %)
-     - -120.2 (20.0 %)
-   * - ss_hot
-     - -40.0
-     - -22.2
-     - -81.8
-     - -125.8 (7.6 %)
-     - -129.5 (4.9 %)
-     - -120.5 (16.3 %)
-   * - ff_cold
-     - -64.5
-     - -43.7
-     - -95.5
-     - -120.6 (20.4 %)
-     - -122.4 (15.0 %)
-     - -118.2 (25.0 %)
-   * - ff_hot
-     - -57.9
      - -38.6
-     - -87.3
-     - -120.7 (14.7 %)
-     - -122.5 (12.9 %)
-     - -118.2 (19.2 %)
+     - -23.8
+     - -91.4
+     - -126.8 (7.0 %)
+     - -129.6 (5.0 %)
+     - -120.2 (19.8 %)
+   * - ss_hot
+     - -33.9
+     - -18.1
+     - -80.0
+     - -127.2 (4.7 %)
+     - -131.3 (2.4 %)
+     - -120.7 (13.6 %)
+   * - ff_cold
+     - -60.2
+     - -40.3
+     - -92.1
+     - -121.2 (18.7 %)
+     - -123.1 (14.3 %)
+     - -118.5 (26.8 %)
+   * - ff_hot
+     - -52.5
+     - -34.6
+     - -81.2
+     - -121.5 (13.8 %)
+     - -123.4 (11.0 %)
+     - -118.8 (20.1 %)
 
-With the filtered line the head's part at code 15 is -118.2 to -120.5 dBc/Hz (whole run), against -106.7 to -108.7 dBc/Hz with the earlier bias block (earlier whole run), and the head makes 4.9 to 25.0 % of the level over the three codes and five corners (whole run). The bias bench gives the head's output noise into a held vtop at 1 MHz, with the bypass open, as 18.7 to 27.5 pA/√Hz over codes 0 and 15 and the five corners (14.9 to 20.0 pA/√Hz at code 15), the line filter's loss at 1 MHz as 23.2 to 30.8 dB, and the change of the head current when the bypass opens as 0.080 to 0.224 % (whole run).
+With the filtered line the head's part at code 15 is -118.5 to -120.7 dBc/Hz (whole run), against -106.7 to -108.7 dBc/Hz with the earlier bias block (earlier whole run), and the head makes 2.4 to 26.8 % of the level over the three codes and five corners (whole run). The bias bench gives the head's output noise into a held vtop at 1 MHz, with the bypass open, as 19.1 to 27.5 pA/√Hz over codes 0 and 15 and the five corners (15.0 to 20.0 pA/√Hz at code 15), the line filter's loss at 1 MHz as 23.2 to 30.7 dB, and the change of the head current when the bypass opens as 0.080 to 0.224 % (whole run).
 
 .. list-table:: Bias bench at codes 0 and 15 (whole run)
    :header-rows: 1
@@ -635,31 +637,31 @@ With the filtered line the head's part at code 15 is -118.2 to -120.5 dBc/Hz (wh
      - Filter loss at 1 MHz (dB)
    * - tt
      - 0.153
-     - 22.39
-     - 16.94
+     - 22.40
+     - 16.95
      - 27.45
    * - ss_cold
      - 0.095
-     - 18.71
-     - 14.92
-     - 30.76
+     - 19.07
+     - 15.01
+     - 30.74
    * - ss_hot
      - 0.080
-     - 20.57
-     - 16.24
-     - 28.88
+     - 20.78
+     - 16.29
+     - 28.87
    * - ff_cold
      - 0.224
-     - 24.63
-     - 18.12
+     - 24.64
+     - 18.13
      - 25.30
    * - ff_hot
      - 0.146
      - 27.46
-     - 20.03
+     - 20.02
      - 23.25
 
-The model's df/dI was checked against a 1 MHz modulation of the running oscillator (df/dI check run). A 30 uA sinusoid pulled from vtop at tt gave -53.42 MHz/mA at code 8 and -91.77 MHz/mA at code 15, and the model's fit gave -53.84 and -90.62 MHz/mA, within 1.3 %. An earlier check on the earlier bias block agreed within 2.8 %.
+The model's df/dI was checked against a 1 MHz modulation of the running oscillator (df/dI check run). A 30 uA sinusoid pulled from vtop at tt gave -48.67 MHz/mA at code 8 and -88.63 MHz/mA at code 15, and the model's fit gave -50.21 and -87.92 MHz/mA, within 3.2 % of the modulation. An earlier check on the earlier bias block agreed within 2.8 %.
 
 Reference noise
 ~~~~~~~~~~~~~~~
@@ -678,49 +680,49 @@ The reference current enters the head through the gain stage and the line filter
      - code 0
      - code 15
    * - tt
-     - 22.6
-     - 22.4
-     - 19.4
+     - 23.8
+     - 25.1
+     - 18.8
      - 0.83
      - 1.08
      - 0.70
    * - ss_cold
-     - 33.7
-     - 32.1
-     - 26.4
+     - 41.6
+     - 44.5
+     - 26.5
      - 0.53
      - 0.69
      - 0.45
    * - ss_hot
-     - 34.1
-     - 38.6
-     - 25.0
+     - 43.2
+     - 54.6
+     - 27.3
      - 0.67
      - 0.87
      - 0.57
    * - ff_cold
-     - 14.2
-     - 15.3
-     - 13.6
+     - 14.8
+     - 15.7
+     - 13.1
      - 1.11
      - 1.45
-     - 0.93
+     - 0.94
    * - ff_hot
-     - 14.7
-     - 14.6
-     - 13.5
+     - 15.1
+     - 15.8
+     - 13.2
      - 1.40
      - 1.83
      - 1.18
 
-The least is 13.52 pA/√Hz, at ff_hot, code 15. The reference-noise run modelled ff_hot, code 15 alone, without and with a white noise of that density at ibias. It gave -110.89 dBc/Hz at 1 MHz without it and -110.40 dBc/Hz with it, a cost of 0.49 dB, and the head's share rose from 18.8 to 27.4 % while the 1/f\ :sup:`3` corner fell from 394.0 to 337.8 kHz, because the white part rose. That run modelled code 15 alone, so it used code 15's own Kvco (156.1 MHz/V) and slow-node densities, where the whole run used code 8's (Kvco 112.0 MHz/V) and gave -110.99 dBc/Hz. A reference source with at most 13.5 pA/√Hz of white noise at 1 MHz therefore costs at most about 0.5 dB at every corner and code of the model.
+The least is 13.10 pA/√Hz, at ff_cold, code 15. The reference-noise run modelled ff_cold, code 15 alone, without and with a white noise of that density at ibias. It gave -112.73 dBc/Hz at 1 MHz without it and -112.24 dBc/Hz with it, a cost of 0.49 dB, and the head's share rose from 26.2 to 34.1 % while the 1/f\ :sup:`3` corner fell from 120.1 to 105.9 kHz, because the white part rose. That run modelled code 15 alone, so it used code 15's own Kvco (149.0 MHz/V) and slow-node densities, where the whole run used code 8's (Kvco 110.5 MHz/V) and gave -112.82 dBc/Hz. A reference source with at most 13.1 pA/√Hz of white noise at 1 MHz therefore costs at most about 0.5 dB at every corner and code of the model.
 
 1/f\ :sup:`3` corner
 ~~~~~~~~~~~~~~~~~~~~
 
-The filter lowered the white part of L(1 MHz) more than the 1/f\ :sup:`3` part, so the corner, where the two meet, moved up from 151 to 317 kHz (earlier whole run) to 148.8 to 686.6 kHz over the three codes and five corners (whole run). The table splits each level at 1 MHz into its two parts from the model's corner, for the filtered line with the 14 um coupling MIMs (whole run) and, in brackets, for the earlier bias block with the 16 um coupling MIMs (earlier whole run).
+With the 0.13 um PMOS the filter lowered the white part of L(1 MHz) more than the 1/f\ :sup:`3` part, so the corner, where the two meet, moved up from 151 to 317 kHz (earlier whole run) to 148.8 to 686.6 kHz over the three codes and five corners, and the 1/f\ :sup:`3` corner row was missed at four corners (whole run of commit cce51ec). Most of it was the pair's PMOS flicker noise, 645 of the 686.6 kHz at ff_cold, code 0 (Attempts on the phase-noise rows, section Attempts on the PMOS channel length). With the 0.18 um PMOS the corner is 32.9 to 339.4 kHz, below 400 kHz at every corner and code (whole run). The table splits each level at 1 MHz into its two parts from the model's corner, for the filtered line with the 0.18 um PMOS and the 14 um coupling MIMs (whole run) and, in brackets, for the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs (earlier whole run).
 
-.. list-table:: 1/f\ :sup:`3` part and white part of L(1 MHz), filtered line, whole run (earlier bias block in brackets)
+.. list-table:: 1/f\ :sup:`3` part and white part of L(1 MHz), filtered line and 0.18 um PMOS, whole run (earlier bias block in brackets)
    :header-rows: 1
    :widths: 10 15 15 15 15 15 15
 
@@ -732,44 +734,44 @@ The filter lowered the white part of L(1 MHz) more than the 1/f\ :sup:`3` part, 
      - code 0
      - code 15
    * - tt
-     - -118.5 (-118.4)
-     - -120.9 (-117.5)
-     - -117.1 (-114.8)
-     - -115.6 (-110.7)
-     - -117.0 (-112.4)
-     - -113.7 (-107.2)
+     - -123.0 (-118.4)
+     - -123.6 (-117.5)
+     - -122.7 (-114.8)
+     - -114.5 (-110.7)
+     - -116.0 (-112.4)
+     - -113.1 (-107.2)
    * - ss_cold
-     - -123.0 (-120.9)
-     - -125.9 (-121.7)
-     - -118.1 (-114.6)
-     - -117.0 (-113.1)
-     - -118.4 (-115.0)
-     - -114.8 (-108.0)
+     - -127.1 (-120.9)
+     - -130.1 (-121.7)
+     - -122.6 (-114.6)
+     - -115.5 (-113.1)
+     - -116.8 (-115.0)
+     - -113.6 (-108.0)
    * - ss_hot
-     - -121.5 (-120.7)
-     - -125.3 (-120.9)
-     - -118.1 (-115.8)
-     - -115.6 (-112.4)
-     - -117.0 (-114.6)
-     - -114.0 (-108.0)
+     - -128.9 (-120.7)
+     - -128.7 (-120.9)
+     - -121.1 (-115.8)
+     - -114.1 (-112.4)
+     - -115.4 (-114.6)
+     - -112.6 (-108.0)
    * - ff_cold
-     - -118.8 (-116.9)
-     - -118.0 (-115.6)
-     - -117.5 (-114.2)
-     - -115.3 (-109.3)
-     - -116.4 (-110.5)
-     - -113.8 (-106.5)
+     - -121.8 (-116.9)
+     - -120.6 (-115.6)
+     - -122.4 (-114.2)
+     - -114.7 (-109.3)
+     - -115.9 (-110.5)
+     - -113.3 (-106.5)
    * - ff_hot
-     - -117.6 (-116.6)
-     - -118.3 (-115.3)
-     - -116.4 (-114.3)
-     - -113.9 (-108.9)
-     - -115.4 (-110.3)
-     - -112.5 (-106.5)
+     - -121.6 (-116.6)
+     - -120.9 (-115.3)
+     - -121.6 (-114.3)
+     - -113.6 (-108.9)
+     - -114.8 (-110.3)
+     - -112.3 (-106.5)
 
-The white part fell by 2.4 to 7.3 dB (6.0 to 7.3 dB at code 15) and the 1/f\ :sup:`3` part by 0.1 to 4.4 dB. The 1/f\ :sup:`3` part therefore sets more of the level at 1 MHz than before, although the level itself fell by 2.7 to 6.4 dB.
+Against the earlier bias block the white part fell by 0.8 to 6.8 dB (4.6 to 6.8 dB at code 15), the 1/f\ :sup:`3` part by 4.6 to 8.4 dB and the level itself by 1.5 to 7.0 dB. Against the 0.13 um PMOS on the same line (whole run of commit cce51ec) the 1/f\ :sup:`3` part fell by 2.6 to 7.4 dB, while the white part rose by 0.2 to 1.6 dB, because the longer gate makes the frequency follow the PMOS gate bias more and the noise of the PMOS bias resistors counts for more. The level at 1 MHz fell by up to 0.8 dB at the fast corners and rose by up to 1.2 dB at the slow corners, where the PMOS bias leads.
 
-The model's group split of the level at 1 MHz puts 24.8 to 52.8 % of it on the pair's PMOS, the largest group at every corner and code but code 0 at ss_cold and ss_hot, where the PMOS bias leads with 29.9 and 31.5 % (whole run). The same run prints each device group's part of the corner, which its model record does not keep. At ff_cold, code 0, where the corner is highest, it puts 644.9 of the 686.6 kHz on the pair's PMOS, 23.6 kHz on the head and 17.0 kHz on the pair's NMOS.
+The model's group split of the level at 1 MHz puts 26.8 to 56.7 % of it on the PMOS bias (the pair's divider and gate resistors), the largest group at every corner and code but code 0 at ff_cold and ff_hot and code 15 at ff_hot, where the pair's PMOS leads with 39.0, 37.4 and 30.5 % (whole run). At ff_hot, code 8 the two groups are level at 31.5 %. The pair's PMOS makes 13.8 to 39.0 % of the level, where with the 0.13 um PMOS it was the largest group at every corner and code but two. The same run prints each device group's part of the corner, which its model record does not keep. At ff_cold, code 0, where the corner is highest, it puts 302.9 of the 339.4 kHz on the pair's PMOS, 17.8 kHz on the head and 16.9 kHz on the pair's NMOS.
 
 .. list-table:: Device groups' shares of L(1 MHz) at code 15 (whole run)
    :header-rows: 1
@@ -786,57 +788,59 @@ The model's group split of the level at 1 MHz puts 24.8 to 52.8 % of it on the p
      - Varactor (%)
      - Buffer (%)
    * - tt
-     - 12.6
-     - 7.7
-     - 47.9
-     - 9.4
+     - 12.9
+     - 5.8
+     - 24.7
+     - 32.7
      - 0.1
-     - 19.1
-     - 0.1
-     - 2.8
-     - 0.1
-   * - ss_cold
-     - 12.3
-     - 7.6
-     - 44.3
-     - 12.5
-     - 0.1
-     - 20.0
+     - 20.5
      - 0.1
      - 3.0
      - 0.1
-   * - ss_hot
-     - 13.8
-     - 9.1
-     - 45.3
-     - 11.7
-     - 0.2
-     - 16.3
+   * - ss_cold
+     - 12.1
+     - 5.8
+     - 21.2
+     - 38.0
      - 0.1
-     - 3.3
-     - 0.1
-   * - ff_cold
-     - 9.2
-     - 8.2
-     - 45.7
-     - 8.9
-     - 0.1
-     - 25.0
+     - 19.8
      - 0.1
      - 2.7
      - 0.1
-   * - ff_hot
-     - 11.2
-     - 7.9
-     - 50.4
-     - 8.1
-     - 0.2
-     - 19.2
+   * - ss_hot
+     - 11.0
+     - 8.0
+     - 28.4
+     - 36.0
+     - 0.1
+     - 13.6
+     - 0.1
+     - 2.6
+     - 0.1
+   * - ff_cold
+     - 11.3
+     - 5.6
+     - 25.0
+     - 28.1
+     - 0.1
+     - 26.8
      - 0.1
      - 2.8
      - 0.1
+   * - ff_hot
+     - 13.1
+     - 6.1
+     - 30.5
+     - 26.8
+     - 0.1
+     - 20.1
+     - 0.1
+     - 3.0
+     - 0.1
 
-Two changes of the drawn pair were tried against the PMOS's part of the phase noise, each on a copy of the project at commit 32390ab at ff_cold, code 15 (Attempts on the phase-noise rows, section Attempts on the pair). A 0.2 um PMOS at 1.5 times the width took the PMOS's part of the corner from 374 to 80 kHz on the schematic pair, but the level at 1 MHz stayed at -110.66 dBc/Hz because the PMOS bias group's noise grew by 5 dB, and the carrier fell by 5 to 7 %, so it was not kept. The coupling MIMs form a divider with the PMOS gate capacitance, so smaller MIMs put less of the gate winding's swing on the PMOS gates. With 12 um the schematic pair gave -111.5 dBc/Hz and 265 kHz, but the extracted pair gave -107.88 dBc/Hz and 1214 kHz from a fit at its bounds, an estimate taken as suspect. With 14 um the extracted pair gave -112.13 dBc/Hz and 415.2 kHz, against -109.85 dBc/Hz and 716.0 kHz for the extracted 16 um pair, and it is the pair now drawn. Run on the same copy at all five corners, the 14 um pair moved the level at 1 MHz by 0.3 dB or less at four corners, so the gain at ff_cold comes mostly from the gate node's fit no longer falling on its bound, and the 1/f\ :sup:`3` corner stays near where it was.
+Two changes of the drawn pair were tried first against the PMOS's part of the phase noise, each on a copy of the project at commit 32390ab at ff_cold, code 15 (Attempts on the phase-noise rows, section Attempts on the pair). A 0.2 um PMOS at 1.5 times the width took the PMOS's part of the corner from 374 to 80 kHz on the schematic pair, but the level at 1 MHz stayed at -110.66 dBc/Hz because the PMOS bias group's noise grew by 5 dB, and the carrier fell by 5 to 7 %, so it was not kept. The coupling MIMs form a divider with the PMOS gate capacitance, so smaller MIMs put less of the gate winding's swing on the PMOS gates. With 12 um the schematic pair gave -111.5 dBc/Hz and 265 kHz, but the extracted pair gave -107.88 dBc/Hz and 1214 kHz from a fit at its bounds, an estimate taken as suspect. With 14 um the extracted pair gave -112.13 dBc/Hz and 415.2 kHz, against -109.85 dBc/Hz and 716.0 kHz for the extracted 16 um pair, and its coupling is the one now drawn. Run on the same copy at all five corners, the 14 um pair moved the level at 1 MHz by 0.3 dB or less at four corners, so the gain at ff_cold came mostly from the gate node's fit no longer falling on its bound, and the 1/f\ :sup:`3` corner stayed near where it was.
+
+The PMOS channel length was then varied on the schematic pair in a copy of the project at commit ebfa567, with the width scaled to keep W/L and both windings' inductance scaled by one factor to hold the carrier (Attempts on the phase-noise rows, section Attempts on the PMOS channel length). At ff_cold the PMOS's part of the corner fell from 771 kHz at 0.13 um to 164 kHz at 0.18 um, 117 kHz at 0.2 um and 29 to 47 kHz at 0.26 um. The longer gate raised the PMOS bias group's noise by 4 to 10 dB, and the model's frequency moved away from the transistors' as the PMOS took a larger share of the tank capacitance, to 0.95 % at ff_cold at 0.2 um and 1.3 to 1.5 % at 0.26 um. Halving the length of the gate and divider resistors lowered that group by 1 to 2 dB but took the frequency error past 1 % at ff_cold. With 0.92 of the windings' inductance the 0.18 um PMOS gave -111.04 dBc/Hz and 192.2 kHz at ff_cold, with a frequency error of 0.764 %. It was drawn with 38 fingers of 1.9 um, so that each of the pair's four PMOS groups has an odd finger count, because a 40-finger row failed metal4 spacing beside the vtop strap. The windings were then set to 0.935 of their inductance, which brought code 8 at tt from 2.4631 GHz towards the middle of its band, and that pair is the one now drawn.
 
 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~
@@ -858,47 +862,47 @@ ISF samples of the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at tt,
      - Γdc pgp
      - Γrms pgp
    * - tt
-     - -0.0007
-     - 0.083
-     - -0.0145
-     - 0.206
-     - 0.289
-     - 0.300
+     - 0.0001
+     - 0.084
+     - 0.0057
+     - 0.205
+     - 0.521
+     - 0.530
    * - ss_cold
-     - 0.0048
-     - 0.079
-     - -0.0151
-     - 0.189
-     - 0.233
-     - 0.253
+     - 0.0046
+     - 0.061
+     - 0.0128
+     - 0.190
+     - 0.369
+     - 0.376
    * - ss_hot
-     - 0.0034
-     - 0.077
-     - -0.0117
-     - 0.189
-     - 0.208
-     - 0.234
+     - 0.0026
+     - 0.064
+     - 0.0054
+     - 0.179
+     - 0.304
+     - 0.309
    * - ff_cold
-     - -0.0025
-     - 0.097
-     - -0.0095
-     - 0.213
-     - 0.440
-     - 0.449
+     - -0.0022
+     - 0.086
+     - 0.0055
+     - 0.216
+     - 0.502
+     - 0.505
    * - ff_hot
-     - -0.0012
-     - 0.094
-     - -0.0128
-     - 0.215
-     - 0.338
-     - 0.359
+     - -0.0027
+     - 0.081
+     - -0.0021
+     - 0.214
+     - 0.331
+     - 0.337
 
-The resolution of the DC terms is given by a run with zero-charge kicks on the earlier bias block with the 16 um coupling MIMs (zero-charge kick run, tt, code 15), which has not been repeated with the 14 um coupling. There the fit reads \|Γdc\| of 0.0092 at dp, 0.0089 at gp and 0.0087 at pgp where the true value is zero. The DC terms of dp (at most 0.008 in magnitude at any corner and code) and of gp (0.010 to 0.021 in magnitude) are therefore within a few times the fit's own error and are not taken as resolved (whole run). The PMOS gate's DC term (0.13 to 0.48) stands clear of it. The gate's -0.213 at ff_cold, code 15 belonged to the 16 um pair and is discussed above.
+The resolution of the DC terms is given by a run with zero-charge kicks on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs (zero-charge kick run, tt, code 15), which has not been repeated with the 14 um coupling or the 0.18 um PMOS. There the fit reads \|Γdc\| of 0.0092 at dp, 0.0089 at gp and 0.0087 at pgp where the true value is zero. The DC terms of dp (at most 0.008 in magnitude at any corner and code) and of gp (0.001 to 0.023 in magnitude) are therefore within a few times the fit's own error and are not taken as resolved (whole run). The PMOS gate's DC term (0.30 to 0.67) stands clear of it. The gate's -0.213 at ff_cold, code 15 belonged to the 16 um pair and is discussed above.
 
 Noise shares and slow nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shares are of L(1 MHz) by node and may add to more than 100 %, because the 1/f\ :sup:`3` part is shared out by each node's own weight. With the filtered line and the 14 um coupling MIMs the drain node (dp) carries the largest share at code 8 at every corner, 40.4 to 51.0 % (whole run).
+The shares are of L(1 MHz) by node and may add to more than 100 %, because the 1/f\ :sup:`3` part is shared out by each node's own weight. With the 0.18 um PMOS the PMOS bias carries the largest share at code 8 at tt, ss_cold and ss_hot, 38.1 to 54.7 %, and the drain node (dp) at ff_cold and ff_hot, 32.1 and 32.8 % (whole run). With the 0.13 um PMOS the drain node led at every corner (whole run of commit cce51ec).
 
 .. list-table:: Shares of L(1 MHz) and slow-node figures at code 8 (whole run)
    :header-rows: 1
@@ -915,59 +919,59 @@ The shares are of L(1 MHz) by node and may add to more than 100 %, because the 1
      - df/dI head (MHz/mA)
      - Loop filter L(1 MHz) (dBc/Hz)
    * - tt
-     - 12.5
-     - 50.3
-     - 17.7
-     - 15.3
-     - 0.7
-     - 3.6
-     - 103.5
-     - -53.8
-     - -120.3
+     - 11.2
+     - 32.6
+     - 13.5
+     - 38.1
+     - 1.2
+     - 3.5
+     - 100.3
+     - -50.2
+     - -120.6
    * - ss_cold
-     - 10.7
-     - 40.4
-     - 18.9
-     - 23.5
-     - 1.4
-     - 5.0
-     - 98.5
-     - -43.5
-     - -121.5
+     - 7.0
+     - 9.8
+     - 24.3
+     - 54.2
+     - 0.7
+     - 3.9
+     - 95.7
+     - -38.6
+     - -121.7
    * - ss_hot
-     - 7.6
-     - 43.5
-     - 21.0
-     - 21.6
-     - 1.8
-     - 4.5
-     - 92.8
-     - -40.0
-     - -120.5
+     - 4.7
+     - 20.0
+     - 16.4
+     - 54.7
+     - 0.5
+     - 3.7
+     - 89.7
+     - -33.9
+     - -120.8
    * - ff_cold
-     - 20.4
-     - 47.2
-     - 14.0
-     - 14.3
-     - 0.8
-     - 3.3
-     - 115.6
-     - -64.5
-     - -120.1
+     - 18.7
+     - 32.1
+     - 14.2
+     - 31.4
+     - 0.4
+     - 3.2
+     - 110.5
+     - -60.2
+     - -120.5
    * - ff_hot
-     - 14.7
-     - 51.0
-     - 17.0
-     - 12.3
-     - 1.7
-     - 3.3
-     - 112.0
-     - -57.9
-     - -118.8
+     - 13.8
+     - 32.8
+     - 18.2
+     - 31.2
+     - 0.5
+     - 3.4
+     - 106.7
+     - -52.5
+     - -119.3
 
-At code 15 the tank holds the least fixed capacitance, df/dI rises to -81.8 to -95.5 MHz/mA and the head's share to 16.3 to 25.0 % (whole run). The loop-filter column is the phase noise that the bench's own loop filter on vtune (10 kΩ into 20 pF) adds through Kvco, and the model prints it with code 8's Kvco.
+At code 15 the tank holds the least fixed capacitance, df/dI rises to -80.0 to -92.1 MHz/mA and the head's share to 13.6 to 26.8 % (whole run). The loop-filter column is the phase noise that the bench's own loop filter on vtune (10 kΩ into 20 pF) adds through Kvco, and the model prints it with code 8's Kvco.
 
-The tank bench splits the carrier's change with the drain amplitude among the blocks, from a second run of each block at a swing 4 % larger. At code 15 the carrier falls by 1.50 to 2.04 MHz per 10 mV of drain amplitude over the five corners (1.70 at tt), and the pair carries 114 to 123 % of it and the varactor -13 to -16 % (whole run). At tt, codes 0 and 8 give 0.80 and 1.14 MHz, the buffer -6.7 to 0.4 % and the bank at most -1 % (df/dA run). The df/dA run was made on the earlier bias block with the 16 um coupling MIMs and has not been repeated with the 14 um coupling. The pair's capacitance is what follows the swing, and the varactor already works against it. Four attempts to lower df/dA, three on the varactor's bias point and one on the pair's PMOS bias, were recorded in the df/dA run and none was kept (Known shortfalls).
+The tank bench splits the carrier's change with the drain amplitude among the blocks, from a second run of each block at a swing 4 % larger. At code 15 the carrier falls by 1.12 to 1.81 MHz per 10 mV of drain amplitude over the five corners (1.42 at tt), and the pair carries 113 to 129 % of it and the varactor -12 to -20 % (whole run). At tt, codes 0 and 8 give 0.80 and 1.14 MHz, the buffer -6.7 to 0.4 % and the bank at most -1 % (df/dA run). The df/dA run was made on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs, and it has not been repeated with the 14 um coupling or the 0.18 um PMOS. The pair's capacitance is what follows the swing, and the varactor already works against it. Four attempts to lower df/dA, three on the varactor's bias point and one on the pair's PMOS bias, were recorded in the df/dA run and none was kept (Known shortfalls).
 
 Special cases
 -------------
@@ -975,14 +979,14 @@ Special cases
 Corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~
 
-The five corners of the specification fix the supply and the passives to the process. The crossings that they leave out (ff at 1.08 V and 85 °C, ss with bcs passives at both temperatures, ff with wcs passives at both temperatures) were run once outside CI on the earlier bias block with the 0.5 um mirror and the 16 um coupling MIMs, and every figure held at every crossing. The closest were code 0 at 2.260 GHz (ss with bcs passives, -20 °C) against 2.30 GHz, code 15 at 2.734 GHz (ff with wcs passives, -20 °C) against 2.60 GHz, the least upper-resonance ratio at 2.89 (ff with wcs passives, 85 °C) against 2.85, and the pair's headroom at 0.1565 V (ss with bcs passives, -20 °C) against 0.15 V. The crossings have not been run on the filtered head line or with the 14 um coupling MIMs.
+The five corners of the specification fix the supply and the passives to the process. The crossings that they leave out (ff at 1.08 V and 85 °C, ss with bcs passives at both temperatures, ff with wcs passives at both temperatures) were run once outside CI on the earlier bias block with the 0.5 um mirror, the 0.13 um PMOS and the 16 um coupling MIMs, and every figure held at every crossing. The closest were code 0 at 2.260 GHz (ss with bcs passives, -20 °C) against 2.30 GHz, code 15 at 2.734 GHz (ff with wcs passives, -20 °C) against 2.60 GHz, the least upper-resonance ratio at 2.89 (ff with wcs passives, 85 °C) against 2.85, and the pair's headroom at 0.1565 V (ss with bcs passives, -20 °C) against 0.15 V. The crossings have not been run on the filtered head line, with the 14 um coupling MIMs or with the 0.18 um PMOS.
 
 The kit's varicap model holds a well-to-substrate diode whose built-in potential falls below zero above about 50 °C, so every testbench holds that one junction at 27 °C. The diode loads only vtune.
 
 Mismatch
 ~~~~~~~~
 
-Every sample draws each device's deviation from the kit's mismatch sections with its own fixed seed. The start-up row under mismatch at tt is from the whole run, on the filtered head line with the 14 um coupling MIMs. The other samples were run on the earlier bias block with the 16 um coupling MIMs and have not been repeated. The model samples modelled code 8 alone, as their nominal figures (-110.03 dBc/Hz, 171.1 kHz) show.
+Every sample draws each device's deviation from the kit's mismatch sections with its own fixed seed. The start-up row under mismatch at tt is from the whole run, on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs. The other samples were run on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs, and they have not been repeated with the 0.18 um PMOS. The model samples modelled code 8 alone, as their nominal figures (-110.03 dBc/Hz, 171.1 kHz) show.
 
 .. list-table:: Mismatch samples
    :header-rows: 1
@@ -997,7 +1001,7 @@ Every sample draws each device's deviation from the kit's mismatch sections with
      - 8
      -
      -
-     - 111.81 to 128.6 ns
+     - 107.41 to 123.28 ns
    * - Start-up at ss_cold, code 0 (mismatch run)
      - 32
      - 62.03 ns
@@ -1044,7 +1048,7 @@ Every sample draws each device's deviation from the kit's mismatch sections with
      - 0.823 % (0.050)
      - 0.732 to 0.877 %
 
-The start-up time at ss_cold spread widely under mismatch on the earlier bias block (29.5 to 93.8 ns), and the nominal start-up there is now 149.91 ns at code 0 (whole run), so that spread is not a margin for the filtered line. The tank's ratios and the MOS-share gap do not depend on the bias block. The model samples on the earlier bias block show a spread of 0.2 dB at 1 MHz and 38 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) have not been run under mismatch, apart from the start-up row at tt.
+The start-up time at ss_cold spread widely under mismatch on the earlier bias block (29.5 to 93.8 ns), and the nominal start-up there is now 150.05 ns at code 0 (whole run), so that spread is not a margin for the filtered line. The tank's ratios and the MOS-share gap do not depend on the bias block, but they do depend on the pair and the windings, and at tt the whole run gives 3.0084 to 3.0268 for the ratios at 0.6 V and 22.2 points for the gap, so the spreads above stand for the 0.13 um PMOS only. The model samples on the earlier bias block show a spread of 0.2 dB at 1 MHz and 38 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) have not been run under mismatch, apart from the start-up row at tt.
 
 Code steps
 ~~~~~~~~~~
@@ -1060,32 +1064,32 @@ A frequency calibration steps the code while the oscillator runs. The code-step 
      - Settling time (at most 1000 ns)
      - Final carrier
    * - 7 to 8
-     - 0.704
+     - 0.677
      - 0.117 %
-     - 280 ns
-     - 2.4519 GHz
+     - 270 ns
+     - 2.4443 GHz
    * - 8 to 7
-     - 0.527
+     - 0.514
      - 0.118 %
-     - 105 ns
-     - 2.4084 GHz
+     - 100 to 105 ns
+     - 2.4037 GHz
    * - 0 to 15
-     - 0.705
-     - 0.113 %
-     - 345 ns
-     - 2.8044 GHz
+     - 0.747
+     - 0.114 %
+     - 335 ns
+     - 2.7689 GHz
    * - 15 to 0
-     - 0.565
-     - 0.121 %
+     - 0.498
+     - 0.120 %
      - 5 ns
-     - 2.1790 GHz
+     - 2.1871 GHz
 
 .. image:: datasheet/codestep.png
    :alt: least amplitude share and settling time of the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0
 
 Least amplitude share and settling time of each step at tt, shown as bars because the code-step record keeps these figures and no waveforms, with the limits dashed (code-step run).
 
-Every step meets every requirement at every phase (code-step run). The step 8 to 7 keeps the least amplitude, 0.527 to 0.533 of its final value over the four phases, and no step's share moves by more than 0.01 over the four phases. The head current is within 0.121 % of its new DC point 1 us after every step. The settling time and the final carrier are the same at the four phases.
+The step 15 to 0 misses the amplitude requirement at one phase. Its least amplitude share is 0.498 with the step at 300 ps, against at least 0.5, and 0.500 to 0.502 at the other three phases (code-step run). With the 0.13 um PMOS the same step kept at least 0.565 (code-step run of commit cce51ec). Every other step meets every requirement at every phase. The step 8 to 7 keeps 0.514 to 0.530 of its final value over the four phases, and no step's share moves by more than 0.016 over the four phases. The head current is within 0.120 % of its new DC point 1 us after every step. The final carrier is the same at the four phases, and the settling time differs by at most 5 ns (8 to 7).
 
 Bypass timing at start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1104,41 +1108,41 @@ The one-shot keeps the filter's bypass closed from the supply ramp, so the line 
      - Start-up against the last 20 ns (ns)
    * - tt
      - 460
-     - 0.6292
-     - 0.6288
-     - -0.06
-     - 118.5
+     - 0.5764
+     - 0.5761
+     - -0.05
+     - 113.4
    * - ss_cold
      - 509
-     - 0.6387
-     - 0.6385
-     - -0.02
-     - 127.0
+     - 0.5877
+     - 0.5876
+     - -0.01
+     - 117.6
    * - ss_hot
-     - 498
-     - 0.6258
-     - 0.6257
-     - -0.02
-     - 76.7
+     - 499
+     - 0.5691
+     - 0.5690
+     - -0.03
+     - 77.0
    * - ff_cold
      - 428
-     - 0.6341
-     - 0.6331
-     - -0.16
-     - 116.7
+     - 0.5835
+     - 0.5827
+     - -0.15
+     - 114.1
    * - ff_hot
      - 436
-     - 0.6009
-     - 0.5999
-     - -0.17
-     - 115.7
+     - 0.5516
+     - 0.5507
+     - -0.16
+     - 113.9
 
-The bypass opens 428 to 509 ns after the start of the ramp, well after the oscillator has started, and the amplitude moves by at most 0.17 % when it opens (ff_hot). The start-up time taken against the amplitude after the opening, with the start-up row's 2 % tolerance, is 76.7 to 127.0 ns against 200 ns, and 0.0 to 5.4 ns later than the start-up bench's own figures at code 15 (76.72 to 121.59 ns, whole run), which take the final amplitude from a 260 ns run. The long run has not been made at code 0.
+The bypass opens 428 to 509 ns after the start of the ramp, well after the oscillator has started, and the amplitude moves by at most 0.16 % when it opens (ff_hot). The start-up time taken against the amplitude after the opening, with the start-up row's 2 % tolerance, is 77.0 to 117.6 ns against 200 ns, and 0.0 to 5.8 ns later than the start-up bench's own figures at code 15 (76.97 to 111.97 ns, whole run), which take the final amplitude from a 260 ns run. The long run has not been made at code 0.
 
 Transformer Q
 ~~~~~~~~~~~~~
 
-The transformer is a lumped model with Q 10 (drain winding) and 7 (gate winding) at 2.45 GHz and no temperature dependence, and each tank net carries an estimated 6 fF of wiring. Both are estimates. The transformer-Q run lowers both Q by 20 % and runs the model and the start-up bench at ss_hot, code 0. It ran on the earlier bias block with the 16 um coupling MIMs, and it is compared with the earlier whole run, whose circuits and benches are the same (commits 1265507 and ec8352b differ in records and documents only).
+The transformer is a lumped model with Q 10 (drain winding) and 7 (gate winding) at 2.45 GHz and no temperature dependence, and each tank net carries an estimated 6 fF of wiring. Both are estimates. The transformer-Q run lowers both Q by 20 % and runs the model and the start-up bench at ss_hot, code 0. It ran on the earlier bias block with the 0.13 um PMOS, the earlier windings and the 16 um coupling MIMs, and it is compared with the earlier whole run, whose circuits and benches are the same (commits 1265507 and ec8352b differ in records and documents only).
 
 .. list-table:: Both windings at 20 % lower Q, ss_hot, code 0, earlier bias block
    :header-rows: 1
@@ -1173,12 +1177,12 @@ The transformer is a lumped model with Q 10 (drain winding) and 7 (gate winding)
      - 117.98 ns
      - at most 200 ns
 
-The start-up row holds with the lower Q. The model's figures at lower Q are lower than at nominal Q, mainly because df/dI falls to less than half, so the lower-Q figures are not taken as a margin. The run has not been repeated on the filtered head line, where the head makes a smaller share of the level, or with the 14 um coupling MIMs.
+The start-up row holds with the lower Q. The model's figures at lower Q are lower than at nominal Q, mainly because df/dI falls to less than half, so the lower-Q figures are not taken as a margin. The run has not been repeated on the filtered head line, where the head makes a smaller share of the level, or with the 14 um coupling MIMs, or with the 0.18 um PMOS and the windings at 0.935 of their earlier inductance.
 
 Varicap noise at the hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the supply off and the kit's default noise setting, ``.noise`` at one drain reads 34.7 to 60.5 pA/√Hz at ss_hot and ff_hot, against 12.0 to 20.5 pA/√Hz at tt and the cold corners, while the thermal density of the same passive circuit there is 14.2 to 24.8 pA/√Hz (noise-sources run, commit 29f6a14 with the 16 um coupling MIMs, not repeated with the 14 um coupling). The excess comes from the two mosvar instances of the varactor's gate group. The kit's card takes their accumulation-layer noise from the zero-bias conductance (RACNOISE 1) and scales its mobility steeply with temperature (STUAC = 40), so at 85 °C they make noise with no loss behind it. With RACNOISE 2 on both varicap groups, ``.noise`` agrees with the thermal density within 1 % at every corner.
+With the supply off and the kit's default noise setting, ``.noise`` at one drain reads 34.7 to 60.5 pA/√Hz at ss_hot and ff_hot, against 12.0 to 20.5 pA/√Hz at tt and the cold corners, while the thermal density of the same passive circuit there is 14.2 to 24.8 pA/√Hz (noise-sources run, commit 29f6a14 with the 0.13 um PMOS and the 16 um coupling MIMs, not repeated with the 14 um coupling or the 0.18 um PMOS). The excess comes from the two mosvar instances of the varactor's gate group. The kit's card takes their accumulation-layer noise from the zero-bias conductance (RACNOISE 1) and scales its mobility steeply with temperature (STUAC = 40), so at 85 °C they make noise with no loss behind it. With RACNOISE 2 on both varicap groups, ``.noise`` agrees with the thermal density within 1 % at every corner.
 
 Every bench that uses ``.noise`` (start-up, phase-noise model and noise sources) sets RACNOISE 2 on both groups. The start-up figures therefore use seeds of the right density at every corner, and the model's densities hold while the varicaps pass through depletion on each cycle.
 
@@ -1187,14 +1191,15 @@ Known shortfalls
 
 The sign-off's list of unmet items holds the following.
 
-* ``flicker_corner`` is missed at tt, ss_cold, ff_cold and ff_hot, at 472.6 to 686.6 kHz against 400 kHz (worst ff_cold, code 0), and met at ss_hot (386.5 kHz). At tt it is 511.0 kHz, at code 8 (whole run). The corner was 151 to 317 kHz before the line was filtered, and it moved up because the white part fell further than the 1/f\ :sup:`3` part (1/f\ :sup:`3` corner). Most of it is the pair's PMOS flicker noise, 644.9 kHz of it at ff_cold, code 0, against 23.6 kHz for the head and 17.0 kHz for the pair's NMOS (whole run). Two changes of the drawn pair were tried (Attempts on the phase-noise rows, section Attempts on the pair). A longer PMOS (0.2 um) took its part to 80 kHz on the schematic pair but moved the carrier 5 to 7 % down and raised the PMOS bias group's noise, and was not kept. The coupling MIMs went from 16 to 14 um, which met ``pn_1mhz`` but left the corner near where it was. The stretch row is missed as well.
-* The design budget of -111 dBc/Hz at 1 MHz is missed by 0.01 dB at ff_hot, code 15, where the model estimates -110.99 dBc/Hz. The other four corners give -112.08 to -113.16 dBc/Hz, and the specification's -110 dBc/Hz is met at every corner and code (whole run). At ff_hot, code 15 the pair's PMOS makes 50 % of the level and the head 19 %. The phase-noise stretch row is missed as well.
-* The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -81.9 to -95.6 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
-* The design budget of at most about 30 pF on the head's line is missed. The line carries about 95 pF (the head's gate and 75 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 40 kΩ and the capacitance makes up the time constant. Start-up stays within 149.91 ns, and within 128.6 ns under mismatch at tt (whole run).
-* The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 23.9 to 30.0 points over the corners (26.9 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
-* The design keeps the drains' top below vtop in oscillation. It rises up to 8.3 mV above vtop at ff_hot and 4.1 mV at ff_cold (codes 7, 11 and 15, whole run's tuning bench), so the PMOS is in triode over the top of the wave there. The model includes that region through the ISF. The drain-tap capacitor and the bias fraction of 0.2 are the measures tried so far.
-* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 2088f6c, with no other load, took 35.0 minutes of wall time and 213.9 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The oscillator's spec stage took 23.6 minutes and its faults stage 10.5 minutes. The model bench took 548 to 573 s a corner in the whole run, the longest bench.
-* A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-6 and 0.002 of the kick within 10 ns at the five corners (fault run of the CI run of commit 7139460), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. The whole run did not catch it either. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
+* The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -80.0 to -92.6 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
+* The design budget of at most about 30 pF on the head's line is missed. The line carries about 95 pF (the head's gate and 75 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 40 kΩ and the capacitance makes up the time constant. Start-up stays within 150.05 ns, and within 123.28 ns under mismatch at tt (whole run).
+* The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.2 to 25.1 points over the corners (22.2 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
+* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 2088f6c, with no other load, took 35.0 minutes of wall time and 213.9 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The oscillator's spec stage took 23.6 minutes and its faults stage 10.5 minutes. CI has not been timed with the 0.18 um PMOS. The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 35.5 minutes of wall time and 249.8 CPU-minutes, with 1693 s in the oscillator's spec stage and 400 s in its faults stage (CPU time record). The model bench took 817 to 859 s a corner in the whole run, the longest bench.
+* The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.498 (Code steps). Its cause has not been looked into.
+* A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 4e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
+
+The design budget of -111 dBc/Hz at 1 MHz and the design's rule that the drains' top stays below vtop, both missed with the 0.13 um PMOS, are met in the whole run, with -111.80 dBc/Hz at worst (ff_hot, code 15) and at least 8.9 mV between vtop and the drains' top (see Phase noise per code and corner and Power and swing).
+
 
 Layout
 ------

@@ -175,7 +175,7 @@ The concrete circuit was then reviewed before it was built, with one-off simulat
    * - R3-3
      - The drains' top reached vtop at ff_cold and ff_hot, code 15, with the taps apart and no drain-tap capacitor.
      - serious
-     - With the drain-tap capacitor the drains' top stays below vtop at four corners, but at ff_hot it rises 2.3 to 2.7 mV above it at codes 3, 7 and 15 (CI run of commit b879829). The drains are voltage-limited at the top of the wave at the fast corners. With the 2 um mirror it rises 0.4 and 4.9 mV above vtop at ff_hot, codes 7 and 15 (CI run of commit 1265507). The budget miss is listed in the pending list. The model judges that region through the ISF, and the 1/f^3 corner meets its row.
+     - With the drain-tap capacitor the drains' top stays below vtop at four corners, but at ff_hot it rises 2.3 to 2.7 mV above it at codes 3, 7 and 15 (CI run of commit b879829). The drains are voltage-limited at the top of the wave at the fast corners. With the 2 um mirror it rises 0.4 and 4.9 mV above vtop at ff_hot, codes 7 and 15 (CI run of commit 1265507), and with the filtered head line up to 8.3 mV (whole run of commit cce51ec). With the 0.18 um PMOS and the windings at 0.935 of their inductance the drains' top stays at least 8.9 mV below vtop at every corner, codes 7, 11 and 15 (whole run of commit 05f08de), and the budget is met.
      - vtop_minus_drain_top_codeN_v (tuning); row flicker_corner (at most 317 kHz over codes 0, 8 and 15 at the five corners, CI run of commit 1265507)
    * - R3-4
      - The bias network's thermal noise, with about 150 MHz/V from the PMOS gates, is about -116 dBc/Hz at 1 MHz by itself.
@@ -237,7 +237,7 @@ With the corners closed and the model built, phase noise at 1 MHz stayed missed 
    * - R5-1
      - A code step 7 to 8 steers a segment's drain from vtop towards vss. Its gate-drain overlap puts about 108 fC on the line, so the head current moves 2 to 9 % and the carrier is still 2 to 4.6 MHz off after 1 us, which a 1.2 us code-step run reads as settled.
      - serious
-     - Each edge of any code bit re-closes the bypass for about 450 ns (a one-shot timed from a copy of the reference), and each steered drain goes to a dump node held near vtop's level by rppd. The code-step run reads the head current 1 us after the step against the DC point at the new code (at most 0.2 %) and the least amplitude share at four step phases of each step (at least 0.5).
+     - Each edge of any code bit re-closes the bypass for about 450 ns (a one-shot timed from a copy of the reference), and each steered drain goes to a dump node held near vtop's level by rppd. The code-step run reads the head current 1 us after the step against the DC point at the new code (at most 0.2 %) and the least amplitude share at four step phases of each step (at least 0.5). With the 0.18 um PMOS the step 15 to 0 keeps 0.498 at one phase, a miss listed in the pending list (code-step run of commit 05f08de).
      - make codestep (runs/codestep.md, tt only)
    * - R5-2
      - With 15 dB on the diode side, code 15 at ff_hot reaches only -110.3 to -110.5 dBc/Hz, and rhigh at ff_hot is 0.66 of its tt value.
@@ -333,7 +333,7 @@ The first bias block drawn to the plan (rhigh of 0.5 MΩ at tt, the head's own 2
    * - M11
      - The filter lowers the white phase noise by 3 to 4 dB and the 1/f^3 level by only about 2 dB, so the 1/f^3 corner, where the two meet, rises from 151 to 317 kHz to 381 to 716 kHz (whole run of commit 29f6a14), against 400 kHz at every corner. A run at ff_cold with each device group's part of the corner printed puts 93 % of it on the pair's PMOS flicker noise.
      - serious
-     - Two changes of the drawn pair were tried (runs/model_attempts.md, Attempts on the pair). A 0.2 um PMOS took its part of the corner from 374 to 80 kHz on the schematic pair but moved the carrier 5 to 7 % down, and was not kept. The 14 um coupling MIMs are built, and they leave the corner at 386.5 to 686.6 kHz (whole run of commit cce51ec). The row stays listed in `signoff/pending` with the figures.
+     - Two changes of the drawn pair were tried first (runs/model_attempts.md, Attempts on the pair). A 0.2 um PMOS took its part of the corner from 374 to 80 kHz on the schematic pair but moved the carrier 5 to 7 % down, and was not kept. The 14 um coupling MIMs left the corner at 386.5 to 686.6 kHz (whole run of commit cce51ec). The PMOS's channel length was then run from 0.13 to 0.26 um with both windings scaled to hold the carrier (runs/model_attempts.md, Attempts on the PMOS channel length). The pair is now 72.2 um / 0.18 um with both windings at 0.935 of their inductance, and the corner is 126.4 to 339.4 kHz over the corners and codes, met at every corner (whole run of commit 05f08de). Longer channels raise the PMOS bias resistors' noise and the model's frequency error.
      - flicker_corner (model); runs/model.md; runs/model_attempts.md
 
 Found sound in the same review: the gate current's shift within 0.5 % at every corner, the filter's loss, the gain stage's headroom at ss_cold (about 0.85 V needed), its supply dependence (about 4 MHz/V of pushing), the mismatch of the added mirrors (about 0.35 to 0.5 % sigma), the latch and one-shot on 10 ns and 1 ms supply ramps with no stuck state, the steering switches' leakage and edge overlap, and the CI time. The review also found the 1/f^3 corner improving, from the head's own 1/f part; the whole run showed the opposite (M11), because the white floor fell further. The 1 ms ramp was checked by hand only; no bench runs it.

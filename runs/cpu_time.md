@@ -28,3 +28,7 @@ The head step is now followed for 80 ns and the PMOS bias step for 40 ns, after 
 ## CI run of commit 2088f6c
 
 `bash .ci/run` in a fresh clone of commit 2088f6c, with an empty HOME and CI=true and no other run on the machine, started at 2026-12-24 09:53 UTC and took 12833 s of user and system time (213.9 CPU-minutes) and 2102 s of wall time (35.0 minutes) on the 8 cores: the unit tests, the layouts and their extraction, the four configurations and the oscillator's planted faults. The oscillator's spec stage took 1414 s and its faults stage 630 s. It ended with SIGNOFF OPEN for the oscillator, with the 1/f^3 corner row and the joined_centre_taps fault open, and SIGNOFF PASS for the pair, the bank and the varactor. The plan's 30 minutes of CI are missed by 5 minutes.
+
+## Whole run of commit 05f08de
+
+`make signoff` in the work tree (the layouts, then the four configurations one after the other, with the oscillator's planted faults) started at 2026-12-24 17:15 UTC and took 14990 s of user and system time (249.8 CPU-minutes) and 2130 s of wall time (35.5 minutes), with no other run on the 8 cores. The oscillator's spec stage took 1693 s and its faults stage 400 s. That is about a quarter more CPU time than the whole run of commit cce51ec (195.5 CPU-minutes, 31.8 minutes); which benches grew was not looked into.

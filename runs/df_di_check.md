@@ -6,15 +6,15 @@ Both are taken at tt (1.2 V, 27 C) on the extracted pair, bank and varactor with
 
 | Code | Modulation (MHz/mA) | Its lag (degrees) | Model (MHz/mA) | Model's lag (degrees) | Wait after the step (ns) | Model against modulation (%) | Within 5 % |
 |---|---|---|---|---|---|---|---|
-| 8 | -53.42 | 1.6 | -53.84 | 1.4 | 80 | +0.8 | yes |
-| 15 | -91.77 | 2.2 | -90.62 | 2.0 | 80 | -1.3 | yes |
+| 8 | -48.67 | 1.7 | -50.21 | 1.4 | 80 | +3.2 | yes |
+| 15 | -88.63 | 2.2 | -87.92 | 1.9 | 80 | -0.8 | yes |
 
 The model's df/dI lies within 5 % of the modulation at both codes.
 
 ## Runs
 
-Written by `tools/record_df_di.py` on 2026-12-24 08:50 UTC. `make df-di-check` runs the three commands below, one after the other, and this script. Each modulation runs its driven and undriven carriers side by side. The runs are kept out of CI.
+Written by `tools/record_df_di.py` on 2026-12-24 18:50 UTC. `make df-di-check` runs the three commands below, one after the other, and this script. Each modulation runs its driven and undriven carriers side by side. The runs are kept out of CI.
 
-- The modulation at code 8: `signoff sim tools/df_di.toml modulation -j 1 -D code=8 --corner tt`, from commit cce51ec; it took 21.9 CPU-minutes and 12.7 minutes of wall time.
-- The modulation at code 15: `signoff sim tools/df_di.toml modulation -j 1 -D code=15 --corner tt`, from commit cce51ec; it took 22.9 CPU-minutes and 13.1 minutes of wall time.
-- The model: `signoff sim signoff/oralo.toml model --corner tt`, from commit cce51ec; it took 14.1 CPU-minutes and 5.9 minutes of wall time.
+- The modulation at code 8: `signoff sim tools/df_di.toml modulation -j 1 -D code=8 --corner tt`, from commit 05f08de; it took 32.4 CPU-minutes and 28.4 minutes of wall time.
+- The modulation at code 15: `signoff sim tools/df_di.toml modulation -j 1 -D code=15 --corner tt`, from commit 05f08de; it took 26.2 CPU-minutes and 15.2 minutes of wall time.
+- The model: `signoff sim signoff/oralo.toml model --corner tt`, from commit 05f08de; it took 15.9 CPU-minutes and 6.9 minutes of wall time.

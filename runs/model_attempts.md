@@ -60,4 +60,16 @@ With the 14 um coupling the 1/f^3 corner stayed missed at four corners, with the
 | 72 um / 0.18 um, 36 | 14 um | 0.92 | as built | tt | -111.32 (code 15) | 130.3 (code 15) | 87.5 | -115.4 | 0.470 | 2.2266, 2.4959, 2.8387 |
 | 72 um / 0.18 um, 36 | 14 um | 0.92 | half length | ff_cold | -111.04 (code 15) | 323.1 (code 0) | 279.7 | -118.1 | 1.087 | 2.2871, 2.5419, 2.8565 |
 
-The PMOS part of the corner falls with the channel length, from 771 kHz at 0.13 um to 164 kHz at 0.18 um, 117 kHz at 0.2 um and 29 to 47 kHz at 0.26 um, but the longer gate makes the frequency follow the PMOS gate bias more, so the divider and gate resistors' noise rises by 4 to 10 dB, and the model's frequency moves away from the transistors' (the frequency row's limit is 1 % at typical) as the PMOS's share of the tank capacitance grows. Halving the resistors' length takes that group down by 1 to 2 dB but moves the model's frequency error past 1 % at ff_cold. The 0.18 um PMOS with 0.92 of the windings' inductance keeps the frequency error at 0.47 % at tt and the level at 1 MHz where it was, and takes the corner to 192 kHz at ff_cold on the schematic pair; it was drawn (38 fingers of 1.9 um, 72.2 um, so that each of the four groups has an odd count and a source column next to the vtop strap on the axis; the 40-finger row put a drain's metal4 0.05 um from it) and run extracted below.
+The PMOS part of the corner falls with the channel length, from 771 kHz at 0.13 um to 164 kHz at 0.18 um, 117 kHz at 0.2 um and 29 to 47 kHz at 0.26 um, but the longer gate makes the frequency follow the PMOS gate bias more, so the divider and gate resistors' noise rises by 4 to 10 dB, and the model's frequency moves away from the transistors' (the frequency row's limit is 1 % at typical) as the PMOS's share of the tank capacitance grows. Halving the resistors' length takes that group down by 1 to 2 dB but moves the model's frequency error past 1 % at ff_cold. The 0.18 um PMOS with 0.92 of the windings' inductance keeps the frequency error at 0.47 % at tt and the level at 1 MHz where it was, and takes the corner to 192 kHz at ff_cold on the schematic pair. It was drawn with 38 fingers of 1.9 um (72.2 um), so that each of the four groups has an odd count and a source column sits next to the vtop strap on the axis (a 40-finger row put a drain's metal4 0.05 um from it and failed metal4 spacing); `signoff run signoff/oralo_pair.toml` then gave SIGNOFF PASS.
+
+The drawn pair ran extracted through `signoff sim signoff/oralo.toml model --corner CORNER` (codes 8, 0 and 15), first in the work tree with 0.92 of the windings' inductance (2026-12-24, 16:56 to 17:05 UTC), then in a copy of it with 0.935, which brings code 8 at tt from 2.4631 GHz (tuning bench, 0.92) towards the middle of its band (17:08 to 17:15 UTC). In the same copy the start-up bench at ss_cold gave 150.05 ns.
+
+| Windings | Corner | L(1 MHz), worst code (dBc/Hz) | 1/f^3 corner, worst code (kHz) | f error (%) |
+|---|---|---|---|---|
+| 0.92 | tt | -112.61 | 176.9 | 0.498 |
+| 0.92 | ff_cold | -112.55 | 225.7 | 0.493 |
+| 0.92 | ff_hot | -111.61 | 209.6 | 0.504 |
+| 0.935 | tt | -112.63 | 176.5 | 0.513 |
+| 0.935 | ff_hot | -111.80 | 247.2 | 0.500 |
+
+The 0.18 um PMOS with 0.935 of the windings' inductance is kept. Its whole run is runs/model.md.

@@ -6,12 +6,12 @@ The pair, bank and varactor are simulated from their extracted netlists, the oth
 
 | Corner | Bypass opens (ns) | Amplitude in the 50 ns before (V) | Amplitude in the last 100 ns (V) | Change (%) | Within 2 % of the last 20 ns from (ns) |
 |---|---|---|---|---|---|
-| tt | 460 | 0.6292 | 0.6288 | -0.06 | 118.5 |
-| ss_cold | 509 | 0.6387 | 0.6385 | -0.02 | 127.0 |
-| ss_hot | 498 | 0.6258 | 0.6257 | -0.02 | 76.7 |
-| ff_cold | 428 | 0.6341 | 0.6331 | -0.16 | 116.7 |
-| ff_hot | 436 | 0.6009 | 0.5999 | -0.17 | 115.7 |
+| tt | 460 | 0.5764 | 0.5761 | -0.05 | 113.4 |
+| ss_cold | 509 | 0.5877 | 0.5876 | -0.01 | 117.6 |
+| ss_hot | 499 | 0.5691 | 0.5690 | -0.03 | 77.0 |
+| ff_cold | 428 | 0.5835 | 0.5827 | -0.15 | 114.1 |
+| ff_hot | 436 | 0.5516 | 0.5507 | -0.16 | 113.9 |
 
 ## Run
 
-Written by `tools/record_startup_long.py` from `make startup-long` (`signoff sim tools/startup_long.toml startup_long`, five corners side by side, one ngspice process each), whose last corner finished at 2026-12-24 09:16 UTC. It is kept out of CI. When this record was written, the work tree stood at commit cce51ec with no changes under circuits/, layout/ or benches/.
+Written by `tools/record_startup_long.py` from `make startup-long` (`signoff sim tools/startup_long.toml startup_long`, five corners side by side, one ngspice process each), whose last corner finished at 2026-12-24 18:24 UTC. It is kept out of CI. When this record was written, the work tree stood at commit 05f08de with no changes under circuits/, layout/ or benches/.
