@@ -58,9 +58,10 @@ codestep: venv
 	    > build/codestep/sim_$$0to$$1_p$$2.log 2>&1 || true'
 	$(PYTHON) tools/record_codestep.py
 
+# JOBS cores for each bench in turn
 crossings: venv
 	for bench in tuning startup common_mode tank pair_block; do \
-	  signoff sim tools/crossings.toml $$bench | tee build/crossings-$$bench.log; done
+	  signoff sim tools/crossings.toml $$bench -j $(JOBS) | tee build/crossings-$$bench.log; done
 	$(PYTHON) tools/record_crossings.py
 
 pending:
@@ -99,8 +100,8 @@ tuning-curves: venv
 .PHONY: noise-sources
 noise-sources: venv
 	mkdir -p build/noise_sources
-	signoff sim tools/noise_sources.toml noise_sources | tee build/noise_sources/circuit.log
-	signoff sim tools/noise_sources.toml noise_devices | tee build/noise_sources/devices.log
+	signoff sim tools/noise_sources.toml noise_sources -j $(JOBS) | tee build/noise_sources/circuit.log
+	signoff sim tools/noise_sources.toml noise_devices -j $(JOBS) | tee build/noise_sources/devices.log
 	$(PYTHON) tools/record_noise_sources.py
 
 .PHONY: datasheet

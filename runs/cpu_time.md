@@ -32,3 +32,7 @@ The head step is now followed for 80 ns and the PMOS bias step for 40 ns, after 
 ## Whole run of commit 05f08de
 
 `make signoff` in the work tree (the layouts, then the four configurations one after the other, with the oscillator's planted faults) started at 2026-12-24 17:15 UTC and took 14990 s of user and system time (249.8 CPU-minutes) and 2130 s of wall time (35.5 minutes), with no other run on the 8 cores. The oscillator's spec stage took 1693 s and its faults stage 400 s. That is about a quarter more CPU time than the whole run of commit cce51ec (195.5 CPU-minutes, 31.8 minutes); which benches grew was not looked into.
+
+## CI run of commit 08c202e
+
+`bash .ci/run` in a fresh clone of commit 08c202e, with an empty HOME and CI=true and no other run on the machine, took 14355 s of user and system time (239.2 CPU-minutes) and 2089 s of wall time (34.8 minutes) on the 8 cores on 2026-12-24. It ended with SIGNOFF OPEN for the oscillator, whose only open item was the listed miss joined_centre_taps, and SIGNOFF PASS for the pair, the bank and the varactor. The plan's 30 minutes are missed by 4.8 minutes. The five model benches take 14 minutes of wall time each and the fourteen start-up runs 5 to 6 minutes each, so the spec stage cannot end much before the model benches do.
