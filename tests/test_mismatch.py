@@ -38,7 +38,7 @@ def test_known_statistics():
     assert mean == pytest.approx(2.5)
     assert deviation == pytest.approx(statistics.stdev([1.0, 2.0, 3.0, 4.0]))
     assert (least, largest) == (1.0, 4.0)
-    assert RECORD.spread([1.0]) is None
+    assert RECORD.spread([1.0]) == (None, None, None, None)
 
 
 @pytest.mark.parametrize("seed", [1, STARTUP.samples])

@@ -42,7 +42,7 @@ def test_figures_from_a_run_log(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("Doing analysis at TEMP = 85.000000\nnyquist_code0_pa = 24.8068\ntemperature_c = 85\n")
     record = tool()
-    figures = record.read_figures(path)
+    figures = record.read_log(path)[0]
     assert figures == {"nyquist_code0_pa": 24.8068, "temperature_c": 85.0}
     with pytest.raises(record.RecordError, match="noise_density_code0_pa"):
         record.need(figures, "noise_density_code0_pa", "noise_sources at ss_hot")
@@ -50,7 +50,7 @@ def test_figures_from_a_run_log(tmp_path):
 
 def test_a_missing_print_fails(tmp_path):
     record = tool()
-    with pytest.raises(record.RecordError, match="missing"):
+    with pytest.raises(record.RecordError, match="cannot be read"):
         record.read_noise_print(tmp_path / "noise_code15.txt")
 
 
@@ -58,7 +58,7 @@ def test_a_missing_run_fails(tmp_path, monkeypatch):
     record = tool()
     monkeypatch.setattr(record, "RUNS", tmp_path)
     monkeypatch.setattr(record, "ROOT", tmp_path)
-    with pytest.raises(record.RecordError, match="missing"):
+    with pytest.raises(record.RecordError, match="cannot be read"):
         record.circuit_rows()
 
 
@@ -66,7 +66,7 @@ def test_a_garbled_print_fails(tmp_path):
     path = tmp_path / "noise_code0.txt"
     path.write_text(NOISE_PRINT.replace("onoise_r.xdut.xxfmr.rdp = 1.0000000000e-18", "onoise_r.xdut.xxfmr.rdp = nan"))
     record = tool()
-    with pytest.raises(record.RecordError, match="line 9"):
+    with pytest.raises(record.RecordError, match=":9: unreadable line"):
         record.read_noise_print(path)
 
 

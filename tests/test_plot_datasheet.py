@@ -59,7 +59,7 @@ def test_a_spectrum_that_stops_short_of_1_mhz_fails(tmp_path):
     lines = [line for line in (CASES / "datasheet_model_spectrum.csv").read_text().splitlines()
              if not line.startswith(("ss_hot,0,1e+06", "ss_hot,0,3e+06", "ss_hot,0,1e+07"))]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(PLOT.PlotError, match="ss_hot, code 0 does not span 1e"):
+    with pytest.raises(PLOT.RecordError, match="ss_hot, code 0 does not span 1e"):
         PLOT.plot_phase_noise(path, tmp_path / "pn.png", LIMITS)
 
 
@@ -94,7 +94,7 @@ def test_tuning_and_codestep_give_the_pngs(tmp_path):
     PLOT.plot_codestep,
 ])
 def test_a_missing_record_fails(tmp_path, plot):
-    with pytest.raises(PLOT.PlotError, match="the record is missing"):
+    with pytest.raises(PLOT.RecordError, match="the record is missing"):
         plot(tmp_path / "absent.csv", tmp_path / "out.png")
     assert not (tmp_path / "out.png").exists()
 
@@ -104,28 +104,28 @@ def test_a_garbled_spectrum_row_fails(tmp_path):
     text[5] = text[5].rsplit(",", 1)[0] + ",-1o2.5"
     path = tmp_path / "spectrum.csv"
     path.write_text("\n".join(text) + "\n")
-    with pytest.raises(PLOT.PlotError, match="line 6 has an unreadable figure '-1o2.5'"):
+    with pytest.raises(PLOT.RecordError, match="line 6 has an unreadable figure '-1o2.5'"):
         PLOT.plot_phase_noise(path, tmp_path / "pn.png", LIMITS)
 
 
 def test_a_short_isf_row_fails(tmp_path):
     path = tmp_path / "isf.csv"
     path.write_text((CASES / "datasheet_model_isf.csv").read_text() + "tt,8,gp,1.2\n")
-    with pytest.raises(PLOT.PlotError, match="line 38 has 4 fields, not 5"):
+    with pytest.raises(PLOT.RecordError, match="line 38 has 4 fields, not 5"):
         PLOT.plot_isf(path, tmp_path / "isf.png")
 
 
 def test_an_unknown_isf_node_fails(tmp_path):
     path = tmp_path / "isf.csv"
     path.write_text((CASES / "datasheet_model_isf.csv").read_text().replace(",pgp,", ",vtop,"))
-    with pytest.raises(PLOT.PlotError, match="node 'vtop'"):
+    with pytest.raises(PLOT.RecordError, match="node 'vtop'"):
         PLOT.plot_isf(path, tmp_path / "isf.png")
 
 
 def test_a_wrong_header_fails(tmp_path):
     path = tmp_path / "spectrum.csv"
     path.write_text((CASES / "datasheet_model_spectrum.csv").read_text().replace("l_dbc", "pn_dbc"))
-    with pytest.raises(PLOT.PlotError, match="header"):
+    with pytest.raises(PLOT.RecordError, match="header"):
         PLOT.plot_phase_noise(path, tmp_path / "pn.png", LIMITS)
 
 
@@ -134,20 +134,20 @@ def test_a_spectrum_without_a_second_corner_fails(tmp_path):
     lines = [line for line in (CASES / "datasheet_model_spectrum.csv").read_text().splitlines()
              if line.startswith(("corner", "tt,"))]
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(PLOT.PlotError, match="no corner other than tt"):
+    with pytest.raises(PLOT.RecordError, match="no corner other than tt"):
         PLOT.plot_phase_noise(path, tmp_path / "pn.png", LIMITS)
 
 
 def test_a_missing_tuning_code_fails(tmp_path):
     path = tuning_csv(tmp_path / "tuning.csv")
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("12,")))
-    with pytest.raises(PLOT.PlotError, match="no points for code 12 at tt"):
+    with pytest.raises(PLOT.RecordError, match="no points for code 12 at tt"):
         PLOT.plot_tuning_tt(path, tmp_path / "tt.png")
 
 
 def test_a_garbled_codestep_row_fails(tmp_path):
     steps = codestep_md(tmp_path / "codestep.md", ["| 8 to 7 | about half | yes | 105 | yes | 2.3991 |"])
-    with pytest.raises(PLOT.PlotError, match="unreadable figure 'about half'"):
+    with pytest.raises(PLOT.RecordError, match="unreadable figure 'about half'"):
         PLOT.plot_codestep(steps, tmp_path / "codestep.png")
 
 

@@ -119,6 +119,62 @@ def test_a_missing_or_garbled_time_fails(tmp_path):
         records.read_time(tmp_path / "time")
 
 
+def test_cpu_time_of_several_runs(tmp_path):
+    (tmp_path / "time_low").write_text("100.0 20.0 130.0\n")
+    (tmp_path / "time_high").write_text("200.0 10.0 220.0\n")
+    paths = {part: tmp_path / f"time_{part}" for part in ("low", "high", "corners")}
+    assert records.read_times(paths) == (pytest.approx(330.0), 220.0, ["corners"])
+    assert records.minutes(330.0) == "5.5"
+
+
+def test_a_needed_figure_must_be_there_and_finite(tmp_path):
+    figures = {"density_pa": 24.8, "ratio": -0.1, "drift": float("inf")}
+    assert records.need(figures, "density_pa", "bench at tt", positive=True) == 24.8
+    with pytest.raises(records.RecordError, match="bench at tt prints no startup_ns"):
+        records.need(figures, "startup_ns", "bench at tt")
+    with pytest.raises(records.RecordError, match="drift = inf"):
+        records.need(figures, "drift", "bench at tt")
+    with pytest.raises(records.RecordError, match="ratio = -0.1"):
+        records.need(figures, "ratio", "bench at tt", positive=True)
+
+
+def test_several_logs_with_one_missing(tmp_path):
+    (tmp_path / "run.log").write_text("swing_ratio = 1.01\nf_code0_ghz = 2.17\n")
+    (tmp_path / "post.log").write_text("swing_ratio = 1.04\n")
+    paths = [tmp_path / name for name in ("run.log", "post.log", "command.log")]
+    assert records.read_logs(paths) == ({"swing_ratio": 1.04, "f_code0_ghz": 2.17}, [tmp_path / "command.log"])
+
+
+def test_the_state_that_make_saved(tmp_path):
+    path = tmp_path / "state_model"
+    assert records.saved_state(path) is None
+    path.write_text("3ad9551\n M circuits/oralo_bias.sp\n?? benches/modulation.sp\n")
+    assert records.saved_state(path) == ("3ad9551", ["circuits/oralo_bias.sp", "benches/modulation.sp"])
+    path.write_text("3ad9551\n")
+    assert records.saved_state(path) == ("3ad9551", [])
+
+
+def test_words_listed_in_a_sentence():
+    assert records.spoken(["pair"]) == "pair"
+    assert records.spoken(["pair", "bank", "varactor"]) == "pair, bank and varactor"
+    assert records.spoken(["circuits/", "layout/"], "or") == "circuits/ or layout/"
+
+
+def test_a_failed_record_exits_with_its_reason(capsys):
+    def main():
+        raise records.RecordError("no run under build/signoff")
+    with pytest.raises(SystemExit) as raised:
+        records.exit_with(main)
+    assert raised.value.code == 1
+    assert "record failed: no run under build/signoff" in capsys.readouterr().err
+
+
+def test_the_tree_state_names_its_paths(monkeypatch):
+    monkeypatch.setattr(records, "git", lambda *words: "3ad9551" if words[0] == "rev-parse" else "")
+    assert records.tree_state(("circuits", "layout", "benches")).endswith(
+        "at commit 3ad9551 with no changes under circuits/, layout/ or benches/.")
+
+
 def test_the_tree_state_without_git(monkeypatch):
     def broken(*words):
         raise subprocess.CalledProcessError(128, ["git", *words])
@@ -164,6 +220,9 @@ def regenerate(root, monkeypatch):
     monkeypatch.setattr(sys, "argv", ["record_model.py", str(root / "runs" / "model_codes.md"), *folders,
                                       "--command", "make model-codes", "--spectrum", str(root / "runs" / "model_spectrum.csv")])
     assert model.main() == 1
+    assert load("record_startup_long", ROOT="", RUN=f"{signoff}/startup_long.sim.startup_long/spec/startup_long",
+                RECORD="runs/startup_long.md").main() == 0
+    assert load("record_df_di", BUILD="build", RECORD="runs/df_di_check.md", stamp=lambda: "2026-12-23 04:30 UTC").main() == 1
     return {path.name: path.read_text().replace(str(root), "ROOT") for path in sorted((root / "runs").iterdir())}
 
 

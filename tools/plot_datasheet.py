@@ -3,7 +3,6 @@ import csv
 import math
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -12,8 +11,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+from records import CORNERS, ROOT, RecordError, load_rows
+
 CORNER_CODES = [7, 8]
 MODEL_CODE = 8
 ISF_NODES = ["dp", "gp", "pgp"]
@@ -21,29 +20,23 @@ SIZE = (6.4, 4.0)
 DPI = 100
 
 
-class PlotError(Exception):
-    pass
-
-
 def read_csv(path, columns):
     path = Path(path)
     if not path.is_file():
-        raise PlotError(f"{path}: the record is missing")
+        raise RecordError(f"{path}: the record is missing")
     lines = [(index, line) for index, line in enumerate(path.read_text().splitlines(), start=1)
              if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise PlotError(f"{path}: the record holds no rows")
+    if len(lines) < 2:
+        raise RecordError(f"{path}: the record holds no rows")
     header = [name.strip() for name in next(csv.reader([lines[0][1]]))]
     if header != list(columns):
-        raise PlotError(f"{path}: header {','.join(header)} is not {','.join(columns)}")
+        raise RecordError(f"{path}: header {','.join(header)} is not {','.join(columns)}")
     rows = []
     for index, line in lines[1:]:
         fields = next(csv.reader([line]))
         if len(fields) != len(columns):
-            raise PlotError(f"{path}: line {index} has {len(fields)} fields, not {len(columns)}: {line}")
+            raise RecordError(f"{path}: line {index} has {len(fields)} fields, not {len(columns)}: {line}")
         rows.append((index, [field.strip() for field in fields]))
-    if not rows:
-        raise PlotError(f"{path}: the record holds no rows")
     return rows
 
 
@@ -53,26 +46,17 @@ def number(path, row, text, kind=float, blank=False):
     try:
         value = kind(text)
     except ValueError:
-        raise PlotError(f"{path}: line {row} has an unreadable figure {text!r}") from None
-    if kind is float and not math.isfinite(value):
-        raise PlotError(f"{path}: line {row} has an unreadable figure {text!r}")
+        value = math.nan
+    if not math.isfinite(value):
+        raise RecordError(f"{path}: line {row} has an unreadable figure {text!r}")
     return value
 
 
 def spec_limit(limits, name, bound):
-    try:
-        specs = tomllib.loads(Path(limits).read_text())["spec"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise PlotError(f"{limits}: the specification's rows cannot be read ({error})") from None
-    for spec in specs:
-        if spec.get("name") == name and bound in spec:
-            return float(spec[bound])
-    raise PlotError(f"{limits}: no {bound} for row {name}")
-
-
-def new_figure():
-    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    return figure, axes
+    for row in load_rows(limits):
+        if row.get("name") == name and bound in row:
+            return float(row[bound])
+    raise RecordError(f"{limits}: no {bound} for row {name}")
 
 
 def save(figure, path):
@@ -86,7 +70,8 @@ def save(figure, path):
 
 # tuning curves
 
-def read_tuning(path):
+def read_tuning(path, keys):
+    """The curves by (code, corner), which must hold every one of keys, and a note on the failed points."""
     curves, failed = {}, []
     for row, (code, vtune, corner, f_ghz) in read_csv(path, ["code", "vtune", "corner", "f_ghz"]):
         key = (number(path, row, code, int), corner)
@@ -95,22 +80,17 @@ def read_tuning(path):
         if math.isnan(frequency):
             failed.append(f"code {key[0]} at {volts:g} V, {corner}")
         curves.setdefault(key, []).append((volts, frequency))
-    for key in curves:
-        curves[key].sort()
-    return curves, failed
-
-
-def require(curves, path, keys):
     missing = [f"code {code} at {corner}" for code, corner in keys if (code, corner) not in curves]
     if missing:
-        raise PlotError(f"{path}: no points for {', '.join(missing)}")
+        raise RecordError(f"{path}: no points for {', '.join(missing)}")
+    notes = [f"failed points left as gaps: {'; '.join(failed)}"] if failed else []
+    return {key: sorted(points) for key, points in curves.items()}, notes
 
 
 def plot_tuning_tt(path, out):
-    curves, failed = read_tuning(path)
+    curves, notes = read_tuning(path, [(code, "tt") for code in range(16)])
     codes = sorted(code for code, corner in curves if corner == "tt")
-    require(curves, path, [(code, "tt") for code in range(16)])
-    figure, axes = new_figure()
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     colours = plt.get_cmap("viridis")
     for code in codes:
         volts, frequency = zip(*curves[code, "tt"])
@@ -122,17 +102,12 @@ def plot_tuning_tt(path, out):
     axes.set_ylabel("frequency (GHz)")
     axes.set_xlim(right=1.08)
     axes.grid(alpha=0.3)
-    return save(figure, out), gaps(failed)
-
-
-def gaps(failed):
-    return [f"failed points left as gaps: {'; '.join(failed)}"] if failed else []
+    return save(figure, out), notes
 
 
 def plot_tuning_corners(path, out):
-    curves, failed = read_tuning(path)
-    require(curves, path, [(code, corner) for code in CORNER_CODES for corner in CORNERS])
-    figure, axes = new_figure()
+    curves, notes = read_tuning(path, [(code, corner) for code in CORNER_CODES for corner in CORNERS])
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     colours = dict(zip(CORNERS, plt.get_cmap("tab10").colors))
     styles = dict(zip(CORNER_CODES, ["-", "--"]))
     for corner in CORNERS:
@@ -144,7 +119,7 @@ def plot_tuning_corners(path, out):
     axes.set_ylabel("frequency (GHz)")
     axes.legend(fontsize=7, ncol=2)
     axes.grid(alpha=0.3)
-    return save(figure, out), gaps(failed)
+    return save(figure, out), notes
 
 
 # phase noise from the model
@@ -154,23 +129,21 @@ def read_spectrum(path):
     for row, (corner, code, offset, level) in read_csv(path, ["corner", "code", "offset_hz", "l_dbc"]):
         offset_hz = number(path, row, offset)
         if offset_hz <= 0:
-            raise PlotError(f"{path}: line {row} has an offset of {offset_hz:g} Hz")
+            raise RecordError(f"{path}: line {row} has an offset of {offset_hz:g} Hz")
         spectra.setdefault((corner, number(path, row, code, int)), []).append((offset_hz, number(path, row, level)))
-    for key in spectra:
-        spectra[key].sort()
-    return spectra
+    return {key: sorted(points) for key, points in spectra.items()}
 
 
 def level_at(points, offset, path, key):
     offsets, levels = zip(*points)
     if not offsets[0] <= offset <= offsets[-1]:
-        raise PlotError(f"{path}: {key[0]}, code {key[1]} does not span {offset:g} Hz")
+        raise RecordError(f"{path}: {key[0]}, code {key[1]} does not span {offset:g} Hz")
     return float(np.interp(np.log10(offset), np.log10(offsets), levels))
 
 
 def worst_spectrum(spectra, path, offset=1e6):
     if not any(corner != "tt" for corner, _ in spectra):
-        raise PlotError(f"{path}: no corner other than tt")
+        raise RecordError(f"{path}: no corner other than tt")
     return max(spectra, key=lambda key: level_at(spectra[key], offset, path, key))
 
 
@@ -178,10 +151,10 @@ def plot_phase_noise(path, out, limits):
     spectra = read_spectrum(path)
     typical = ("tt", MODEL_CODE)
     if typical not in spectra:
-        raise PlotError(f"{path}: no spectrum for code {MODEL_CODE} at tt")
+        raise RecordError(f"{path}: no spectrum for code {MODEL_CODE} at tt")
     worst = worst_spectrum(spectra, path)
     limit = spec_limit(limits, "pn_1mhz", "max")
-    figure, axes = new_figure()
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     curves = [(typical, "-", f"tt, code {MODEL_CODE}")]
     if worst == typical:
         curves = [(typical, "-", f"tt, code {MODEL_CODE}, worst")]
@@ -205,20 +178,18 @@ def read_isf(path):
     samples = {}
     for row, (corner, code, node, phase, gamma) in read_csv(path, ["corner", "code", "node", "phase_rad", "gamma"]):
         if node not in ISF_NODES:
-            raise PlotError(f"{path}: line {row} names node {node!r}, not one of {', '.join(ISF_NODES)}")
+            raise RecordError(f"{path}: line {row} names node {node!r}, not one of {', '.join(ISF_NODES)}")
         key = (corner, number(path, row, code, int), node)
         samples.setdefault(key, []).append((number(path, row, phase), number(path, row, gamma)))
-    for key in samples:
-        samples[key].sort()
-    return samples
+    return {key: sorted(points) for key, points in samples.items()}
 
 
 def plot_isf(path, out):
     samples = read_isf(path)
     missing = [node for node in ISF_NODES if ("tt", MODEL_CODE, node) not in samples]
     if missing:
-        raise PlotError(f"{path}: no samples at tt, code {MODEL_CODE} for node {', '.join(missing)}")
-    figure, axes = new_figure()
+        raise RecordError(f"{path}: no samples at tt, code {MODEL_CODE} for node {', '.join(missing)}")
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for node in ISF_NODES:
         phases, gammas = zip(*samples["tt", MODEL_CODE, node])
         axes.plot(phases, gammas, marker=".", linewidth=1, label=node)
@@ -241,7 +212,7 @@ def split(line):
 def markdown_table(path, first_column):
     path = Path(path)
     if not path.is_file():
-        raise PlotError(f"{path}: the record is missing")
+        raise RecordError(f"{path}: the record is missing")
     lines = path.read_text().splitlines()
     for index, line in enumerate(lines):
         if line.startswith("|") and split(line)[0] == first_column:
@@ -251,7 +222,7 @@ def markdown_table(path, first_column):
                     break
                 rows.append((offset, split(body)))
             return split(line), rows
-    raise PlotError(f"{path}: no table starting with a {first_column!r} column")
+    raise RecordError(f"{path}: no table starting with a {first_column!r} column")
 
 
 def bound(path, header, pattern):
@@ -259,7 +230,7 @@ def bound(path, header, pattern):
         match = re.fullmatch(pattern, cell)
         if match:
             return float(match.group(1))
-    raise PlotError(f"{path}: no column matching {pattern!r}")
+    raise RecordError(f"{path}: no column matching {pattern!r}")
 
 
 def read_codestep(path):
@@ -267,16 +238,16 @@ def read_codestep(path):
     columns = {name: header.index(name) if name in header else None
                for name in ("Least amplitude share", "Settling time (ns)")}
     if None in columns.values():
-        raise PlotError(f"{path}: the step table lacks {', '.join(k for k, v in columns.items() if v is None)}")
+        raise RecordError(f"{path}: the step table lacks {', '.join(k for k, v in columns.items() if v is None)}")
     least_share = bound(path, header, r"At least ([0-9.]+)")
     most_settling = bound(path, header, r"At most ([0-9.]+) ns")
     if not rows:
-        raise PlotError(f"{path}: the step table holds no rows")
+        raise RecordError(f"{path}: the step table holds no rows")
     # a step run at several phases keeps its least share and its longest settling
     steps = {}
     for line, row in rows:
         if len(row) != len(header):
-            raise PlotError(f"{path}: line {line} has {len(row)} cells, not {len(header)}")
+            raise RecordError(f"{path}: line {line} has {len(row)} cells, not {len(header)}")
         share = number(path, line, row[columns["Least amplitude share"]])
         settling = number(path, line, row[columns["Settling time (ns)"]])
         known = steps.get(row[0], (share, settling))
@@ -325,7 +296,7 @@ def main():
     for name, job in jobs:
         try:
             written, notes = job()
-        except PlotError as error:
+        except RecordError as error:
             errors.append(f"{name} not drawn: {error}")
             continue
         print(f"wrote {written}")

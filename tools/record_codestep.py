@@ -1,13 +1,10 @@
 """Write runs/codestep.md from the figures of the last code-step runs, one step and phase a run."""
 
 import re
-import sys
-from pathlib import Path
 
-from records import RecordError, cell, circuit_state, limit_text, misses, read_log, read_time, stamp, table
+from records import (ROOT, RUNS, RecordError, cell, exit_with, heading, limit_text, minutes, misses, read_log, read_times,
+                     stamp, table, tree_state)
 
-ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
 TIMES = ROOT / "build" / "codestep"
 RECORD = ROOT / "runs" / "codestep.md"
 COMMAND = "make codestep"
@@ -33,20 +30,13 @@ def post_log(first, second, phase):
 
 
 def cpu_time():
-    spent, elapsed, missing = 0.0, 0.0, []
-    for first, second in STEPS:
-        for phase in PHASES:
-            try:
-                cpu, wall, _ = read_time(TIMES / f"time_{part(first, second, phase)}")
-            except RecordError:
-                missing.append(part(first, second, phase))
-                continue
-            spent, elapsed = spent + cpu, max(elapsed, wall)
+    names = [part(first, second, phase) for first, second in STEPS for phase in PHASES]
+    spent, elapsed, missing = read_times({name: TIMES / f"time_{name}" for name in names})
     if missing:
         return f"The CPU time of runs {', '.join(missing)} was not recorded."
-    return (f"The sixteen runs took {spent / 60:.1f} CPU-minutes in all ({spent:.0f} s of user and system time of "
+    return (f"The sixteen runs took {minutes(spent)} CPU-minutes in all ({spent:.0f} s of user and system time of "
             f"signoff, ngspice and the script), each in one ngspice process on one thread, several side by side; "
-            f"the longest run took {elapsed / 60:.1f} minutes of wall time.")
+            f"the longest run took {minutes(elapsed)} minutes of wall time.")
 
 
 def main():
@@ -74,17 +64,15 @@ def main():
                 cells += [cell(value, form, "not measured"), "no" if failed else "yes"]
             rows.append(cells)
     if not finished:
-        print(f"no code-step output under {RUNS.relative_to(ROOT)}: run `{COMMAND}` first", file=sys.stderr)
-        return 1
+        raise RecordError(f"no code-step output under {RUNS.relative_to(ROOT)}: run `{COMMAND}` first")
 
     header = ["Step", "Step time after 300 ns"]
-    for _, heading, _, limit in COLUMNS:
-        header.append(heading)
+    for _, title, _, limit in COLUMNS:
+        header.append(title)
         if limit is not None:
             text = limit_text(limit)
             header.append(text[0].upper() + text[1:])
-    limited = sum(limit is not None for *_, limit in COLUMNS)
-    total = limited * len(STEPS) * len(PHASES)
+    total = sum(limit is not None for *_, limit in COLUMNS) * len(STEPS) * len(PHASES)
     verdict = ("Every step meets every requirement at every phase." if failures == 0
                else f"{failures} of the {total} limited figures miss their requirement or were not measured.")
 
@@ -114,17 +102,15 @@ def main():
     if notes:
         lines += ["", "The measurement script printed these reasons for the figures it could not measure:", "", *notes]
     lines += [
-        "",
-        "## Run",
-        "",
+        *heading("Run"),
         f"Written by `tools/record_codestep.py` from the output of `{COMMAND}` (sixteen runs of "
         f"`signoff sim tools/codestep.toml codestep --corner tt`, one step and phase each), whose last run finished at "
         f"{stamp(finished)}. The runs are kept out of CI. {cpu_time()} "
-        f"{circuit_state()}",
+        f"{tree_state()}",
     ]
     RECORD.write_text("\n".join(lines) + "\n")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    exit_with(main)

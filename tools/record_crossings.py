@@ -1,14 +1,10 @@
 """Write runs/crossings.md from the last `make crossings` run folders."""
 
-import sys
 import tomllib
-from pathlib import Path
 
-from records import circuit_state, limit_text, misses, read_log, stamp, table
+from records import ROOT, RUNS, RecordError, exit_with, limit_text, misses, read_logs, stamp, table, tree_state
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "tools" / "crossings.toml"
-RUNS = ROOT / "build" / "signoff"
 RECORD = ROOT / "runs" / "crossings.md"
 # a figure found in an earlier log holds over a later one
 LOGS = ("post.log", "command.log", "run.log")
@@ -30,14 +26,6 @@ CHECKS = [
 ]
 
 
-def printed(folder):
-    values = {}
-    for name in reversed(LOGS):
-        if (folder / name).exists():
-            values.update(read_log(folder / name)[0])
-    return values
-
-
 def main():
     corners = tomllib.loads(CONFIG.read_text())["corner"]
     lines = ["# Crossings", "",
@@ -54,7 +42,7 @@ def main():
             folder = RUNS / f"crossings.sim.{bench}" / "spec" / bench / corner["name"]
             if folder.is_dir():
                 newest = max(newest, max(p.stat().st_mtime for p in folder.iterdir()))
-            value = printed(folder).get(figure)
+            value = read_logs([folder / name for name in reversed(LOGS)])[0].get(figure)
             if value is None:
                 cells.append("no figure")
                 failures.append(f"{figure} at {corner['name']}: no figure")
@@ -66,9 +54,8 @@ def main():
         rows.append([f"{figure} ({row})", limit_text(limit), *cells])
     lines += table(["Figure (row)", "Limit", *(corner["name"] for corner in corners)], rows)
     if newest == 0.0:
-        print("no crossings run under build/signoff", file=sys.stderr)
-        return 1
-    lines += ["", f"The runs finished by {stamp(newest)}. {circuit_state()}"]
+        raise RecordError("no crossings run under build/signoff")
+    lines += ["", f"The runs finished by {stamp(newest)}. {tree_state()}"]
     lines += ["", "Misses: " + "; ".join(failures) + "." if failures else "Every figure held at every crossing."]
     RECORD.write_text("\n".join(lines) + "\n")
     print("\n".join(failures) or "every figure held")
@@ -76,4 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    exit_with(main)

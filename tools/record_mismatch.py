@@ -4,14 +4,11 @@ import argparse
 import dataclasses
 import re
 import statistics
-import sys
-import tomllib
 from pathlib import Path
 
-from records import RecordError, limit_text, misses, read_log, read_time, stamp, table
+from records import (BUILD, ROOT, RecordError, cell, exit_with, limit_text, load_rows, minutes, misses, read_log, read_time,
+                     saved_state, stamp, table)
 
-ROOT = Path(__file__).resolve().parent.parent
-BUILD = ROOT / "build"
 CONFIG = "tools/mismatch.toml"
 LIMITS = ROOT / "signoff" / "oralo.toml"
 RECORD = ROOT / "runs" / "mismatch.md"
@@ -70,24 +67,9 @@ class Sample:
     seed: object
     figures: dict = dataclasses.field(default_factory=dict)
     reasons: list = dataclasses.field(default_factory=list)
-    finished: float = 0.0
 
 
 # limits
-
-def load_rows(path=LIMITS):
-    """Every [[spec]] row of a configuration and the files it includes."""
-    path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise RecordError(f"{path}: cannot be read ({error})") from None
-    rows = list(table.get("spec", []))
-    included = table.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows += load_rows(ROOT / name if not Path(name).is_absolute() else name)
-    return rows
-
 
 def binding_rows(rows, bench, figure, corner):
     """The rows that judge bench.figure at this corner; stretch rows gate nothing and are left out."""
@@ -133,7 +115,6 @@ def read_part(build, part):
             continue
         sample.figures, reasons = read_log(log, names, REASON_LINE)
         sample.reasons = [reason.string.lstrip("# ") for reason in reasons]
-        sample.finished = log.stat().st_mtime
     return samples
 
 
@@ -151,9 +132,9 @@ def part_time(build, bench):
 # figures
 
 def spread(values):
-    """Mean, standard deviation (n - 1), least and largest, or None without two values."""
+    """Mean, standard deviation (n - 1), least and largest, each None without two values."""
     if len(values) < 2:
-        return None
+        return None, None, None, None
     return statistics.fmean(values), statistics.stdev(values), min(values), max(values)
 
 
@@ -202,15 +183,10 @@ def part_lines(part, samples, rows, missed):
         values = [samples[seed].figures[figure.name] for seed in range(1, count + 1) if figure.name in samples[seed].figures]
         nominal = samples[None].figures.get(figure.name)
         unit = f" ({figure.unit})" if figure.unit else ""
-        cells = [f"{figure.name}{unit}", limits, "none" if nominal is None else f"{nominal:.{figure.digits}f}", str(len(values))]
-        result = spread(values)
-        if result is None:
-            cells += ["", "", "", ""]
-        else:
-            mean, deviation, least, largest = result
-            cells += [f"{mean:.{figure.digits}f}", f"{deviation:.{figure.digits + 1}f}",
-                      f"{least:.{figure.digits}f}", f"{largest:.{figure.digits}f}"]
-        figure_rows.append(cells)
+        form = f"{{:.{figure.digits}f}}"
+        mean, deviation, least, largest = spread(values)
+        figure_rows.append([f"{figure.name}{unit}", limits, cell(nominal, form, "none"), str(len(values)), cell(mean, form),
+                            cell(deviation, f"{{:.{figure.digits + 1}f}}"), cell(least, form), cell(largest, form)])
     lines += ["", *table(["Figure", "Limit", "Nominal", "Samples", "Mean", "Standard deviation", "Least", "Largest"],
                          figure_rows), ""]
     if missed:
@@ -222,11 +198,10 @@ def part_lines(part, samples, rows, missed):
 
 def work_tree_state(build, bench):
     """What make saved of the work tree as the part started: the commit and the changed paths."""
-    try:
-        lines = (Path(build) / "mismatch" / f"state_{bench}").read_text().split("\n")
-    except OSError:
+    saved = saved_state(Path(build) / "mismatch" / f"state_{bench}")
+    if saved is None:
         return f"The work tree's state when the {bench} part started was not saved."
-    commit, changed = lines[0].strip(), [line[3:].strip() for line in lines[1:] if line.strip()]
+    commit, changed = saved
     if not re.fullmatch(r"[0-9a-f]{7,40}", commit):
         return f"The work tree's state when the {bench} part started could not be read."
     if changed:
@@ -242,10 +217,6 @@ def changed_during(start, end, root=ROOT):
     sources += [*(root / "build" / "layout").glob("*_extracted.spice"), *(root / "tools").glob("mismatch*")]
     return sorted(str(path.relative_to(root)) for path in sources
                   if path.is_file() and path.suffix in (".sp", ".spice", ".py", ".toml") and start < path.stat().st_mtime < end)
-
-
-def minutes(seconds):
-    return f"{seconds / 60:.1f}"
 
 
 def write(build, without_model, record=RECORD, limits=LIMITS, root=ROOT):
@@ -328,14 +299,10 @@ def main(argv=None):
     parser.add_argument("--without-model", action="store_true",
                         help="write the record without the model bench's samples, which then read as not run")
     args = parser.parse_args(argv)
-    try:
-        passed = write(BUILD, args.without_model)
-    except RecordError as error:
-        print(f"record_mismatch: {error}", file=sys.stderr)
-        return 1
+    passed = write(BUILD, args.without_model)
     print(f"wrote {RECORD.relative_to(ROOT)}")
     return 0 if passed else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    exit_with(main)

@@ -7,9 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from records import RecordError, cell, commit, read_log, stamp, table
+from records import ROOT, RecordError, cell, commit, exit_with, heading, need, read_log, stamp, table
 
-ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from oralo import phase_noise  # noqa: E402
@@ -35,6 +34,7 @@ GROUPS = [("transformer", "transformer"), ("pair_nmos", "pair NMOS"), ("pair_pmo
 GROUP_COLUMNS = [(f"group_{group}_pct", f"{label} (%)") for group, label in GROUPS]
 OFFSETS = np.geomspace(1e4, 1e8, 41)
 UNIT = re.compile(r"_(pct|dbc|khz|ns|fs|fc|deg|mhz_per_ma|mhz_per_v|mhz_per_ns|rad2_per_s|rad2_per_s2)$")
+SPECTRUM = ("diffusion_rad2_per_s", "flicker_weight_rad2_per_s2")
 # figures that the model bench prints once for the whole run, not for each code
 SHARED = {"f_error_pct", "kvco_mhz_per_v", "loop_filter_pn_1mhz_dbc"}
 
@@ -50,15 +50,13 @@ def per_code(values):
     codes = [int(match.group(1)) for name in values for match in [re.fullmatch(r"pn_1mhz_code(\d+)_dbc", name)] if match]
     if not codes:
         return [(int(values.get("model_code", -1)), values)]
+    names = [name for name, _ in COLUMNS + GROUP_COLUMNS] + list(SPECTRUM)
     runs = []
     for index, code in enumerate(codes):
-        own = {name: values[coded(name, code)] for name, _ in COLUMNS + GROUP_COLUMNS if coded(name, code) in values}
+        own = {name: values[coded(name, code)] for name in names if coded(name, code) in values}
         # Kvco and the loop filter's share are the first code's, so only its row shows them
         shared = {"f_error_pct"} if index else SHARED | {"null_gamma_dc_dp", "null_gamma_dc_gp", "null_gamma_dc_pgp"}
         own.update({name: values[name] for name in shared if name in values})
-        for name in ("diffusion_rad2_per_s", "flicker_weight_rad2_per_s2"):
-            if coded(name, code) in values:
-                own[name] = values[coded(name, code)]
         runs.append((code, own))
     return runs
 
@@ -71,11 +69,6 @@ def figures(folder):
     if "pn_1mhz_dbc" not in values:
         raise RecordError(f"{log} holds no model figures (the run failed: {log.read_text(errors='replace')[-300:]!r})")
     return values
-
-
-def describe(folder):
-    """The corner and, for a mismatch sample, the sample, from the run folder's name."""
-    return folder.name
 
 
 def main():
@@ -94,6 +87,7 @@ def main():
             rows.append((folder, figures(folder)))
         except RecordError as error:
             failures.append((folder, str(error)))
+    modelled = [(folder, code, own) for folder, values in rows for code, own in per_code(values)]
     lines = [f"# Model runs: {args.command}", "",
              f"Written by `tools/record_model.py` on {stamp()} from the run folders of `{args.command}`, "
              f"at commit {commit() or 'unknown'} of the work tree. Every figure is an estimate of the phase-noise model "
@@ -101,47 +95,41 @@ def main():
     if args.note:
         lines += [args.note, ""]
     lines += table(["Run", "Code", *(label for _, label in COLUMNS)],
-                   ([describe(folder), code, *(cell(own.get(name), "{:.4g}") for name, _ in COLUMNS)]
-                    for folder, values in rows for code, own in per_code(values)))
+                   ([folder.name, code, *(cell(own.get(name), "{:.4g}") for name, _ in COLUMNS)]
+                    for folder, code, own in modelled))
     if failures:
-        lines += ["", "## Failed runs", ""]
+        lines += heading("Failed runs")
         lines += [f"- {folder}: {reason}" for folder, reason in failures]
     lines += ["", "The f error column holds the largest error of the model's frequency over codes 0, 8 and 15 in "
               "that run, whichever code the row models. The shares are of L(1 MHz) and may add to more than 100 %, "
               "because the 1/f^3 part is shared out by each node's own weight."]
-    grouped = [(folder, code, own) for folder, values in rows for code, own in per_code(values)
-               if any(name in own for name, _ in GROUP_COLUMNS)]
+    grouped = [(folder, code, own) for folder, code, own in modelled if any(name in own for name, _ in GROUP_COLUMNS)]
     if grouped:
-        lines += ["", "## Phase noise at 1 MHz by device group", "",
+        lines += [*heading("Phase noise at 1 MHz by device group"),
                   "Each group's share of L(1 MHz). The Lorentzian is shared out in proportion to each group's phase "
                   "diffusion and the 1/f^3 part by each group's own weight, so the shares of a row add up to 100 %. "
                   "The PMOS bias is the pair's divider and gate resistors, the head is every device of the bias block, "
                   "and the pair's other parts are the centre taps' damping resistor and the MIMs' series resistance.", "",
-                  "| Run | Code | L(1 MHz) (dBc/Hz) | " + " | ".join(label for _, label in GROUP_COLUMNS) + " |",
-                  "|---" * (len(GROUP_COLUMNS) + 3) + "|"]
-        for folder, code, own in grouped:
-            cells = ["" if own.get(name) is None else f"{own[name]:.3g}" for name, _ in GROUP_COLUMNS]
-            lines.append(f"| {describe(folder)} | {code} | {own['pn_1mhz_dbc']:.4g} | " + " | ".join(cells) + " |")
+                  *table(["Run", "Code", "L(1 MHz) (dBc/Hz)", *(label for _, label in GROUP_COLUMNS)],
+                         ([folder.name, code, f"{own['pn_1mhz_dbc']:.4g}",
+                           *(cell(own.get(name), "{:.3g}") for name, _ in GROUP_COLUMNS)] for folder, code, own in grouped))]
     args.record.write_text("\n".join(lines) + "\n")
 
     if args.spectrum:
         with open(args.spectrum, "w") as handle:
             handle.write("corner,code,offset_hz,l_dbc\n")
-            for folder, values in rows:
-                for code, own in per_code(values):
-                    diffusion, weight = own["diffusion_rad2_per_s"], own["flicker_weight_rad2_per_s2"]
-                    for offset in OFFSETS:
-                        level = phase_noise.dbc(phase_noise.spectrum(diffusion, weight, offset))
-                        handle.write(f"{describe(folder)},{code},{offset:.4g},{level:.2f}\n")
+            for folder, code, own in modelled:
+                diffusion, weight = (need(own, name, folder) for name in SPECTRUM)
+                for offset in OFFSETS:
+                    level = phase_noise.dbc(phase_noise.spectrum(diffusion, weight, offset))
+                    handle.write(f"{folder.name},{code},{offset:.4g},{level:.2f}\n")
     if args.isf:
         with open(args.isf, "w") as handle:
             handle.write("corner,code,node,phase_rad,gamma\n")
             for folder, values in rows:
-                samples = folder / "isf.csv"
-                if not samples.exists():
-                    raise RecordError(f"{samples} is missing")
-                for line in samples.read_text().splitlines()[1:]:
-                    handle.write(f"{describe(folder)},{int(values['model_code'])},{line}\n")
+                code = int(need(values, "model_code", folder))
+                for line in (folder / "isf.csv").read_text().splitlines()[1:]:
+                    handle.write(f"{folder.name},{code},{line}\n")
     if failures:
         print(f"{len(failures)} model runs failed; they are listed in {args.record}", file=sys.stderr)
         return 1
@@ -149,8 +137,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RecordError, KeyError, OSError) as error:
-        print(f"record failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    exit_with(main)

@@ -2,14 +2,10 @@
 
 import math
 import re
-import sys
-from pathlib import Path
 
-from records import NUMBER, RecordError, read_log, stamp, table, tree_state
+from records import NUMBER, ROOT, RUNS, RecordError, exit_with, heading, need, read_log, stamp, table, tree_state
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tools/noise_sources.toml"
-RUNS = ROOT / "build" / "signoff"
 CIRCUIT_BENCH = "noise_sources"
 DEVICE_BENCH = "noise_devices"
 CORNERS = ("tt", "tt_hot", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
@@ -27,39 +23,11 @@ def run_folder(bench, corner):
     return RUNS / f"noise_sources.sim.{bench}" / "spec" / bench / corner
 
 
-def read_figures(path):
-    """Figures echoed by a deck into its run.log, as name to value."""
-    if not path.exists():
-        raise RecordError(f"{path.relative_to(ROOT)} is missing")
-    return read_log(path)[0]
-
-
-def need(figures, name, where):
-    if name not in figures:
-        raise RecordError(f"{where} prints no {name}")
-    value = figures[name]
-    if not math.isfinite(value):
-        raise RecordError(f"{where} gives {name} = {value}")
-    return value
-
-
 def read_noise_print(path):
     """A one-point noise plot written by `print all`, as vector name to value."""
-    if not path.exists():
-        raise RecordError(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} is missing")
-    values = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        if not line.strip():
-            continue
-        match = PRINT_LINE.match(line.strip())
-        if not match:
-            raise RecordError(f"{path.name}, line {number} is not 'name = value': {line.strip()[:60]}")
-        values[match.group(1)] = float(match.group(2))
+    values = read_log(path, every_line=True, form=PRINT_LINE)[0]
     for name in ("onoise_spectrum", "inoise_spectrum"):
-        if name not in values:
-            raise RecordError(f"{path.name} has no {name}")
-        if not values[name] > 0 or not math.isfinite(values[name]):
-            raise RecordError(f"{path.name} gives {name} = {values[name]}")
+        need(values, name, path.name, positive=True)
     return values
 
 
@@ -98,14 +66,12 @@ def circuit_rows():
     for corner in CORNERS:
         folder = run_folder(CIRCUIT_BENCH, corner)
         where = f"{CIRCUIT_BENCH} at {corner}"
-        figures = read_figures(folder / "run.log")
+        figures = read_log(folder / "run.log")[0]
         temperature = need(figures, "temperature_c", where)
         for code in CODES:
-            density = need(figures, f"noise_density_code{code}_pa", where)
-            fixed = need(figures, f"noise_racnoise2_code{code}_pa", where)
-            nyquist = need(figures, f"nyquist_code{code}_pa", where)
-            if min(density, fixed, nyquist) <= 0:
-                raise RecordError(f"{where}, code {code}: a density is not positive")
+            density = need(figures, f"noise_density_code{code}_pa", where, positive=True)
+            fixed = need(figures, f"noise_racnoise2_code{code}_pa", where, positive=True)
+            nyquist = need(figures, f"nyquist_code{code}_pa", where, positive=True)
             shares = device_shares(read_noise_print(folder / f"noise_code{code}.txt"))
             fixed_shares = device_shares(read_noise_print(folder / f"noise_racnoise2_code{code}.txt"))
             rows.append({"corner": corner, "temperature": temperature, "code": code, "density": density,
@@ -127,33 +93,23 @@ def device_rows():
     resistors, varicaps = [], []
     for corner in CORNERS:
         where = f"{DEVICE_BENCH} at {corner}"
-        figures = read_figures(run_folder(DEVICE_BENCH, corner) / "run.log")
+        figures = read_log(run_folder(DEVICE_BENCH, corner) / "run.log")[0]
         temperature = need(figures, "temperature_c", where)
         for kind in RESISTORS:
             row = {"corner": corner, "temperature": temperature, "kind": kind,
                    "kohm": need(figures, f"r_{kind}_kohm", where),
                    "thermal": need(figures, f"thermal_{kind}_pa", where)}
             for frequency in ("1k", "1meg", "1g"):
-                ratio = need(figures, f"ratio_{kind}_{frequency}", where)
-                if ratio <= 0:
-                    raise RecordError(f"{where}: {kind} makes no noise at {frequency}Hz")
-                row[frequency] = ratio
+                row[frequency] = need(figures, f"ratio_{kind}_{frequency}", where, positive=True)
             row["corner_frequency"] = flicker_corner(row["1k"], row["1meg"])
             resistors.append(row)
         for share in GATE_SHARES:
             row = {"corner": corner, "temperature": temperature, "share": share,
-                   "nyquist": need(figures, f"nyquist_gate{share}_fa", where),
-                   "density": need(figures, f"noise_gate{share}_fa", where),
-                   "fixed": need(figures, f"noise_racnoise2_gate{share}_fa", where)}
-            if min(row["nyquist"], row["density"], row["fixed"]) <= 0:
-                raise RecordError(f"{where}, gates at {share} % of vdd: a density is not positive")
+                   "nyquist": need(figures, f"nyquist_gate{share}_fa", where, positive=True),
+                   "density": need(figures, f"noise_gate{share}_fa", where, positive=True),
+                   "fixed": need(figures, f"noise_racnoise2_gate{share}_fa", where, positive=True)}
             varicaps.append(row)
     return resistors, varicaps
-
-
-def circuit_state():
-    return tree_state(["circuits", "layout", "benches/noise_sources.sp", "benches/noise_devices.sp", CONFIG],
-                      "to the circuits, layouts or these decks")
 
 
 def flicker_text(found):
@@ -165,15 +121,15 @@ def shares_text(shares):
 
 
 def render(circuit, resistors, varicaps, finished):
+    state = tree_state(["circuits", "layout", "benches/noise_sources.sp", "benches/noise_devices.sp", CONFIG],
+                       "to the circuits, layouts or these decks")
     lines = [
         "# Noise sources of the unpowered circuit and of the kit's resistors and varicap",
         "",
         "Written by `tools/record_noise_sources.py` (`make noise-sources`) from the runs of "
         + " and ".join(f"`{command}`" for command in COMMANDS)
-        + f", which finished at {finished}. {circuit_state()} The pair, bank and varactor are simulated from their extracted netlists.",
-        "",
-        "## Unpowered circuit at one drain",
-        "",
+        + f", which finished at {finished}. {state} The pair, bank and varactor are simulated from their extracted netlists.",
+        *heading("Unpowered circuit at one drain"),
         "The circuit stands at the start-up bench's operating point at t = 0, with the supply off, and a current "
         "source at dp is the noise input. Densities are in pA/√Hz at the code's carrier (2.20 GHz at code 0, "
         "2.75 GHz at code 15). The .noise column is what the start-up bench sizes its seed from, the racnoise 2 "
@@ -185,9 +141,7 @@ def render(circuit, resistors, varicaps, finished):
                 "Same, with racnoise 2"],
                ([row["corner"], f"{row['temperature']:.0f} C", row["code"], f"{row['density']:.1f}", f"{row['fixed']:.1f}",
                  f"{row['nyquist']:.1f}", shares_text(row["top"]), shares_text(row["fixed_top"])] for row in circuit)),
-        "",
-        "## Resistors alone",
-        "",
+        *heading("Resistors alone"),
         "One rhigh of the bank's plate feeds (w 0.5 um, l 92 um) carries 4 uA and one rppd of the pair's divider "
         "(w 0.5 um, l 38.4 um) carries 32 uA, each fed from an ideal current source. The ratios are the .noise "
         "current density over the thermal density 4kT/R at the resistor's DC resistance. The flicker corner is "
@@ -198,9 +152,7 @@ def render(circuit, resistors, varicaps, finished):
                ([row["corner"], f"{row['temperature']:.0f} C", row["kind"], f"{row['kohm']:.1f} kΩ",
                  f"{row['thermal']:.3f} pA/√Hz", f"{row['1k']:.3f}", f"{row['1meg']:.4f}", f"{row['1g']:.4f}",
                  flicker_text(row["corner_frequency"])] for row in resistors)),
-        "",
-        "## Varicap gate group alone",
-        "",
+        *heading("Varicap gate group alone"),
         "One sg13_hv_svaricap of the gate group (w 9.74 um, l 0.72 um, Nx 3) has its well at 0.6 V and both gates "
         "at the stated share of vdd, and one gate is the noise input at 2.2 GHz. Densities are in fA/√Hz.",
         "",
@@ -213,12 +165,8 @@ def render(circuit, resistors, varicaps, finished):
 
 
 def main():
-    try:
-        circuit = circuit_rows()
-        resistors, varicaps = device_rows()
-    except RecordError as error:
-        print(f"no record written: {error}", file=sys.stderr)
-        return 1
+    circuit = circuit_rows()
+    resistors, varicaps = device_rows()
     logs = [run_folder(bench, corner) / "run.log" for bench in (CIRCUIT_BENCH, DEVICE_BENCH) for corner in CORNERS]
     finished = stamp(max(log.stat().st_mtime for log in logs))
     RECORD.write_text(render(circuit, resistors, varicaps, finished))
@@ -227,4 +175,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    exit_with(main)

@@ -1,14 +1,9 @@
 """Write runs/figures.md from the figures each bench printed in the last signoff run."""
 
-import sys
-from pathlib import Path
+from records import CORNERS, ROOT, RecordError, cell, commit, exit_with, read_logs, stamp, table
 
-from records import cell, commit, read_log, stamp, table
-
-ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "build" / "signoff" / "oralo" / "spec"
 RECORD = ROOT / "runs" / "figures.md"
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 LOGS = {"tuning": ("post.log", "run.log"), "startup": ("post.log",), "pushing": ("post.log",),
         "common_mode": ("post.log",), "bias": ("run.log",), "tank": ("command.log",),
         "model": ("command.log",)}
@@ -73,22 +68,15 @@ def seconds(folder):
 
 def main():
     if not SPEC.is_dir():
-        print(f"no run under {SPEC}", file=sys.stderr)
-        return 1
+        raise RecordError(f"no run under {SPEC}")
     found, missing = {}, []
     for bench, logs in LOGS.items():
         names = {name for owner, name, _ in FIGURES if owner == bench}
         for corner in CORNERS:
-            found[bench, corner] = {}
-            for log in logs:
-                path = SPEC / bench / corner / log
-                if path.exists():
-                    found[bench, corner].update(read_log(path, names, text=True)[0])
-                else:
-                    missing.append(str(path.relative_to(SPEC)))
+            found[bench, corner], absent = read_logs([SPEC / bench / corner / log for log in logs], names, text=True)
+            missing += [str(path.relative_to(SPEC)) for path in absent]
     if not any(found.values()):
-        print("the run printed no figures", file=sys.stderr)
-        return 1
+        raise RecordError("the run printed no figures")
     finished, head = stamp((SPEC / "table.md").stat().st_mtime), commit()
 
     lines = ["# Figures of the last whole run", "",
@@ -112,4 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    exit_with(main)

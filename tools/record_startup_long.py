@@ -1,14 +1,9 @@
 """Write runs/startup_long.md from the last `make startup-long` run."""
 
-import sys
-from pathlib import Path
+from records import CORNERS, ROOT, RecordError, cell, exit_with, heading, read_log, stamp, table, tree_state
 
-from records import RecordError, cell, read_log, stamp, table, tree_state
-
-ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "startup_long.sim.startup_long" / "spec" / "startup_long"
 RECORD = ROOT / "runs" / "startup_long.md"
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 COLUMNS = (
     ("bypass_open_ns", "Bypass opens (ns)", "{:.0f}"),
     ("amplitude_before_open_v", "Amplitude in the 50 ns before (V)", "{:.4f}"),
@@ -31,8 +26,7 @@ def main():
             missing.append(corner)
         rows.append([corner] + [cell(figures.get(name), form, "not measured") for name, _, form in COLUMNS])
     if len(missing) == len(CORNERS):
-        print(f"no output under {RUN.relative_to(ROOT)}: run `make startup-long` first", file=sys.stderr)
-        return 1
+        raise RecordError(f"no output under {RUN.relative_to(ROOT)}: run `make startup-long` first")
     lines = [
         "# Start-up through the opening of the head filter's bypass",
         "",
@@ -49,16 +43,14 @@ def main():
     if missing:
         lines += ["", f"No figures were read for {', '.join(missing)}; their runs' logs say why."]
     lines += [
-        "",
-        "## Run",
-        "",
+        *heading("Run"),
         "Written by `tools/record_startup_long.py` from `make startup-long` (`signoff sim tools/startup_long.toml "
         f"startup_long`, five corners side by side, one ngspice process each), whose last corner finished at "
-        f"{stamp(finished)}. It is kept out of CI. {tree_state(['circuits', 'layout', 'benches'], 'under circuits/, layout/ or benches/')}",
+        f"{stamp(finished)}. It is kept out of CI. {tree_state(('circuits', 'layout', 'benches'))}",
     ]
     RECORD.write_text("\n".join(lines) + "\n")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    exit_with(main)

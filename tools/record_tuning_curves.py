@@ -2,13 +2,10 @@
 
 import csv
 import re
-import sys
-from pathlib import Path
 
-from records import RecordError, cell, circuit_state, read_log, read_time, stamp, table, worst
+from records import (CORNERS, ROOT, RUNS, RecordError, cell, exit_with, heading, minutes, read_log, read_times, stamp,
+                     table, tree_state, worst)
 
-ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build" / "signoff"
 TIMES = ROOT / "build" / "tuning_curves"
 RECORD = ROOT / "runs" / "tuning_curves.md"
 TABLE = ROOT / "runs" / "tuning_curves.csv"
@@ -21,7 +18,6 @@ PARTS = (
     ("high", ("tt",), tuple(range(8, 16))),
     ("corners", ("ss_cold", "ss_hot", "ff_cold", "ff_hot"), (7, 8)),
 )
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 VTUNE_MV = (100, 325, 550, 650, 775, 1000)
 KVCO_MV = (550, 650)
 CURVE_HEADINGS = ("Fine range (MHz)", "Kvco at 0.6 V (MHz/V)")
@@ -116,20 +112,6 @@ def collect():
     return curves, drifts, failures, logs
 
 
-def cpu_time(logs):
-    spent, longest, missing = 0.0, 0.0, []
-    started = min((log.parent / "run.log.cmd").stat().st_mtime for log in logs) if logs else None
-    for part, _, _ in PARTS:
-        try:
-            cpu, elapsed, _ = read_time(TIMES / f"time_{part}", after=started)
-        except RecordError:
-            missing.append(part)
-            continue
-        spent += cpu
-        longest = max(longest, elapsed)
-    return spent, longest, missing
-
-
 def number(value, digits):
     return cell(value, f"{{:.{digits}f}}", "failed")
 
@@ -141,9 +123,7 @@ def verdict(margin):
 def main():
     curves, drifts, failures, logs = collect()
     if not logs:
-        print(f"no tuning-curve post output under {RUNS.relative_to(ROOT)}: run `make tuning-curves` first",
-              file=sys.stderr)
-        return 1
+        raise RecordError(f"no tuning-curve post output under {RUNS.relative_to(ROOT)}: run `make tuning-curves` first")
     finished = stamp(max(log.stat().st_mtime for log in logs))
     points = [f"{millivolts / 1000:g} V" for millivolts in VTUNE_MV]
 
@@ -152,11 +132,9 @@ def main():
                      "an empty f_ghz is a failed point, listed in runs/tuning_curves.md\n")
         writer = csv.writer(stream, lineterminator="\n")
         writer.writerow(["code", "vtune", "corner", "f_ghz"])
-        for corner in CORNERS:
-            for (where, code), curve in sorted(curves.items(), key=lambda item: item[0][1]):
-                if where == corner:
-                    writer.writerows([code, f"{millivolts / 1000:g}", corner, cell(curve[millivolts], "{:.6f}")]
-                                     for millivolts in VTUNE_MV)
+        for corner, code in sorted(curves, key=lambda key: (CORNERS.index(key[0]), key[1])):
+            writer.writerows([code, f"{millivolts / 1000:g}", corner, cell(curves[corner, code][millivolts], "{:.6f}")]
+                             for millivolts in VTUNE_MV)
 
     def curve_cells(curve):
         return [*(number(curve[mv], 4) for mv in VTUNE_MV), number(fine_range(curve), 1), number(kvco(curve), 1)]
@@ -213,14 +191,15 @@ def main():
         (corner, code, millivolts), drift = max(drifts.items(), key=lambda item: abs(item[1]))
         summary.append(f"The largest drift in a window is {drift:.4f} MHz/ns (code {code} at {millivolts / 1000:g} V, {corner}).")
 
-    spent, longest, missing = cpu_time(logs)
+    started = min((log.parent / "run.log.cmd").stat().st_mtime for log in logs)
+    spent, longest, missing = read_times({part: TIMES / f"time_{part}" for part, _, _ in PARTS}, started)
     count = sum(len(corners) * len(codes) * len(VTUNE_MV) for _, corners, codes in PARTS)
     if missing:
         time_text = (f"The CPU time was not recorded for the runs {', '.join(missing)}, because their files under "
                      f"{TIMES.relative_to(ROOT)} are missing, unreadable or older than the run.")
     else:
-        time_text = (f"The {count} points took {spent / 60:.1f} CPU-minutes ({spent:.0f} s of user and system time of signoff, "
-                     f"ngspice and the post script, {spent / count:.1f} s a point) and {longest / 60:.1f} minutes of wall time, "
+        time_text = (f"The {count} points took {minutes(spent)} CPU-minutes ({spent:.0f} s of user and system time of signoff, "
+                     f"ngspice and the post script, {spent / count:.1f} s a point) and {minutes(longest)} minutes of wall time, "
                      f"in {len(PARTS)} parallel runs of one ngspice process on one thread each.")
 
     lines = [
@@ -238,9 +217,7 @@ def main():
         "mean of those two points. The overlap of two codes is the lower of their highest frequencies less the higher "
         "of their lowest, so a negative figure is a gap. The figures are from the extracted pair, bank and varactor "
         "(merged extraction) with the other blocks as schematics.",
-        "",
-        "## Every code at tt",
-        "",
+        *heading("Every code at tt"),
         "At tt (1.2 V, 27 C), frequencies in GHz.",
         "",
         *table(["Code", *points, *CURVE_HEADINGS], tt_rows),
@@ -248,9 +225,7 @@ def main():
         *table(["Codes", "Step at 0.6 V (MHz)", "Overlap", "Overlap margin (MHz)"], pair_rows),
         "",
         " ".join(summary),
-        "",
-        "## Codes 7 and 8 at every corner",
-        "",
+        *heading("Codes 7 and 8 at every corner"),
         "Codes 7 and 8 straddle the centre of the band and the largest bit's step, so they were run at every corner of "
         "the specification, and the corners with the smallest fine range were read from these runs.",
         "",
@@ -259,18 +234,14 @@ def main():
         *table(["Corner", "Codes 7 and 8 overlap", "Overlap margin (MHz)"], corner_pairs),
         "",
         " ".join(corner_summary),
-        "",
-        "## Failures",
-        "",
+        *heading("Failures"),
         *([f"- {failure}" for failure in failures] or ["Every point gave a frequency, and every figure was computed."]),
-        "",
-        "## Run",
-        "",
+        *heading("Run"),
         f"Written by `tools/record_tuning_curves.py` from the output of `make tuning-curves`, which runs "
         f"`signoff sim {CONFIG} {BENCH} -j 1` three times in parallel: with `-D part=low` on codes 0 to 7 and "
         f"`-D part=high` on codes 8 to 15 at tt, and with `-D part=corners` on codes 7 and 8 at "
         "ss_cold, ss_hot, ff_cold and ff_hot. The last post script finished at "
-        f"{finished}. The run is kept out of CI. {time_text} {circuit_state()}",
+        f"{finished}. The run is kept out of CI. {time_text} {tree_state()}",
     ]
     RECORD.write_text("\n".join(lines) + "\n")
     print("\n".join(failures) or "every point gave a frequency")
@@ -278,4 +249,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    exit_with(main)

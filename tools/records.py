@@ -1,11 +1,18 @@
 """Figures from run logs, markdown tables and the work tree's state, for the record writers under tools/."""
 
+import math
 import re
 import subprocess
+import sys
+import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+RUNS = BUILD / "signoff"
+# the corners that signoff/oralo.limits.toml locks
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
 
@@ -14,10 +21,20 @@ class RecordError(ValueError):
     pass
 
 
+def exit_with(main):
+    """Exit with main's status, or with 1 and the reason when the record cannot be written."""
+    try:
+        status = main()
+    except (RecordError, OSError) as error:
+        print(f"record failed: {error}", file=sys.stderr)
+        status = 1
+    sys.exit(status)
+
+
 # run logs
 
-def read_log(path, names=None, reason=None, every_line=False, text=False):
-    """Figures printed as `name = value`, and the matches of reason, from one log.
+def read_log(path, names=None, reason=None, every_line=False, text=False, form=FIGURE_LINE):
+    """Figures printed as `name = value` (or in form), and the matches of reason, from one log.
 
     The last value of a name holds, and nan is no figure. A value that is not a
     number makes the log unreadable when names lists it or every_line is set,
@@ -31,7 +48,7 @@ def read_log(path, names=None, reason=None, every_line=False, text=False):
     figures, reasons = {}, []
     for number, line in enumerate(lines, 1):
         line = line.strip()
-        figure = FIGURE_LINE.match(line)
+        figure = form.match(line)
         found = reason.match(line) if reason else None
         if figure and (names is None or figure.group(1) in names):
             name, value = figure.groups()
@@ -48,6 +65,25 @@ def read_log(path, names=None, reason=None, every_line=False, text=False):
     return figures, reasons
 
 
+def read_logs(paths, names=None, text=False):
+    """The figures of several logs, a later log's holding over an earlier one's, and the paths that do not exist."""
+    figures, missing = {}, []
+    for path in paths:
+        if path.exists():
+            figures.update(read_log(path, names, text=text)[0])
+        else:
+            missing.append(path)
+    return figures, missing
+
+
+def need(figures, name, where, positive=False):
+    if name not in figures:
+        raise RecordError(f"{where} prints no {name}")
+    if not math.isfinite(figures[name]) or positive and figures[name] <= 0:
+        raise RecordError(f"{where} gives {name} = {figures[name]}")
+    return figures[name]
+
+
 def read_time(path, after=None):
     """CPU seconds (user and system), wall seconds and end time that `/usr/bin/time -f '%U %S %e'` wrote."""
     path = Path(path)
@@ -62,7 +98,38 @@ def read_time(path, after=None):
     return user + system, elapsed, ended
 
 
+def read_times(paths, after=None):
+    """Summed CPU seconds and longest wall time of the runs timed in paths, and the keys that cannot be read."""
+    spent, longest, missing = 0.0, 0.0, []
+    for key, path in paths.items():
+        try:
+            cpu, wall, _ = read_time(path, after)
+        except RecordError:
+            missing.append(key)
+            continue
+        spent, longest = spent + cpu, max(longest, wall)
+    return spent, longest, missing
+
+
+def minutes(seconds):
+    return f"{seconds / 60:.1f}"
+
+
 # limits
+
+def load_rows(path):
+    """Every [[spec]] row of a configuration and of the files it includes."""
+    path = Path(path)
+    try:
+        config = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise RecordError(f"{path}: cannot be read ({error})") from None
+    rows = list(config.get("spec", []))
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += load_rows(ROOT / name)
+    return rows
+
 
 def limit_text(row):
     unit = row.get("unit", "")
@@ -94,7 +161,17 @@ def worst(values, row):
     return min(measured, key=lambda item: margin(item[1], row))
 
 
-# tables
+# text and tables
+
+def spoken(words, last="and"):
+    """Words listed as in a sentence (a, b and c)."""
+    *rest, final = words
+    return f"{', '.join(rest)} {last} {final}" if rest else final
+
+
+def heading(title):
+    return ["", f"## {title}", ""]
+
 
 def cell(value, form, missing=""):
     """value in form (for example "{:.1f} ns"), or missing when there is no value."""
@@ -133,8 +210,9 @@ def commit():
         return None
 
 
-def tree_state(paths, named):
-    """A sentence on the work tree's commit and on uncommitted changes to paths, which named describes."""
+def tree_state(paths=("circuits", "layout"), named=None):
+    """A sentence on the work tree's commit and on uncommitted changes to paths (named describes them)."""
+    named = named or "under " + spoken([f"{path}/" for path in paths], "or")
     try:
         head, changed = git("rev-parse", "--short", "HEAD"), git("status", "--porcelain", "--", *paths)
     except (OSError, subprocess.CalledProcessError):
@@ -145,5 +223,10 @@ def tree_state(paths, named):
     return f"When this record was written, the work tree stood at commit {head} with no changes {named}."
 
 
-def circuit_state():
-    return tree_state(["circuits", "layout"], "under circuits/ or layout/")
+def saved_state(path):
+    """The commit and changed paths that make saved as a run started, None when it saved none."""
+    try:
+        first, *changes = Path(path).read_text().split("\n")
+    except OSError:
+        return None
+    return first.strip(), [line[3:].strip() for line in changes if line.strip()]

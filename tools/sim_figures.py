@@ -5,7 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from records import ROOT, load_rows, spoken
+
 LIMITS = ROOT / "signoff" / "oralo.limits.toml"
 CONFIG = ROOT / "signoff" / "oralo.toml"
 FIGURES = ("f_low_ghz", "f_mid_ghz", "f_high_ghz", "swing_ratio", "power_mw")
@@ -13,9 +14,7 @@ ROW = re.compile(r"^row (\w+), (met|missed) on the (\w+): ([-+0-9.eE]+)(?: (\S+)
 
 
 def rows_by_figure(limits_path=LIMITS):
-    limits = tomllib.loads(Path(limits_path).read_text())
-    return {spec["figure"].split(".", 1)[1]: spec["name"]
-            for spec in limits.get("spec", []) if spec["figure"].startswith("tuning.")}
+    return {row["figure"].split(".", 1)[1]: row["name"] for row in load_rows(limits_path) if row["figure"].startswith("tuning.")}
 
 
 def extracted_cells(config_path=CONFIG):
@@ -28,8 +27,7 @@ def source_text(source, cells):
     """The row's source, naming the extracted blocks that signoff still calls the schematic."""
     if source != "schematic" or not cells:
         return source
-    names = cells[0] if len(cells) == 1 else ", ".join(cells[:-1]) + " and " + cells[-1]
-    return f"{names} extracted, the rest schematic"
+    return f"{spoken(cells)} extracted, the rest schematic"
 
 
 def figures(lines, limits_path=LIMITS):
