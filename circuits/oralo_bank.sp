@@ -9,9 +9,10 @@ xfixd2 dn dp cap_cmim w=5.30u l=5.30u
 * already load it to three times the carrier
 
 * bit 0 drivers
-* 2 um / 4 um inverter swings the switch gates of bit 3 in about 200 ps
-xndrive0 switch0 code0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpdrive0 switch0 code0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* a 6 um / 12 um inverter swings the switch gates of bit 3 in about 300 ps, since a switch that
+* turns on slowly stays partly on at the lossy point of its branch and damps the tank
+xndrive0 switch0 code0 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpdrive0 switch0 code0 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xnraise0 raise0 switch0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpraise0 raise0 switch0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -54,8 +55,8 @@ xsgate0a gate0p switch0 gate0n vss sg13_lv_nmos w=3.97u l=0.13u ng=1 as=1.3498p 
 xsgate0b gate0n switch0 gate0p vss sg13_lv_nmos w=3.97u l=0.13u ng=1 as=1.3498p ad=1.3498p ps=8.62u pd=8.62u
 
 * bit 1 drivers
-xndrive1 switch1 code1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpdrive1 switch1 code1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xndrive1 switch1 code1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpdrive1 switch1 code1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xnraise1 raise1 switch1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpraise1 raise1 switch1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -88,8 +89,8 @@ xsgate1a gate1p switch1 gate1n vss sg13_lv_nmos w=7.94u l=0.13u ng=2 as=2.6996p 
 xsgate1b gate1n switch1 gate1p vss sg13_lv_nmos w=7.94u l=0.13u ng=2 as=2.6996p ad=1.5086p ps=17.24u pd=8.7u
 
 * bit 2 drivers
-xndrive2 switch2 code2 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpdrive2 switch2 code2 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xndrive2 switch2 code2 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpdrive2 switch2 code2 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xnraise2 raise2 switch2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpraise2 raise2 switch2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -122,8 +123,8 @@ xsgate2a gate2p switch2 gate2n vss sg13_lv_nmos w=15.88u l=0.13u ng=4 as=4.2082p
 xsgate2b gate2n switch2 gate2p vss sg13_lv_nmos w=15.88u l=0.13u ng=4 as=4.2082p ad=3.0172p ps=25.94u pd=17.4u
 
 * bit 3 drivers
-xndrive3 switch3 code3 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpdrive3 switch3 code3 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xndrive3 switch3 code3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpdrive3 switch3 code3 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xnraise3 raise3 switch3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpraise3 raise3 switch3 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -897,7 +897,7 @@ ISF samples of the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at tt,
      - 0.331
      - 0.337
 
-The resolution of the DC terms is given by a run with zero-charge kicks on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs (zero-charge kick run, tt, code 15), which has not been repeated with the 14 um coupling or the 0.18 um PMOS. There the fit reads \|Γdc\| of 0.0092 at dp, 0.0089 at gp and 0.0087 at pgp where the true value is zero. The DC terms of dp (at most 0.008 in magnitude at any corner and code) and of gp (0.001 to 0.023 in magnitude) are therefore within a few times the fit's own error and are not taken as resolved (whole run). The PMOS gate's DC term (0.30 to 0.67) stands clear of it. The gate's -0.213 at ff_cold, code 15 belonged to the 16 um pair and is discussed above.
+The resolution of the DC terms is given by a run with zero-charge kicks on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs (zero-charge kick run of commit 7971eaa, tt, code 15). There the fit reads \|Γdc\| of 0.0077 at dp, 0.0086 at gp and 0.0075 at pgp where the true value is zero, against 0.0092, 0.0089 and 0.0087 on the earlier bias block with the 0.13 um PMOS. The DC terms of dp (at most 0.008 in magnitude at any corner and code) and of gp (0.001 to 0.023 in magnitude) are therefore within a few times the fit's own error and are not taken as resolved (whole run). The PMOS gate's DC term (0.30 to 0.67) stands clear of it. The gate's -0.213 at ff_cold, code 15 belonged to the 16 um pair and is discussed above.
 
 Noise shares and slow nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -6,8 +6,8 @@ set switch_l 0.13
 set drain_finger_w 4.53
 set gate_finger_w 3.97
 set switch_fingers {1 2 4 8}
-set driver_n_w 2.0
-set driver_p_w 4.0
+set driver_n_w 6.0
+set driver_p_w 12.0
 set raise_n_w 0.5
 set raise_p_w 1.0
 set pull_w 1.0
