@@ -404,8 +404,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Model runs: make reference-noise
    * - noise sources
      - ``make noise-sources``
-     - 2026-12-24 05:30 UTC
-     - commit 29f6a14, filtered head line, 0.13 um PMOS, 16 x 16 um coupling MIMs
+     - 2026-12-24 21:45 UTC
+     - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Noise sources of the unpowered circuit and of the kit's resistors and varicap
    * - df/dI check
      - ``make df-di-check``, tt, codes 8 and 15
@@ -419,8 +419,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Attempts on the frequency's sensitivity to the swing
    * - zero-charge kicks
      - ``make model-null``, tt, code 15
-     - 2026-12-23 22:50 UTC
-     - commit ec8352b, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
+     - 2026-12-24 22:25 UTC
+     - commit 7971eaa, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Model runs: make model-null
    * - transformer Q
      - ``make xfmr-q``, ss_hot, code 0
@@ -439,11 +439,11 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Model runs: signoff run signoff/oralo.toml, as committed in 6def070
    * - crossings
      - ``make crossings``
-     - 2026-12-23 16:11 UTC
-     - commit 6eb04c2, earlier bias block with the 0.5 um mirror, 0.13 um PMOS, 16 x 16 um coupling MIMs
+     - 2026-12-24 22:09 UTC
+     - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Crossings
 
-The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise and df/dI check runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
+The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick and crossing runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
 
 Tuning
 ------
@@ -979,7 +979,7 @@ Special cases
 Corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~
 
-The five corners of the specification fix the supply and the passives to the process. The crossings that they leave out (ff at 1.08 V and 85 °C, ss with bcs passives at both temperatures, ff with wcs passives at both temperatures) were run once outside CI on the earlier bias block with the 0.5 um mirror, the 0.13 um PMOS and the 16 um coupling MIMs, and every figure held at every crossing. The closest were code 0 at 2.260 GHz (ss with bcs passives, -20 °C) against 2.30 GHz, code 15 at 2.734 GHz (ff with wcs passives, -20 °C) against 2.60 GHz, the least upper-resonance ratio at 2.89 (ff with wcs passives, 85 °C) against 2.85, and the pair's headroom at 0.1565 V (ss with bcs passives, -20 °C) against 0.15 V. The crossings have not been run on the filtered head line, with the 14 um coupling MIMs or with the 0.18 um PMOS.
+The five corners of the specification fix the supply and the passives to the process. The crossings that they leave out (ff at 1.08 V and 85 °C, ss with bcs passives at both temperatures, ff with wcs passives at both temperatures) were run once outside CI on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs (crossings run of commit 08c202e), and every figure held at every crossing. The closest were the swing ratio at 0.964 (ss with bcs passives, -20 °C) against 0.9, code 0 at 2.275 GHz (ss with bcs passives, -20 °C) against 2.30 GHz, code 15 at 2.709 GHz (ff with wcs passives, -20 °C) against 2.60 GHz, the least upper-resonance ratio at 2.975 (ff with wcs passives, 85 °C) against 2.85, and the pair's headroom at 0.190 V (ss with bcs passives, -20 °C) against 0.15 V. Start-up took at most 139.3 ns (ss with bcs passives, -20 °C) against 200 ns. The bank's switch drivers were widened after this run (commit e40e223, see Code steps). They set only how fast a bit switches, and the crossings were not rerun for them.
 
 The kit's varicap model holds a well-to-substrate diode whose built-in potential falls below zero above about 50 °C, so every testbench holds that one junction at 27 °C. The diode loads only vtune.
 
@@ -1182,7 +1182,7 @@ The start-up row holds with the lower Q. The model's figures at lower Q are lowe
 Varicap noise at the hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the supply off and the kit's default noise setting, ``.noise`` at one drain reads 34.7 to 60.5 pA/√Hz at ss_hot and ff_hot, against 12.0 to 20.5 pA/√Hz at tt and the cold corners, while the thermal density of the same passive circuit there is 14.2 to 24.8 pA/√Hz (noise-sources run, commit 29f6a14 with the 0.13 um PMOS and the 16 um coupling MIMs, not repeated with the 14 um coupling or the 0.18 um PMOS). The excess comes from the two mosvar instances of the varactor's gate group. The kit's card takes their accumulation-layer noise from the zero-bias conductance (RACNOISE 1) and scales its mobility steeply with temperature (STUAC = 40), so at 85 °C they make noise with no loss behind it. With RACNOISE 2 on both varicap groups, ``.noise`` agrees with the thermal density within 1 % at every corner.
+With the supply off and the kit's default noise setting, ``.noise`` at one drain reads 31.5 to 63.8 pA/√Hz at ss_hot and ff_hot, against 12.6 to 18.6 pA/√Hz at tt and the cold corners, while the thermal density of the same passive circuit there is 14.9 to 22.5 pA/√Hz (noise-sources run of commit 08c202e, with the 0.18 um PMOS and the 14 um coupling MIMs). The excess comes from the two mosvar instances of the varactor's gate group. The kit's card takes their accumulation-layer noise from the zero-bias conductance (RACNOISE 1) and scales its mobility steeply with temperature (STUAC = 40), so at 85 °C they make noise with no loss behind it. With RACNOISE 2 on both varicap groups, ``.noise`` agrees with the thermal density within 0.2 pA/√Hz (1.2 %) at every corner.
 
 Every bench that uses ``.noise`` (start-up, phase-noise model and noise sources) sets RACNOISE 2 on both groups. The start-up figures therefore use seeds of the right density at every corner, and the model's densities hold while the varicaps pass through depletion on each cycle.
 
@@ -1194,7 +1194,7 @@ The sign-off's list of unmet items holds the following.
 * The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -80.0 to -92.6 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
 * The design budget of at most about 30 pF on the head's line is missed. The line carries about 95 pF (the head's gate and 75 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 40 kΩ and the capacitance makes up the time constant. Start-up stays within 150.05 ns, and within 123.28 ns under mismatch at tt (whole run).
 * The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.2 to 25.1 points over the corners (22.2 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
-* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 2088f6c, with no other load, took 35.0 minutes of wall time and 213.9 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The oscillator's spec stage took 23.6 minutes and its faults stage 10.5 minutes. CI has not been timed with the 0.18 um PMOS. The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 35.5 minutes of wall time and 249.8 CPU-minutes, with 1693 s in the oscillator's spec stage and 400 s in its faults stage (CPU time record). The model bench took 817 to 859 s a corner in the whole run, the longest bench.
+* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 08c202e, with the 0.18 um PMOS and no other load, took 34.8 minutes of wall time and 239.2 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 35.5 minutes of wall time and 249.8 CPU-minutes, with 1693 s in the oscillator's spec stage and 400 s in its faults stage (CPU time record). The model bench took 817 to 859 s a corner in the whole run, the longest bench. At about 240 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
 * The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.498 (Code steps). Its cause has not been looked into.
 * A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 4e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
 
