@@ -413,9 +413,9 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Head-current sensitivity against a 1 MHz modulation
    * - df/dA
-     - ``signoff sim signoff/oralo.toml tank`` at each corner, and block runs of four attempts
-     - 2026-12-24 03:33 UTC (tank bench)
-     - commit 93b4efa, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
+     - the whole run's tank bench for the shares, and block runs of four attempts
+     - 2026-12-24 17:50 UTC (shares), 03:36 UTC (attempts)
+     - commit 05f08de (shares) and commit 93b4efa, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs (attempts)
      - Attempts on the frequency's sensitivity to the swing
    * - zero-charge kicks
      - ``make model-null``, tt, code 15

@@ -18,6 +18,22 @@ From `signoff sim signoff/oralo.toml tank --corner CORNER` at each corner, on co
 
 The pair carries all of df/dA and more, at every code and corner. The varactor already works against it, and the bank and buffer hardly take part. The pair's drain term grows 6 % for the 4 % larger swing (50.73 to 53.75 fF per node at tt) while its gate term does not move, so most of the pair's share is its drain capacitance. The shares at codes 0 and 8 at the other corners are within 1.5 points of code 15's. The bench took 49.1 s of CPU at tt against 41.0 s before (20 % more).
 
+## Shares with the 0.18 um PMOS
+
+From the tank bench of the whole run of commit 05f08de (`make signoff` in the work tree, 2026-12-24, 17:15 to 17:50 UTC), with the 72.2 um / 0.18 um PMOS and the windings at 0.935 of their earlier inductance. df/dA is in MHz per 10 mV of drain amplitude.
+
+| Corner | Code | df/dA | Pair | Bank | Varactor | Buffer |
+|---|---|---|---|---|---|---|
+| tt | 0 | -0.706 | 119.9 % | 0.0 % | -16.2 % | -3.7 % |
+| tt | 8 | -0.977 | 120.1 % | -0.4 % | -16.0 % | -3.7 % |
+| tt | 15 | -1.424 | 120.3 % | -0.7 % | -15.8 % | -3.8 % |
+| ss_cold | 15 | -1.807 | 112.9 % | -0.9 % | -12.3 % | 0.4 % |
+| ss_hot | 15 | -1.311 | 116.5 % | -0.4 % | -15.7 % | -0.4 % |
+| ff_cold | 15 | -1.597 | 122.7 % | -0.7 % | -15.4 % | -6.7 % |
+| ff_hot | 15 | -1.120 | 129.1 % | -0.4 % | -20.1 % | -8.6 % |
+
+df/dA at code 15 is 17 % lower at tt than with the 0.13 um PMOS (-1.424 against -1.723), and the pair still carries all of it. The attempts below were made on commit 93b4efa, with the 0.13 um PMOS.
+
 ## Attempt 1: the varactor's bias point, moved with vtune
 
 No circuit change. The varactor block was simulated at several vtune settings with the bench's own drives and decks (nominal swing, swing 4 % larger, and vtune 10 mV lower, which stands for the tank nets' common mode 10 mV higher), and each result was placed in the tank with the pair, bank and buffer of the tt run above. A lower vtune raises the varicap's gate-to-well voltage, so it stands for a bias point moved toward accumulation. The two settings below 0 V are simulation points only, with the well diode held at 27 C as in every bench. df/dVcm is the carrier's change with the common mode of the tank nets through the varactor alone. These block runs, and the settled ones of attempts 2 and 3 (150 periods instead of 12, the last 4 measured), were made with the tank bench's own functions from a Python session on 2026-12-24 between 03:14 and 03:36 UTC, not through `signoff sim`.
