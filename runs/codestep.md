@@ -6,25 +6,25 @@ The figures are from the extracted pair, bank and varactor (merged extraction) w
 
 | Step | Step time after 300 ns | Least amplitude share | At least 0.5 | Head current error from its Vsg 1 us after the step (%) | At most 0.2% | Settling time (ns) | At most 1000 ns | Final carrier (GHz) |
 |---|---|---|---|---|---|---|---|---|
-| 7 to 8 | 0 ps | 0.682 | yes | 0.117 | yes | 270 | yes | 2.4443 |
-| 7 to 8 | 100 ps | 0.685 | yes | 0.117 | yes | 270 | yes | 2.4443 |
-| 7 to 8 | 200 ps | 0.681 | yes | 0.117 | yes | 270 | yes | 2.4443 |
-| 7 to 8 | 300 ps | 0.677 | yes | 0.117 | yes | 270 | yes | 2.4443 |
-| 8 to 7 | 0 ps | 0.514 | yes | 0.118 | yes | 105 | yes | 2.4037 |
-| 8 to 7 | 100 ps | 0.530 | yes | 0.118 | yes | 100 | yes | 2.4037 |
-| 8 to 7 | 200 ps | 0.514 | yes | 0.118 | yes | 105 | yes | 2.4037 |
-| 8 to 7 | 300 ps | 0.530 | yes | 0.118 | yes | 105 | yes | 2.4037 |
-| 0 to 15 | 0 ps | 0.747 | yes | 0.114 | yes | 335 | yes | 2.7689 |
-| 0 to 15 | 100 ps | 0.747 | yes | 0.114 | yes | 335 | yes | 2.7689 |
-| 0 to 15 | 200 ps | 0.748 | yes | 0.114 | yes | 335 | yes | 2.7689 |
-| 0 to 15 | 300 ps | 0.747 | yes | 0.113 | yes | 335 | yes | 2.7689 |
-| 15 to 0 | 0 ps | 0.502 | yes | 0.120 | yes | 5 | yes | 2.1871 |
-| 15 to 0 | 100 ps | 0.500 | yes | 0.120 | yes | 5 | yes | 2.1871 |
-| 15 to 0 | 200 ps | 0.500 | yes | 0.120 | yes | 5 | yes | 2.1871 |
-| 15 to 0 | 300 ps | 0.498 | no | 0.120 | yes | 5 | yes | 2.1871 |
+| 7 to 8 | 0 ps | 0.662 | yes | 0.117 | yes | 275 | yes | 2.4431 |
+| 7 to 8 | 100 ps | 0.651 | yes | 0.117 | yes | 275 | yes | 2.4431 |
+| 7 to 8 | 200 ps | 0.659 | yes | 0.117 | yes | 275 | yes | 2.4431 |
+| 7 to 8 | 300 ps | 0.656 | yes | 0.117 | yes | 275 | yes | 2.4431 |
+| 8 to 7 | 0 ps | 0.530 | yes | 0.118 | yes | 105 | yes | 2.4024 |
+| 8 to 7 | 100 ps | 0.533 | yes | 0.118 | yes | 105 | yes | 2.4024 |
+| 8 to 7 | 200 ps | 0.528 | yes | 0.118 | yes | 105 | yes | 2.4024 |
+| 8 to 7 | 300 ps | 0.534 | yes | 0.118 | yes | 105 | yes | 2.4024 |
+| 0 to 15 | 0 ps | 0.732 | yes | 0.114 | yes | 340 | yes | 2.7669 |
+| 0 to 15 | 100 ps | 0.731 | yes | 0.114 | yes | 340 | yes | 2.7669 |
+| 0 to 15 | 200 ps | 0.734 | yes | 0.114 | yes | 340 | yes | 2.7669 |
+| 0 to 15 | 300 ps | 0.729 | yes | 0.114 | yes | 340 | yes | 2.7669 |
+| 15 to 0 | 0 ps | 0.512 | yes | 0.120 | yes | 5 | yes | 2.1871 |
+| 15 to 0 | 100 ps | 0.524 | yes | 0.120 | yes | 5 | yes | 2.1871 |
+| 15 to 0 | 200 ps | 0.499 | no | 0.120 | yes | 5 | yes | 2.1871 |
+| 15 to 0 | 300 ps | 0.535 | yes | 0.120 | yes | 5 | yes | 2.1871 |
 
 1 of the 48 limited figures miss their requirement or were not measured.
 
 ## Run
 
-Written by `tools/record_codestep.py` from the output of `make codestep` (sixteen runs of `signoff sim tools/codestep.toml codestep --corner tt`, one step and phase each), whose last run finished at 2026-12-24 19:10 UTC. The runs are kept out of CI. The sixteen runs took 222.2 CPU-minutes in all (13333 s of user and system time of signoff, ngspice and the script), each in one ngspice process on one thread, several side by side; the longest run took 28.2 minutes of wall time. When this record was written, the work tree stood at commit 05f08de with no changes under circuits/ or layout/.
+Written by `tools/record_codestep.py` from the output of `make codestep` (sixteen runs of `signoff sim tools/codestep.toml codestep --corner tt`, one step and phase each), whose last run finished at 2026-12-24 23:09 UTC. The runs are kept out of CI. The sixteen runs took 220.0 CPU-minutes in all (13201 s of user and system time of signoff, ngspice and the script), each in one ngspice process on one thread, several side by side; the longest run took 19.5 minutes of wall time. When this record was written, the work tree stood at commit 0fc122c with no changes under circuits/ or layout/.

@@ -24,4 +24,21 @@ Every run is `benches/codestep.sp` cut to 40 ns after the step, with the code st
 | extracted | none | 0.498 |
 | extracted | drivers 6 um / 12 um (single fingers, as drawn) | 0.535 |
 
-The switch drivers went from 2 um / 4 um to 6 um / 12 um, which brings the switch gates of bit 3 up in about 300 ps instead of 800 ps. Wider drivers gave nothing more, because the gate-side common-mode push then sets the dip. The plate pull-downs stay at 1 um. The drawn bank passes DRC and LVS with the wider drivers, and its area grows from 15094 to 15997 um².
+The switch drivers went from 2 um / 4 um to 6 um / 12 um (commit e40e223), which brings the switch gates of bit 3 up in about 300 ps instead of 800 ps. Wider drivers gave nothing more at this phase, because the gate-side common-mode push then sets the dip. The plate pull-downs stay at 1 um. The drawn bank passes DRC and LVS with the wider drivers, and its area grows from 15094 to 15997 um².
+
+## The full code-step run with the wider drivers
+
+The full code-step run of commit 0fc122c (`make codestep`, runs/codestep.md) with the 6 um / 12 um drivers gives the step 15 to 0 a least share of 0.512, 0.524, 0.499 and 0.535 at the 0, 100, 200 and 300 ps phases, against 0.502, 0.500, 0.500 and 0.498 with the 2 um / 4 um drivers. The 300 ps phase gained as the short run showed, but with the gates now switching in less than a carrier period the dip depends on the phase, and the 200 ps phase still misses by 0.001. The step 8 to 7 rose to 0.528 to 0.534, and the step 7 to 8 fell from 0.677 to 0.651 at its least.
+
+## Drivers between the two
+
+Short runs on the extracted core at each phase, as above, with the drivers drawn at the stated widths (scratch copies of commit 0fc122c, 2026-12-24 between 23:18 and 23:29 UTC).
+
+| Drivers | 0 ps | 100 ps | 200 ps | 300 ps |
+|---|---|---|---|---|
+| 3 um / 6 um | 0.507 | 0.512 | 0.501 | not run |
+| 4 um / 8 um | 0.523 | 0.497 | 0.526 | 0.497 |
+| 6 um / 12 um (full run) | 0.512 | 0.524 | 0.499 | 0.535 |
+| 2 um / 4 um (full run of commit 05f08de) | 0.502 | 0.500 | 0.500 | 0.498 |
+
+The driver width moves the dip from one phase to another but does not lift the least share clear of 0.5, because every bit turning on at once still costs about half of the amplitude. The 6 um / 12 um drivers are kept, with the best least share of the four (0.499). Lifting it further needs a change to how the bits turn on, such as plates held nearer ground while off, which the off-state limits of the gate-side switch (at most 1.5 V across gate and drain, junctions out of conduction at the negative swing) leave little room for, or bits that turn on one after another.
