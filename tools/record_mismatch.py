@@ -13,6 +13,7 @@ CONFIG = "tools/mismatch.toml"
 LIMITS = ROOT / "signoff" / "oralo.toml"
 RECORD = ROOT / "runs" / "mismatch.md"
 CHECKED_PATHS = ("circuits", "layout", "benches", "oralo")
+COUNTS = {2: "two", 3: "three"}
 
 REASON_LINE = re.compile(r"^(?:# .* gave no .*|.*\bfailed: .*)$")
 
@@ -273,7 +274,7 @@ def write(build, without_model, record=RECORD, limits=LIMITS, root=ROOT):
     lines += ["## Run", "", *table(["Part", "Command", "Finished", "CPU-minutes", "Wall minutes"], run_rows)]
     cpu = sum(time["cpu"] for time in times.values())
     spans = sorted((time["start"], time["end"]) for time in times.values())
-    side_by_side = any(later[0] < earlier[1] for earlier, later in zip(spans, spans[1:]))
+    side_by_side = max(sum(start <= begin < end for start, end in spans) for begin, _ in spans)
     command = "tools/record_mismatch.py" + " --without-model" * without_model
     states = " ".join(work_tree_state(build, part.bench) for part in parts)
     moved = {part.bench: changed_during(times[part.bench]["start"], times[part.bench]["end"], root) for part in parts}
@@ -283,7 +284,7 @@ def write(build, without_model, record=RECORD, limits=LIMITS, root=ROOT):
         "make target (`make mismatch-startup`, `make mismatch-tank`, `make mismatch-model`) with one ngspice process "
         "on one thread, and its times include the nominal run. The CPU time is the user and system time of signoff, "
         f"ngspice and the scripts, {minutes(cpu)} CPU-minutes in all"
-        + (", and the parts ran side by side on two cores." if side_by_side else ".")
+        + (f", and the parts ran side by side on {COUNTS[side_by_side]} cores." if side_by_side > 1 else ".")
         + f" {states}",
     ]
     for bench, paths in moved.items():

@@ -10,8 +10,8 @@ The start-up testbench runs code 0 alone, from the start of the supply ramp with
 
 | Figure | Limit | Nominal | Samples | Mean | Standard deviation | Least | Largest |
 |---|---|---|---|---|---|---|---|
-| startup_ns (ns) | at most 200 ns (startup, startup_mismatch) | 62.03 | 32 | 64.62 | 18.374 | 29.50 | 93.83 |
-| amplitude_code0_v (V) | none | 0.5837 | 32 | 0.5840 | 0.00116 | 0.5818 | 0.5862 |
+| startup_ns (ns) | at most 200 ns (startup, startup_mismatch) | 150.05 | 32 | 149.54 | 6.392 | 134.67 | 162.52 |
+| amplitude_code0_v (V) | none | 0.5407 | 32 | 0.5412 | 0.00360 | 0.5327 | 0.5470 |
 
 Every sample and the nominal run gave every figure, and each meets its rows.
 
@@ -21,17 +21,17 @@ Every sample and the nominal run gave every figure, and each meets its rows.
 
 | Figure | Limit | Nominal | Samples | Mean | Standard deviation | Least | Largest |
 |---|---|---|---|---|---|---|---|
-| aux_ratio_min | at least 2.85 (aux_ratio_low) | 2.9540 | 32 | 2.9539 | 0.00150 | 2.9508 | 2.9568 |
-| aux_ratio_max | at most 3.15 (aux_ratio_high) | 2.9635 | 32 | 2.9634 | 0.00113 | 2.9614 | 2.9656 |
-| aux_ratio_tune_min | at least 2.85 (aux_ratio_tuned_low) | 2.9551 | 32 | 2.9549 | 0.00155 | 2.9517 | 2.9579 |
-| aux_ratio_tune_max | at most 3.15 (aux_ratio_tuned_high) | 2.9652 | 32 | 2.9652 | 0.00112 | 2.9633 | 2.9674 |
-| mos_share_drain_code0_pct (%) | none | 27.07 | 32 | 27.06 | 0.099 | 26.78 | 27.25 |
-| mos_share_gate_code0_pct (%) | none | 35.74 | 32 | 35.75 | 0.035 | 35.70 | 35.83 |
-| mos_share_drain_code8_pct (%) | none | 39.45 | 32 | 39.44 | 0.109 | 39.11 | 39.64 |
-| mos_share_gate_code8_pct (%) | none | 54.50 | 32 | 54.51 | 0.028 | 54.46 | 54.57 |
-| mos_share_drain_code15_pct (%) | none | 56.66 | 32 | 56.64 | 0.118 | 56.26 | 56.83 |
-| mos_share_gate_code15_pct (%) | none | 84.28 | 32 | 84.28 | 0.040 | 84.19 | 84.36 |
-| mos_share_gap_pct (%) | none | 27.62 | 32 | 27.63 | 0.147 | 27.39 | 28.10 |
+| aux_ratio_min | at least 2.85 (aux_ratio_low) | 3.0084 | 32 | 3.0081 | 0.00137 | 3.0055 | 3.0111 |
+| aux_ratio_max | at most 3.15 (aux_ratio_high) | 3.0268 | 32 | 3.0264 | 0.00204 | 3.0225 | 3.0306 |
+| aux_ratio_tune_min | at least 2.85 (aux_ratio_tuned_low) | 3.0085 | 32 | 3.0081 | 0.00147 | 3.0054 | 3.0112 |
+| aux_ratio_tune_max | at most 3.15 (aux_ratio_tuned_high) | 3.0329 | 32 | 3.0326 | 0.00195 | 3.0288 | 3.0368 |
+| mos_share_drain_code0_pct (%) | none | 29.47 | 32 | 29.48 | 0.058 | 29.35 | 29.61 |
+| mos_share_gate_code0_pct (%) | none | 36.30 | 32 | 36.30 | 0.040 | 36.23 | 36.41 |
+| mos_share_drain_code8_pct (%) | none | 41.85 | 32 | 41.87 | 0.061 | 41.73 | 41.99 |
+| mos_share_gate_code8_pct (%) | none | 53.96 | 32 | 53.96 | 0.043 | 53.88 | 54.07 |
+| mos_share_drain_code15_pct (%) | none | 58.79 | 32 | 58.80 | 0.064 | 58.67 | 58.93 |
+| mos_share_gate_code15_pct (%) | none | 80.94 | 32 | 80.94 | 0.063 | 80.85 | 81.09 |
+| mos_share_gap_pct (%) | none | 22.16 | 32 | 22.14 | 0.105 | 21.96 | 22.35 |
 
 Every sample and the nominal run gave every figure, and each meets its rows.
 
@@ -41,26 +41,26 @@ Every sample and the nominal run gave every figure, and each meets its rows.
 
 | Figure | Limit | Nominal | Samples | Mean | Standard deviation | Least | Largest |
 |---|---|---|---|---|---|---|---|
-| pn_1mhz_dbc (dBc/Hz) | at most -110 dBc/Hz (pn_1mhz) | -110.03 | 8 | -110.04 | 0.062 | -110.14 | -109.95 |
-| corner_khz (kHz) | at most 400 kHz (flicker_corner) | 171.1 | 8 | 170.1 | 13.59 | 153.9 | 191.6 |
-| f_error_pct (%) | at most 1% (model_frequency) | 0.817 | 8 | 0.823 | 0.0501 | 0.732 | 0.877 |
+| pn_1mhz_dbc (dBc/Hz) | at most -110 dBc/Hz (pn_1mhz) | -113.93 | 8 | -113.94 | 0.100 | -114.08 | -113.81 |
+| corner_khz (kHz) | at most 400 kHz (flicker_corner) | 140.3 | 8 | 136.4 | 22.35 | 104.7 | 162.2 |
+| f_error_pct (%) | at most 1% (model_frequency) | 0.565 | 8 | 0.590 | 0.0568 | 0.502 | 0.653 |
 
-| Seed | Failure |
-|---|---|
-| 1 | pn_1mhz_dbc = -109.99, outside pn_1mhz (at most -110 dBc/Hz) |
-| 2 | pn_1mhz_dbc = -109.95, outside pn_1mhz (at most -110 dBc/Hz) |
-| 3 | pn_1mhz_dbc = -109.99, outside pn_1mhz (at most -110 dBc/Hz) |
+Every sample and the nominal run gave every figure, and each meets its rows.
 
 ## Failures
 
-These runs failed, each listed with its figures under its part above: model, seeds 1, 2, 3.
+No run missed a row or gave no figure.
 
 ## Run
 
 | Part | Command | Finished | CPU-minutes | Wall minutes |
 |---|---|---|---|---|
-| startup | `signoff sim tools/mismatch.toml startup -j 1 --corner ss_cold --samples 32` | 2026-12-23 22:41 UTC | 62.3 | 62.3 |
-| tank | `signoff sim tools/mismatch.toml tank -j 1 --corner tt --samples 32` | 2026-12-23 22:04 UTC | 25.5 | 25.6 |
-| model | `signoff sim tools/mismatch.toml model -j 1 --corner tt --samples 8` | 2026-12-23 22:33 UTC | 35.1 | 35.1 |
+| startup | `signoff sim tools/mismatch.toml startup -j 1 --corner ss_cold --samples 32` | 2026-12-24 23:26 UTC | 95.6 | 102.2 |
+| tank | `signoff sim tools/mismatch.toml tank -j 1 --corner tt --samples 32` | 2026-12-24 22:12 UTC | 27.5 | 27.6 |
+| model | `signoff sim tools/mismatch.toml model -j 1 --corner tt --samples 8` | 2026-12-24 22:52 UTC | 63.8 | 67.5 |
 
-Written by `tools/record_mismatch.py` from the run folders under build/signoff/mismatch.sim.*. Each part is run by its own make target (`make mismatch-startup`, `make mismatch-tank`, `make mismatch-model`) with one ngspice process on one thread, and its times include the nominal run. The CPU time is the user and system time of signoff, ngspice and the scripts, 122.9 CPU-minutes in all, and the parts ran side by side on two cores. The startup part started at commit 59b4227, with benches/model.py changed and not committed. The tank part started at commit 59b4227, with benches/model.py changed and not committed. The model part started at commit 1265507 with no changes under circuits/, layout/, benches/, oralo/.
+Written by `tools/record_mismatch.py` from the run folders under build/signoff/mismatch.sim.*. Each part is run by its own make target (`make mismatch-startup`, `make mismatch-tank`, `make mismatch-model`) with one ngspice process on one thread, and its times include the nominal run. The CPU time is the user and system time of signoff, ngspice and the scripts, 186.9 CPU-minutes in all, and the parts ran side by side on three cores. The startup part started at commit 08c202e with no changes under circuits/, layout/, benches/, oralo/. The tank part started at commit 08c202e with no changes under circuits/, layout/, benches/, oralo/. The model part started at commit 08c202e with no changes under circuits/, layout/, benches/, oralo/.
+
+These sources were written while the startup part ran, so its runs may not all have simulated the same version: circuits/oralo_bank.sp.
+
+These sources were written while the model part ran, so its runs may not all have simulated the same version: circuits/oralo_bank.sp.

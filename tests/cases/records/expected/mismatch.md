@@ -68,4 +68,4 @@ These runs failed, each listed with its figures under its part above: startup, s
 | tank | `signoff sim tools/mismatch.toml tank -j 1 --corner tt --samples 2` | 2026-12-23 04:26 UTC | 10.2 | 10.2 |
 | model | `signoff sim tools/mismatch.toml model -j 1 --corner tt --samples 2` | 2026-12-23 04:26 UTC | 10.2 | 10.2 |
 
-Written by `tools/record_mismatch.py` from the run folders under build/signoff/mismatch.sim.*. Each part is run by its own make target (`make mismatch-startup`, `make mismatch-tank`, `make mismatch-model`) with one ngspice process on one thread, and its times include the nominal run. The CPU time is the user and system time of signoff, ngspice and the scripts, 30.6 CPU-minutes in all, and the parts ran side by side on two cores. The startup part started at commit 1265507 with no changes under circuits/, layout/, benches/, oralo/. The tank part started at commit 1265507, with circuits/oralo_bias.sp changed and not committed. The model part started at commit 1265507 with no changes under circuits/, layout/, benches/, oralo/.
+Written by `tools/record_mismatch.py` from the run folders under build/signoff/mismatch.sim.*. Each part is run by its own make target (`make mismatch-startup`, `make mismatch-tank`, `make mismatch-model`) with one ngspice process on one thread, and its times include the nominal run. The CPU time is the user and system time of signoff, ngspice and the scripts, 30.6 CPU-minutes in all, and the parts ran side by side on three cores. The startup part started at commit 1265507 with no changes under circuits/, layout/, benches/, oralo/. The tank part started at commit 1265507, with circuits/oralo_bias.sp changed and not committed. The model part started at commit 1265507 with no changes under circuits/, layout/, benches/, oralo/.
