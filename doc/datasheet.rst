@@ -389,9 +389,14 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Tuning curves
    * - code steps
      - ``make codestep``, tt only
-     - 2026-12-24 19:10 UTC
-     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
+     - 2026-12-24 23:09 UTC
+     - commit 0fc122c, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
      - Code steps in the running oscillator
+   * - code-step attempts
+     - ``benches/codestep.sp`` cut to 40 ns after the step 15 to 0, on scratch copies with the bank changed, tt
+     - 2026-12-24 23:29 UTC
+     - commit 965b81a and 0fc122c with the pull-downs or drivers changed, 0.18 um PMOS, 14 x 14 um coupling MIMs
+     - Attempts on the amplitude dip of the code step 15 to 0
    * - long start-up
      - ``make startup-long``, code 15
      - 2026-12-24 18:24 UTC
@@ -429,8 +434,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Model runs: make xfmr-q
    * - mismatch
      - ``make mismatch-startup`` (ss_cold), ``make mismatch-tank`` and ``make mismatch-model`` (tt)
-     - 2026-12-23 22:41, 22:04 and 22:33 UTC
-     - commit 59b4227 with benches/model.py changed (start-up, tank) and commit 1265507 (model), earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
+     - 2026-12-24 23:26, 22:12 and 22:52 UTC
+     - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs, 2 um / 4 um bank drivers
      - Mismatch samples
    * - earlier whole run
      - ``bash .ci/run`` in a fresh clone, then ``make record``
@@ -443,7 +448,7 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Crossings
 
-The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick and crossing runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
+The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
 
 Tuning
 ------
@@ -986,7 +991,7 @@ The kit's varicap model holds a well-to-substrate diode whose built-in potential
 Mismatch
 ~~~~~~~~
 
-Every sample draws each device's deviation from the kit's mismatch sections with its own fixed seed. The start-up row under mismatch at tt is from the whole run, on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs. The other samples were run on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs, and they have not been repeated with the 0.18 um PMOS. The model samples modelled code 8 alone, as their nominal figures (-110.03 dBc/Hz, 171.1 kHz) show.
+Every sample draws each device's deviation from the kit's mismatch sections with its own fixed seed. The start-up row under mismatch at tt is from the whole run. The other samples are from the mismatch run of commit 08c202e, on the filtered head line with the 0.18 um PMOS, the 14 um coupling MIMs and the bank's earlier 2 um / 4 um switch drivers, which switch only on a code step. Every sample of a part simulated the same extracted cells. The model samples modelled code 8 alone, as their nominal figures (-113.93 dBc/Hz, 140.3 kHz) show.
 
 .. list-table:: Mismatch samples
    :header-rows: 1
@@ -1004,51 +1009,51 @@ Every sample draws each device's deviation from the kit's mismatch sections with
      - 107.41 to 123.28 ns
    * - Start-up at ss_cold, code 0 (mismatch run)
      - 32
-     - 62.03 ns
-     - 64.62 ns (18.37)
-     - 29.50 to 93.83 ns
+     - 150.05 ns
+     - 149.54 ns (6.39)
+     - 134.67 to 162.52 ns
    * - Least upper-resonance ratio at tt, vtune 0.6 V (mismatch run)
      - 32
-     - 2.9540
-     - 2.9539 (0.0015)
-     - 2.9508 to 2.9568
+     - 3.0084
+     - 3.0081 (0.0014)
+     - 3.0055 to 3.0111
    * - Largest upper-resonance ratio at tt, vtune 0.6 V
      - 32
-     - 2.9635
-     - 2.9634 (0.0011)
-     - 2.9614 to 2.9656
+     - 3.0268
+     - 3.0264 (0.0020)
+     - 3.0225 to 3.0306
    * - Least ratio at tt, vtune 0.1 V and 1.0 V
      - 32
-     - 2.9551
-     - 2.9549 (0.0016)
-     - 2.9517 to 2.9579
+     - 3.0085
+     - 3.0081 (0.0015)
+     - 3.0054 to 3.0112
    * - Largest ratio at tt, vtune 0.1 V and 1.0 V
      - 32
-     - 2.9652
-     - 2.9652 (0.0011)
-     - 2.9633 to 2.9674
+     - 3.0329
+     - 3.0326 (0.0020)
+     - 3.0288 to 3.0368
    * - Gap between the windings' MOS shares at tt
      - 32
-     - 27.62 points
-     - 27.63 (0.15)
-     - 27.39 to 28.10 points
-   * - Model L(1 MHz) at tt, code 8 (mismatch run, earlier bias block)
+     - 22.16 points
+     - 22.14 (0.11)
+     - 21.96 to 22.35 points
+   * - Model L(1 MHz) at tt, code 8 (mismatch run)
      - 8
-     - -110.03 dBc/Hz
-     - -110.04 dBc/Hz (0.062)
-     - -110.14 to -109.95 dBc/Hz
-   * - Model 1/f\ :sup:`3` corner at tt, code 8 (earlier bias block)
+     - -113.93 dBc/Hz
+     - -113.94 dBc/Hz (0.100)
+     - -114.08 to -113.81 dBc/Hz
+   * - Model 1/f\ :sup:`3` corner at tt, code 8
      - 8
-     - 171.1 kHz
-     - 170.1 kHz (13.6)
-     - 153.9 to 191.6 kHz
-   * - Model frequency error at tt (earlier bias block)
+     - 140.3 kHz
+     - 136.4 kHz (22.4)
+     - 104.7 to 162.2 kHz
+   * - Model frequency error at tt
      - 8
-     - 0.817 %
-     - 0.823 % (0.050)
-     - 0.732 to 0.877 %
+     - 0.565 %
+     - 0.590 % (0.057)
+     - 0.502 to 0.653 %
 
-The start-up time at ss_cold spread widely under mismatch on the earlier bias block (29.5 to 93.8 ns), and the nominal start-up there is now 150.05 ns at code 0 (whole run), so that spread is not a margin for the filtered line. The tank's ratios and the MOS-share gap do not depend on the bias block, but they do depend on the pair and the windings, and at tt the whole run gives 3.0084 to 3.0268 for the ratios at 0.6 V and 22.2 points for the gap, so the spreads above stand for the 0.13 um PMOS only. The model samples on the earlier bias block show a spread of 0.2 dB at 1 MHz and 38 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) have not been run under mismatch, apart from the start-up row at tt.
+Every sample meets every row that names its figure. The start-up time at ss_cold, the slowest corner, spreads by 28 ns under mismatch and stays at least 37 ns inside the 200 ns limit. On the earlier bias block with the 0.13 um PMOS it spread from 29.5 to 93.8 ns, and the filtered line's slower start has narrowed the spread. The tank's ratios and the MOS-share gap move by less than 0.01 and 0.4 points. The model samples spread by 0.27 dB at 1 MHz and 58 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) are among the sampled devices.
 
 Code steps
 ~~~~~~~~~~
@@ -1064,22 +1069,22 @@ A frequency calibration steps the code while the oscillator runs. The code-step 
      - Settling time (at most 1000 ns)
      - Final carrier
    * - 7 to 8
-     - 0.677
+     - 0.651
      - 0.117 %
-     - 270 ns
-     - 2.4443 GHz
+     - 275 ns
+     - 2.4431 GHz
    * - 8 to 7
-     - 0.514
+     - 0.528
      - 0.118 %
-     - 100 to 105 ns
-     - 2.4037 GHz
+     - 105 ns
+     - 2.4024 GHz
    * - 0 to 15
-     - 0.747
+     - 0.729
      - 0.114 %
-     - 335 ns
-     - 2.7689 GHz
+     - 340 ns
+     - 2.7669 GHz
    * - 15 to 0
-     - 0.498
+     - 0.499
      - 0.120 %
      - 5 ns
      - 2.1871 GHz
@@ -1089,7 +1094,7 @@ A frequency calibration steps the code while the oscillator runs. The code-step 
 
 Least amplitude share and settling time of each step at tt, shown as bars because the code-step record keeps these figures and no waveforms, with the limits dashed (code-step run).
 
-The step 15 to 0 misses the amplitude requirement at one phase. Its least amplitude share is 0.498 with the step at 300 ps, against at least 0.5, and 0.500 to 0.502 at the other three phases (code-step run). With the 0.13 um PMOS the same step kept at least 0.565 (code-step run of commit cce51ec). Every other step meets every requirement at every phase. The step 8 to 7 keeps 0.514 to 0.530 of its final value over the four phases, and no step's share moves by more than 0.016 over the four phases. The head current is within 0.120 % of its new DC point 1 us after every step. The final carrier is the same at the four phases, and the settling time differs by at most 5 ns (8 to 7).
+The step 15 to 0 misses the amplitude requirement at one phase. Its least amplitude share is 0.499 with the step at 200 ps, against at least 0.5, and 0.512 to 0.535 at the other three phases (code-step run). Every bit turns on at once, and as each switch passes through its partly-on range it damps its MIM branch, while the gate-side plates falling from half the supply push the gate winding's common mode down for about 1 ns. Together they take about half of the amplitude, which regrows within 3 ns. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um for this (commit e40e223), which lifted the worst phase from 0.498 to 0.499 and the mean over the four phases from 0.500 to 0.518. Drivers of 3 um / 6 um and 4 um / 8 um only moved the dip from one phase to another (code-step attempts). Every other step meets every requirement at every phase. The step 8 to 7 keeps 0.528 to 0.534 of its final value over the four phases. The head current is within 0.120 % of its new DC point 1 us after every step. The final carrier is the same at the four phases, and so is the settling time.
 
 Bypass timing at start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1195,7 +1200,7 @@ The sign-off's list of unmet items holds the following.
 * The design budget of at most about 30 pF on the head's line is missed. The line carries about 95 pF (the head's gate and 75 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 40 kΩ and the capacitance makes up the time constant. Start-up stays within 150.05 ns, and within 123.28 ns under mismatch at tt (whole run).
 * The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.2 to 25.1 points over the corners (22.2 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
 * The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 08c202e, with the 0.18 um PMOS and no other load, took 34.8 minutes of wall time and 239.2 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 35.5 minutes of wall time and 249.8 CPU-minutes, with 1693 s in the oscillator's spec stage and 400 s in its faults stage (CPU time record). The model bench took 817 to 859 s a corner in the whole run, the longest bench. At about 240 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
-* The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.498 (Code steps). Its cause has not been looked into.
+* The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.499 (Code steps). Three attempts on the bank's plate pull-downs and switch drivers moved the dip between phases without lifting it clear of 0.5 (code-step attempts).
 * A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 4e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
 
 The design budget of -111 dBc/Hz at 1 MHz and the design's rule that the drains' top stays below vtop, both missed with the 0.13 um PMOS, are met in the whole run, with -111.80 dBc/Hz at worst (ff_hot, code 15) and at least 8.9 mV between vtop and the drains' top (see Phase noise per code and corner and Power and swing).
