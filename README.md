@@ -57,9 +57,9 @@ The drawn blocks' own rows, from the same run: the pair keeps at least 0.15 V of
 
 The head current's noise no longer sets the phase noise. Its gate line is filtered from a feed diode by 40 kΩ and 95 pF, which takes the head path at code 15 from about -106.8 dBc/Hz to -118.5 to -120.7 dBc/Hz over the corners (the model's device-group split), and the head's output noise at 1 MHz from 67 to 92 pA/√Hz to at most 27.5. The plan had a filter resistor in the MΩ range and the head's own gate as the capacitance, but the head leaks 4.5 nA into its gate at tt and 11.6 nA at ff_hot, which through such a resistor moves the head current by 1.8 to 2.7 % when the bypass opens (doc/notes/head-gate-current.md). With the head filtered, the pair's PMOS flicker noise set the 1/f^3 corner, because the filter lowered the white part of the phase noise more than the 1/f^3 part: the 52 um / 0.13 um PMOS gave 386.5 to 686.6 kHz, 645 kHz of it at ff_cold, code 0 (whole run of commit cce51ec). The PMOS is now 72.2 um / 0.18 um, the same W/L in 38 fingers of 1.9 um, and both transformer windings have 0.935 of their earlier inductance, which brings the carrier back (doc/notes/pmos-length-flicker.md). Runs of 0.13 to 0.26 um on the schematic pair are in runs/model_attempts.md. Longer channels cut the PMOS part of the corner further but raise the PMOS bias resistors' noise and the model's frequency error. The corner is now 126.4 to 339.4 kHz over the corners and codes, and the phase noise at 1 MHz at most -111.80 dBc/Hz (ff_hot, code 15). The pair's PMOS bias group (its divider and gate resistors) is now the largest part of the level at most corners (27 to 57 %), followed by the PMOS (14 to 39 %) and the head (2 to 27 %). The frequency's sensitivity to the head current is -80 to -93 MHz/mA at code 15 and -34 to -60 at code 8, read from steps settled through the slow mechanisms. A 30 uA modulation of the head current at 1 MHz, tt, codes 8 and 15, agrees with the model within 3.2 % (df/dI check run of commit 05f08de, runs/df_di_check.md). The attempts to lower the sensitivity are in runs/df_da_attempts.md, and none was kept.
 
-The PMOS gates are coupled from the gate winding through 14 x 14 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.171 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting (runs/codestep.md). The same pull-downs damp the common mode through the bank's MIMs.
+The PMOS gates are coupled from the gate winding through 14 x 14 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.171 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting. The same pull-downs damp the common mode through the bank's MIMs. The switch gates are driven by 6 um / 12 um inverters, so a switch passes its lossy partly-on range quickly. Still, when every bit turns on at once (the step 15 to 0) the tank loses about half of its amplitude for a few ns, and at one of the four step phases it keeps 0.499 of it against the 0.5 aimed for (code-step run of commit 0fc122c, runs/codestep.md). The attempts are in runs/codestep_attempts.md, and the miss is listed in `signoff/pending`.
 
-The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 1.00 at tt, code 8, with 0.19 and 0.21 of a period near the top and the bottom. The frequency still drifts 0.015 to 0.027 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 20 to 25 points against the plan's 3, which is listed in `signoff/pending` with the reason. The drains' top now stays at least 8.9 mV below vtop at every corner (codes 7, 11 and 15). The code steps, tuning curves, long start-up, reference noise and df/dI check were rerun on the 0.18 um PMOS. The crossings of the specification's ranges were last run on the earlier bias block (runs/crossings.md), and so were the mismatch records apart from the start-up row at tt. The noise sources ran on the filtered head line with the 16 um coupling and the 0.13 um PMOS. None of these has been repeated since. CPU and wall times are in runs/cpu_time.md.
+The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 1.00 at tt, code 8, with 0.19 and 0.21 of a period near the top and the bottom. The frequency still drifts 0.015 to 0.027 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 20 to 25 points against the plan's 3, which is listed in `signoff/pending` with the reason. The drains' top now stays at least 8.9 mV below vtop at every corner (codes 7, 11 and 15). Every record outside CI was rerun on the 0.18 um PMOS: code steps, tuning curves, long start-up, reference noise, df/dI check, crossings of the specification's ranges (every figure held, runs/crossings.md), mismatch (every sample met its rows, runs/mismatch.md), noise sources, zero-charge kicks and transformer Q. All of them but the code steps and transformer Q ran before the bank's switch drivers were widened, which sets how fast a bit switches and moved the code-step run's final carriers by 0 to 2 MHz. CPU and wall times are in runs/cpu_time.md.
 
 ## Blocks
 
