@@ -211,8 +211,8 @@ df-di-check: df-di-modulation
 .PHONY: reference-noise
 
 # the model at the corner that the whole run named, code 15, without and with the reference noise that the whole run named as costing 0.5 dB there
-REFERENCE_PA ?= 13.10
-REFERENCE_CORNER ?= ff_cold
+REFERENCE_PA ?= 13.35
+REFERENCE_CORNER ?= ff_hot
 reference-noise: venv
 	rm -rf build/signoff/model_reference_none.sim.model build/signoff/model_reference.sim.model
 	{ signoff sim tools/model_runs.toml model -D part=reference_none -D "args=--codes 15" --corner $(REFERENCE_CORNER) > build/reference-none.log 2>&1 || true; } & \

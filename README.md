@@ -24,19 +24,19 @@ ORALO is a 2.4 GHz LC oscillator for the radio of a wearable health patch, on IH
 
 ## Results
 
-Every figure below is from the whole `signoff run signoff/oralo.toml` of commit 05f08de in the work tree on 2026-12-24 (runs/figures.md, runs/signoff_table.md, runs/model.md), simulated in ngspice with the pair, bank and varactor extracted from their layouts and the bias, transformer and buffer as schematics. The sign-off's table calls every row "met on the schematic", because part of the oscillator is still a schematic; no block that is drawn was simulated from its schematic. The model's rows are estimates of the phase-noise model on that extracted core, taken without trim. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot.
+Every figure below is from the whole `signoff run signoff/oralo.toml` of commit 893c955 in the work tree on 2026-12-24 (runs/figures.md, runs/signoff_table.md, runs/model.md), simulated in ngspice with the pair, bank and varactor extracted from their layouts and the bias, transformer and buffer as schematics. The sign-off's table calls every row "met on the schematic", because part of the oscillator is still a schematic; no block that is drawn was simulated from its schematic. The model's rows are estimates of the phase-noise model on that extracted core, taken without trim. The corner range covers tt, ss_cold, ss_hot, ff_cold and ff_hot.
 
 | Row | Limit | tt | Corner range | Source | Status |
 |---|---|---|---|---|---|
 | frequency at code 0 | at most 2.30 GHz | 2.187 GHz | 2.131 to 2.242 GHz | extracted core | met |
-| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.443 GHz | | extracted core | met |
-| frequency at code 15 | at least 2.60 GHz | 2.767 GHz | 2.752 to 2.780 GHz | extracted core | met |
+| frequency at code 8 (tt only) | 2.40 to 2.48 GHz | 2.442 GHz | | extracted core | met |
+| frequency at code 15 | at least 2.60 GHz | 2.765 GHz | 2.749 to 2.778 GHz | extracted core | met |
 | output swing, share of vdd | at least 0.9 | 1.041 | 1.000 to 1.041 | extracted core | met |
-| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.211 V | 1.107 to 1.330 V | extracted core | met |
-| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.214 V | 1.108 to 1.333 V | extracted core | met |
+| peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.211 V | 1.106 to 1.331 V | extracted core | met |
+| peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.215 V | 1.108 to 1.334 V | extracted core | met |
 | power at code 8 (tt only) | at most 4.8 mW | 2.992 mW | | extracted core | met |
 | start-up, codes 0 and 15 | at most 200 ns | 115.9 ns | 78.3 to 150.1 ns | extracted core | met |
-| start-up under mismatch, 8 samples at tt | at most 200 ns | 107.4 to 123.3 ns | | extracted core | met |
+| start-up under mismatch, 8 samples at tt | at most 200 ns | 107.4 to 122.8 ns | | extracted core | met |
 | supply pushing at code 8 | at most 150 MHz/V | 24.3 MHz/V | 15.1 to 30.7 MHz/V | extracted core | met |
 | common-mode envelope 10 ns after a kick, share of the kick | at most 0.5 | below 1e-22 | below 1e-17 | extracted core | met |
 | upper-resonance ratio, least | at least 2.85 | 3.008 | 2.983 to 3.031 | extracted core | met |
@@ -46,20 +46,20 @@ Every figure below is from the whole `signoff run signoff/oralo.toml` of commit 
 | head current change when the filter's bypass opens (own row) | at most 0.5 % | 0.153 % | 0.080 to 0.224 % | bias schematic | met |
 | head output noise at 1 MHz, bypass open (own row) | at most 30 pA/√Hz | 22.4 pA/√Hz | 19.1 to 27.5 pA/√Hz | bias schematic | met |
 | filter loss at 1 MHz (own row) | at least 20 dB | 27.4 dB | 23.2 to 30.7 dB | bias schematic | met |
-| phase noise at 1 MHz, worst of codes 0, 8 and 15 | at most -110 dBc/Hz | -112.63 dBc/Hz (code 15) | -113.13 to -111.80 dBc/Hz (code 15) | model | met |
-| phase noise at 1 MHz, code 8 | (the same row) | -113.9 dBc/Hz | -115.2 to -112.9 dBc/Hz | model | |
-| 1/f^3 corner, worst of codes 0, 8 and 15 | at most 400 kHz | 176.5 kHz (code 0) | 126.4 to 339.4 kHz | model | met |
+| phase noise at 1 MHz, worst of codes 0, 8 and 15 | at most -110 dBc/Hz | -112.02 dBc/Hz (code 15) | -112.78 to -111.72 dBc/Hz (code 15) | model | met |
+| phase noise at 1 MHz, code 8 | (the same row) | -113.8 dBc/Hz | -115.3 to -113.0 dBc/Hz | model | |
+| 1/f^3 corner, worst of codes 0, 8 and 15 | at most 400 kHz | 177.1 kHz (code 15) | 145.8 to 336.8 kHz | model | met |
 | model frequency against the transistors, codes 0, 8, 15 (tt only) | at most 1 % | 0.51 % | | model | met |
-| phase noise at 1 MHz, stretch (tt only) | at most -116 dBc/Hz | -112.63 dBc/Hz | | model | missed, stretch |
-| 1/f^3 corner, stretch (tt only) | at most 150 kHz | 176.5 kHz | | model | missed, stretch |
+| phase noise at 1 MHz, stretch (tt only) | at most -116 dBc/Hz | -112.02 dBc/Hz | | model | missed, stretch |
+| 1/f^3 corner, stretch (tt only) | at most 150 kHz | 177.1 kHz | | model | missed, stretch |
 
 The drawn blocks' own rows, from the same run: the pair keeps at least 0.15 V of head-source headroom at ss_cold, and the gate-to-drain ratio of the capacitance steps stays within 0.80 to 0.88 for the bank and the varactor. All three drawn configurations signed off with SIGNOFF PASS. The oscillator's configuration met all 21 of its rows and ended SIGNOFF OPEN, with the planted fault `joined_centre_taps` as its one open item (a listed miss).
 
-The head current's noise no longer sets the phase noise. Its gate line is filtered from a feed diode by 40 kΩ and 95 pF, which takes the head path at code 15 from about -106.8 dBc/Hz to -118.5 to -120.7 dBc/Hz over the corners (the model's device-group split), and the head's output noise at 1 MHz from 67 to 92 pA/√Hz to at most 27.5. The plan had a filter resistor in the MΩ range and the head's own gate as the capacitance, but the head leaks 4.5 nA into its gate at tt and 11.6 nA at ff_hot, which through such a resistor moves the head current by 1.8 to 2.7 % when the bypass opens (doc/notes/head-gate-current.md). With the head filtered, the pair's PMOS flicker noise set the 1/f^3 corner, because the filter lowered the white part of the phase noise more than the 1/f^3 part: the 52 um / 0.13 um PMOS gave 386.5 to 686.6 kHz, 645 kHz of it at ff_cold, code 0 (whole run of commit cce51ec). The PMOS is now 72.2 um / 0.18 um, the same W/L in 38 fingers of 1.9 um, and both transformer windings have 0.935 of their earlier inductance, which brings the carrier back (doc/notes/pmos-length-flicker.md). Runs of 0.13 to 0.26 um on the schematic pair are in runs/model_attempts.md. Longer channels cut the PMOS part of the corner further but raise the PMOS bias resistors' noise and the model's frequency error. The corner is now 126.4 to 339.4 kHz over the corners and codes, and the phase noise at 1 MHz at most -111.80 dBc/Hz (ff_hot, code 15). The pair's PMOS bias group (its divider and gate resistors) is now the largest part of the level at most corners (27 to 57 %), followed by the PMOS (14 to 39 %) and the head (2 to 27 %). The frequency's sensitivity to the head current is -80 to -93 MHz/mA at code 15 and -34 to -60 at code 8, read from steps settled through the slow mechanisms. A 30 uA modulation of the head current at 1 MHz, tt, codes 8 and 15, agrees with the model within 3.2 % (df/dI check run of commit 05f08de, runs/df_di_check.md). The attempts to lower the sensitivity are in runs/df_da_attempts.md, and none was kept.
+The head current's noise no longer sets the phase noise. Its gate line is filtered from a feed diode by 40 kΩ and 95 pF, which takes the head path at code 15 from about -106.8 dBc/Hz to -118.5 to -120.7 dBc/Hz over the corners (the model's device-group split), and the head's output noise at 1 MHz from 67 to 92 pA/√Hz to at most 27.5. The plan had a filter resistor in the MΩ range and the head's own gate as the capacitance, but the head leaks 4.5 nA into its gate at tt and 11.6 nA at ff_hot, which through such a resistor moves the head current by 1.8 to 2.7 % when the bypass opens (doc/notes/head-gate-current.md). With the head filtered, the pair's PMOS flicker noise set the 1/f^3 corner, because the filter lowered the white part of the phase noise more than the 1/f^3 part: the 52 um / 0.13 um PMOS gave 386.5 to 686.6 kHz, 645 kHz of it at ff_cold, code 0 (whole run of commit cce51ec). The PMOS is now 72.2 um / 0.18 um, the same W/L in 38 fingers of 1.9 um, and both transformer windings have 0.935 of their earlier inductance, which brings the carrier back (doc/notes/pmos-length-flicker.md). Runs of 0.13 to 0.26 um on the schematic pair are in runs/model_attempts.md. Longer channels cut the PMOS part of the corner further but raise the PMOS bias resistors' noise and the model's frequency error. The corner is now at most 336.8 kHz (ff_cold, code 0), and the phase noise at 1 MHz at most -111.72 dBc/Hz (ff_hot, code 15). The pair's PMOS bias group (its divider and gate resistors) is now the largest part of the level at most corners and codes (23 to 57 %), and the PMOS (13 to 39 %) leads at code 15 at tt and at the fast corners' codes 0 and 15. The head takes 2 to 23 %. The frequency's sensitivity to the head current is -80 to -92 MHz/mA at code 15 and -34 to -60 at code 8, read from steps settled through the slow mechanisms. A 30 uA modulation of the head current at 1 MHz, tt, codes 8 and 15, agrees with the model within 3.2 % (df/dI check run of commit 05f08de, runs/df_di_check.md). The attempts to lower the sensitivity are in runs/df_da_attempts.md, and none was kept.
 
-The PMOS gates are coupled from the gate winding through 14 x 14 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.171 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting. The same pull-downs damp the common mode through the bank's MIMs. The switch gates are driven by 6 um / 12 um inverters, so a switch passes its lossy partly-on range quickly. Still, when every bit turns on at once (the step 15 to 0) the tank loses about half of its amplitude for a few ns, and at one of the four step phases it keeps 0.499 of it against the 0.5 aimed for (code-step run of commit 0fc122c, runs/codestep.md). The attempts are in runs/codestep_attempts.md, and the miss is listed in `signoff/pending`.
+The PMOS gates are coupled from the gate winding through 14 x 14 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.201 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting. The same pull-downs damp the common mode through the bank's MIMs. The switch gates are driven by 6 um / 12 um inverters, so a switch passes its lossy partly-on range quickly. Still, when every bit turns on at once (the step 15 to 0) the tank loses about half of its amplitude for a few ns, and at one of the four step phases it keeps 0.499 of it against the 0.5 aimed for (code-step run of commit 0fc122c, runs/codestep.md). The attempts are in runs/codestep_attempts.md, and the miss is listed in `signoff/pending`.
 
-The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 1.00 at tt, code 8, with 0.19 and 0.21 of a period near the top and the bottom. The frequency still drifts 0.015 to 0.027 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 20 to 25 points against the plan's 3, which is listed in `signoff/pending` with the reason. The drains' top now stays at least 8.9 mV below vtop at every corner (codes 7, 11 and 15). Every record outside CI was rerun on the 0.18 um PMOS: code steps, tuning curves, long start-up, reference noise, df/dI check, crossings of the specification's ranges (every figure held, runs/crossings.md), mismatch (every sample met its rows, runs/mismatch.md), noise sources, zero-charge kicks and transformer Q. All of them but the code steps and transformer Q ran before the bank's switch drivers were widened, which sets how fast a bit switches and moved the code-step run's final carriers by 0 to 2 MHz. CPU and wall times are in runs/cpu_time.md.
+The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 1.00 at tt, code 8, with 0.19 and 0.20 of a period near the top and the bottom. The frequency still drifts 0.015 to 0.026 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 20 to 25 points against the plan's 3, which is listed in `signoff/pending` with the reason. The drains' top now stays at least 9.1 mV below vtop at every corner (codes 7, 11 and 15). Every record outside CI was rerun on the 0.18 um PMOS: code steps, tuning curves, long start-up, reference noise, df/dI check, crossings of the specification's ranges (every figure held, runs/crossings.md), mismatch (every sample met its rows, runs/mismatch.md), noise sources, zero-charge kicks and transformer Q. All of them but the code steps and transformer Q ran before the bank's switch drivers were widened, which sets how fast a bit switches and moved the code-step run's final carriers by 0 to 2 MHz. CPU and wall times are in runs/cpu_time.md.
 
 ## Blocks
 
@@ -93,7 +93,7 @@ The project needs ngspice 45, Magic 8.3, Netgen and KLayout, the IHP SG13G2 kit 
 | `make tuning-curves` | runs every code over vtune 0.1 to 1.0 V at tt, and codes 7 and 8 at the other corners, and writes runs/tuning_curves.md and .csv |
 | `make model-null` | runs the model's kick train with zero charge at code 15 beside a normal one and writes runs/model_null.md |
 | `make df-di-check` | pulls a 30 uA sinusoid at 1 MHz from vtop at tt, codes 8 and 15, runs the model at tt, and writes runs/df_di_check.md, which compares the carrier's modulation with the model's df/dI |
-| `make reference-noise` | runs the model at `REFERENCE_CORNER` (ff_cold by default), code 15, without and with a white noise of `REFERENCE_PA` pA/√Hz (13.10 by default, the least level that the whole run printed as costing 0.5 dB, at ff_cold, code 15) in the reference current at ibias, and writes runs/reference_noise.md |
+| `make reference-noise` | runs the model at `REFERENCE_CORNER` (ff_hot by default), code 15, without and with a white noise of `REFERENCE_PA` pA/√Hz (13.35 by default, the least level that the whole run printed as costing 0.5 dB, at ff_hot, code 15) in the reference current at ibias, and writes runs/reference_noise.md |
 | `make xfmr-q` | runs the model and the start-up bench at ss_hot, code 0, on a copy with both transformer Q 20 % lower, and writes runs/xfmr_q.md |
 | `make mismatch` | runs 32 mismatch samples of the start-up bench at ss_cold, code 0, and of the tank bench at tt, and 8 of the model at tt, and writes runs/mismatch.md |
 | `make noise-sources` | finds each device's share of the unpowered tank's .noise at every corner and checks the poly resistors' noise, and writes runs/noise_sources.md |

@@ -36,3 +36,7 @@ The head step is now followed for 80 ns and the PMOS bias step for 40 ns, after 
 ## CI run of commit 08c202e
 
 `bash .ci/run` in a fresh clone of commit 08c202e, with an empty HOME and CI=true and no other run on the machine, took 14355 s of user and system time (239.2 CPU-minutes) and 2089 s of wall time (34.8 minutes) on the 8 cores on 2026-12-24. It ended with SIGNOFF OPEN for the oscillator, whose only open item was the listed miss joined_centre_taps, and SIGNOFF PASS for the pair, the bank and the varactor. The plan's 30 minutes are missed by 4.8 minutes. The five model benches take 14 minutes of wall time each and the fourteen start-up runs 5 to 6 minutes each, so the spec stage cannot end much before the model benches do.
+
+## Whole run of commit 893c955
+
+`make signoff` in the work tree, with the bank's 6 um / 12 um switch drivers and no other run on the 8 cores, started at 2026-12-24 23:29 UTC and took 15359 s of user and system time (256.0 CPU-minutes) and 2469 s of wall time (41.1 minutes). The oscillator's spec stage took 1720 s and its faults stage 706 s, against 1693 s and 400 s in the whole run of commit 05f08de. Why the faults stage took longer was not looked into.
