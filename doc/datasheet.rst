@@ -3,7 +3,7 @@ ORALO datasheet
 
 ORALO is a 2.4 GHz LC oscillator on IHP SG13G2, made for the radio of a wearable health patch. A complementary cross-coupled pair of sg13_lv devices drives the primary of a 1:2 transformer, and the NMOS gates are driven from the secondary. The PMOS gates are coupled from the secondary through MIM capacitors and biased at 0.2 of the pair's supply node (vtop). The gate winding's capacitance is set to 0.84 of the drain winding's, which places the tank's upper resonance at three times the carrier. The third-harmonic current of the pair then flows into the tank's resistance, the drain wave takes the squarish class-F shape, and little of the devices' 1/f noise is converted into close-in phase noise (Chen et al., "Flicker Phase-Noise Reduction Using Gate–Drain Phase Shift in Transformer-Based Oscillators", Sections III and IV). A 4-bit MIM bank tunes coarsely, an accumulation-mode MOS varactor on both windings tunes finely, and an inverter buffer drives 50 fF per side.
 
-At the typical corner the oscillator runs at 2.4430 GHz at code 8 with vtune at 0.6 V and draws 2.99 mW from 1.2 V, core, bias and buffer together (whole run). The 16 codes and the fine range of vtune cover 2.1555 to 2.8161 GHz at tt (tuning-curve run). At tt the phase-noise model estimates -113.9 dBc/Hz at 1 MHz for code 8 and -112.6 dBc/Hz for code 15 (whole run). The phase-noise row of the specification is met at every corner, with -111.80 dBc/Hz at worst (ff_hot, code 15), and so is the 1/f\ :sup:`3` corner row, with 339.4 kHz at worst (ff_cold, code 0).
+At the typical corner the oscillator runs at 2.4418 GHz at code 8 with vtune at 0.6 V and draws 2.99 mW from 1.2 V, core, bias and buffer together (whole run). The 16 codes and the fine range of vtune cover 2.1555 to 2.8161 GHz at tt (tuning-curve run). At tt the phase-noise model estimates -113.8 dBc/Hz at 1 MHz for code 8 and -112.0 dBc/Hz for code 15 (whole run). The phase-noise row of the specification is met at every corner, with -111.72 dBc/Hz at worst (ff_hot, code 15), and so is the 1/f\ :sup:`3` corner row, with 336.8 kHz at worst (ff_cold, code 0).
 
 Block diagram
 -------------
@@ -190,21 +190,21 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``f_mid``, frequency at code 8, vtune 0.6 V, tt only
      - 2.40 to 2.48 GHz
-     - 2.4430 GHz
+     - 2.4418 GHz
      - tt
      - extracted layout
      - met
      - whole
    * - ``f_highest_code``, frequency at code 15, vtune 0.6 V
      - at least 2.60 GHz
-     - 2.7515 GHz (2.7666)
+     - 2.7494 GHz (2.7646)
      - ss_hot
      - extracted layout
      - met
      - whole
    * - ``swing``, least output swing over codes 0, 8 and 15, peak to peak as a share of vdd
      - at least 0.9
-     - 1.0004 (1.0410)
+     - 1.0001 (1.0410)
      - ss_cold
      - extracted layout
      - met
@@ -218,43 +218,43 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``pushing``, largest frequency slope against supply at code 8, 1.08 to 1.32 V
      - at most 150 MHz/V
-     - 30.66 MHz/V (24.32)
+     - 30.68 MHz/V (24.33)
      - ff_cold
      - extracted layout
      - met
      - whole
    * - ``pn_1mhz``, phase noise at 1 MHz offset, worst of codes 8, 0 and 15
      - at most -110 dBc/Hz
-     - -111.80 dBc/Hz (-112.63)
+     - -111.72 dBc/Hz (-112.02)
      - ff_hot, code 15 (tt: code 15)
      - model
      - met
      - whole
    * - ``flicker_corner``, 1/f\ :sup:`3` corner, worst of codes 8, 0 and 15
      - at most 400 kHz
-     - 339.4 kHz (176.5)
-     - ff_cold, code 0 (tt: code 0)
+     - 336.8 kHz (177.1)
+     - ff_cold, code 0 (tt: code 15)
      - model
      - met
      - whole
    * - ``model_frequency``, largest error of the model's frequency against the transistors at codes 0, 8 and 15, tt only
      - at most 1 %
-     - 0.513 %
+     - 0.512 %
      - tt, codes 0, 8 and 15
      - model
      - met
      - whole
    * - ``pn_1mhz_stretch``, phase noise at 1 MHz offset, worst of codes 8, 0 and 15, tt only, stretch
      - at most -116 dBc/Hz
-     - -112.63 dBc/Hz
+     - -112.02 dBc/Hz
      - tt, code 15
      - model
      - missed (stretch)
      - whole
    * - ``flicker_corner_stretch``, 1/f\ :sup:`3` corner, worst of codes 8, 0 and 15, tt only, stretch
      - at most 150 kHz
-     - 176.5 kHz
-     - tt, code 0
+     - 177.1 kHz
+     - tt, code 15
      - model
      - missed (stretch)
      - whole
@@ -267,28 +267,28 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``startup_mismatch``, start-up under mismatch, every one of 8 samples at tt, codes 0 and 15
      - at most 200 ns
-     - 123.28 ns
+     - 122.8 ns
      - tt, sample 6
      - extracted layout
      - met
      - whole
    * - ``vgs_peak``, largest peak \|Vgs\| or \|Vgd\| of any sg13_lv device, bank switches included, codes 0, 8 and 15
      - at most 1.5 V
-     - 1.3304 V (1.2112)
-     - ff_hot
+     - 1.3305 V (1.2114)
+     - ff_cold
      - extracted layout
      - met
      - whole
    * - ``vgs_peak_step_tops``, the same at codes 3, 7 and 11
      - at most 1.5 V
-     - 1.3329 V (1.2141)
+     - 1.3338 V (1.2149)
      - ff_cold
      - extracted layout
      - met
      - whole
    * - ``common_mode_damping``, drains' common-mode envelope 10 ns after a common-mode kick, as a share of the kick, codes 0 and 15
      - at most 0.5
-     - 7.7e-18 (1.9e-23)
+     - 5.1e-18 (2.6e-23)
      - ss_cold
      - extracted layout
      - met
@@ -302,21 +302,21 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``aux_ratio_high``, largest ratio of the upper resonance to the carrier over all 16 codes
      - at most 3.15
-     - 3.0609 (3.0268)
+     - 3.0608 (3.0267)
      - ff_cold
      - extracted layout
      - met
      - whole
    * - ``aux_ratio_tuned_low``, least ratio over all 16 codes, vtune 0.1 V and 1.0 V
      - at least 2.85
-     - 2.9841 (3.0085)
+     - 2.9840 (3.0085)
      - ss_hot
      - extracted layout
      - met
      - whole
    * - ``aux_ratio_tuned_high``, largest ratio over all 16 codes, vtune 0.1 V and 1.0 V
      - at most 3.15
-     - 3.0700 (3.0329)
+     - 3.0698 (3.0328)
      - ff_cold
      - extracted layout
      - met
@@ -379,8 +379,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Record
    * - whole
      - ``make signoff`` (``signoff run signoff/oralo.toml`` with the three drawn blocks' configurations), then ``make record``
-     - sign-off 2026-12-24 17:51 UTC, records 17:55 UTC. ``make signoff`` took 249.8 CPU-minutes (14901.2 s user, 89.2 s system) and 35.5 minutes of wall time (2130.3 s), with no other load on the 8 cores (CPU time record).
-     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
+     - 2026-12-24 23:58 UTC, records 2026-12-25 00:10 UTC. ``make signoff`` took 256.0 CPU-minutes (15359 s of user and system time) and 41.1 minutes of wall time (2469 s), with no other run on the 8 cores (CPU time record).
+     - commit 893c955, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
      - Figures of the last whole run, Sign-off table of the last whole run, Model runs: signoff run signoff/oralo.toml
    * - tuning curves
      - ``make tuning-curves``
@@ -419,8 +419,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Head-current sensitivity against a 1 MHz modulation
    * - df/dA
      - the whole run's tank bench for the shares, and block runs of four attempts
-     - 2026-12-24 17:50 UTC (shares), 03:36 UTC (attempts)
-     - commit 05f08de (shares) and commit 93b4efa, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs (attempts)
+     - 2026-12-24 23:58 UTC (shares), 03:36 UTC (attempts)
+     - commit 893c955 (shares) and commit 93b4efa, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs (attempts)
      - Attempts on the frequency's sensitivity to the swing
    * - zero-charge kicks
      - ``make model-null``, tt, code 15
@@ -429,8 +429,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Model runs: make model-null
    * - transformer Q
      - ``make xfmr-q``, ss_hot, code 0
-     - 2026-12-23 22:51 UTC
-     - commit ec8352b with both windings' Q lowered, earlier bias block, 0.13 um PMOS, 16 x 16 um coupling MIMs
+     - 2026-12-24 22:59 UTC
+     - commit 0fc122c with both windings' Q lowered, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
      - Model runs: make xfmr-q
    * - mismatch
      - ``make mismatch-startup`` (ss_cold), ``make mismatch-tank`` and ``make mismatch-model`` (tt)
@@ -448,7 +448,7 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Crossings
 
-The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The whole run, the code-step run and the transformer-Q run have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
+The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The whole run, the code-step run and the transformer-Q run have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. Against the whole run of commit 05f08de, which had the earlier drivers, the whole run's carriers fell by 1.2 MHz at code 8 and by 1.9 to 2.1 MHz at code 15, and code 0 moved by 0.1 MHz or less. The whole run of commit 05f08de is quoted only beside the long start-up, reference-noise and mismatch runs, which had the same drivers. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
 
 Tuning
 ------
@@ -497,14 +497,14 @@ Frequency against vtune for codes 7 and 8, which straddle the largest bit's step
      - 0.0218 MHz/ns
      - code 15 at 0.65 V, tt
 
-Adjacent codes overlap at every code at tt, so the band has no gap there. The overlap at the other corners was run for codes 7 and 8 only. The frequency still drifts slowly in the window because the swing moves the bank plates after the powered start, and the whole run's tuning bench gives 0.015 to 0.027 MHz/ns over the corners.
+Adjacent codes overlap at every code at tt, so the band has no gap there. The overlap at the other corners was run for codes 7 and 8 only. The frequency still drifts slowly in the window because the swing moves the bank plates after the powered start, and the whole run's tuning bench gives 0.0145 to 0.0264 MHz/ns over the corners.
 
 Power and swing
 ---------------
 
 Supply power at code 8 is 2.99 mW at tt and ranges from 2.40 mW (ss_cold) to 3.76 mW (ff_hot) over the corners, core, bias and buffer together (whole run). The earlier bias block drew 2.02 mW at tt (earlier whole run). The output swing is a share of the supply peak to peak, and its least value over codes 0, 8 and 15 is 1.000 at ss_cold (whole run).
 
-The design keeps the drains' top below vtop in oscillation, and it stays below at every corner. The tuning bench reads the margin at the largest-swing code of each head step (codes 7, 11 and 15), where it is at least 24.7 mV at tt and 8.9 mV at ff_hot, code 15, the least (whole run). With the 0.13 um PMOS the drains' top rose up to 8.3 mV above vtop at ff_hot (whole run of commit cce51ec).
+The design keeps the drains' top below vtop in oscillation, and it stays below at every corner. The tuning bench reads the margin at the largest-swing code of each head step (codes 7, 11 and 15), where it is at least 24.9 mV at tt and 9.1 mV at ff_hot, code 15, the least (whole run). With the 0.13 um PMOS the drains' top rose up to 8.3 mV above vtop at ff_hot (whole run of commit cce51ec).
 
 Phase noise
 -----------
@@ -514,7 +514,7 @@ All figures in this section are estimates of the phase-noise model on the extrac
 Model
 ~~~~~
 
-The model works on the running oscillator at one corner and one code, with vtune at 0.6 V (a second short run at 0.65 V gives Kvco). A transient is started from the running common mode and bias, and once the carrier drifts by less than 0.001 MHz/ns, small charge kicks are placed on the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at 16 phases each. The lasting phase step of each kick, found by one least-squares fit of the run's zero crossings, gives the impulse sensitivity function (ISF) Γ of each node as a Fourier series. The slow nodes enter through their frequency sensitivities. A current step into vtop and then into the PMOS bias is followed for 80 and 40 ns. The frequency after each step is fitted with two exponentials, and the sensitivity (df/dI of the head current) is taken from the fit at 1 MHz. The settled sensitivity is printed beside it. In the whole run the two agree within 0.6 % at every corner and code but ss_cold, code 0, where the fit gives -23.83 MHz/mA at 1 MHz against -20.33 MHz/mA settled. At ff_cold and ff_hot, code 15 the fit's slow time constant reaches the 80 ns length of the step. The head's noise at 1 MHz is read by ``.noise`` at vtop with every device of the bias block counted, so it is taken behind the line filter, and the same run gives the current gain from ibias to the head at 1 MHz. vtune enters through Kvco. ``.noise`` at 16 points along one cycle gives every device's noise density into each node at the carrier and at two low octaves, from which the white and 1/f parts are separated. The phase diffusion follows from the densities weighted by the ISF, L(f) is its Lorentzian plus the 1/f\ :sup:`3` part, and the 1/f\ :sup:`3` corner is where the two meet. The level at 1 MHz is also split by device group (transformer, pair NMOS, pair PMOS, PMOS bias, the pair's other parts, head, bank, varactor and buffer), with the Lorentzian shared in proportion to each group's diffusion, so the groups add up to the total. The model's own frequency comes from the tank bench's block simulations with the transformer's inductance matrix and is compared with the transistors at codes 0, 8 and 15. Both varicap groups use RACNOISE 2 (see Varicap noise at the hot corners).
+The model works on the running oscillator at one corner and one code, with vtune at 0.6 V (a second short run at 0.65 V gives Kvco). A transient is started from the running common mode and bias, and once the carrier drifts by less than 0.001 MHz/ns, small charge kicks are placed on the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at 16 phases each. The lasting phase step of each kick, found by one least-squares fit of the run's zero crossings, gives the impulse sensitivity function (ISF) Γ of each node as a Fourier series. The slow nodes enter through their frequency sensitivities. A current step into vtop and then into the PMOS bias is followed for 80 and 40 ns. The frequency after each step is fitted with two exponentials, and the sensitivity (df/dI of the head current) is taken from the fit at 1 MHz. The settled sensitivity is printed beside it. In the whole run the two agree within 0.7 % at every corner and code but ss_cold, code 0, where the fit gives -44.77 MHz/mA at 1 MHz, more than twice the -20.36 MHz/mA settled. The head's part of the level there is taken from the fit. At ff_cold and ff_hot, code 15 the fit's slow time constant reaches the 80 ns length of the step. The head's noise at 1 MHz is read by ``.noise`` at vtop with every device of the bias block counted, so it is taken behind the line filter, and the same run gives the current gain from ibias to the head at 1 MHz. vtune enters through Kvco. ``.noise`` at 16 points along one cycle gives every device's noise density into each node at the carrier and at two low octaves, from which the white and 1/f parts are separated. The phase diffusion follows from the densities weighted by the ISF, L(f) is its Lorentzian plus the 1/f\ :sup:`3` part, and the 1/f\ :sup:`3` corner is where the two meet. The level at 1 MHz is also split by device group (transformer, pair NMOS, pair PMOS, PMOS bias, the pair's other parts, head, bank, varactor and buffer), with the Lorentzian shared in proportion to each group's diffusion, so the groups add up to the total. The model's own frequency comes from the tank bench's block simulations with the transformer's inductance matrix and is compared with the transistors at codes 0, 8 and 15. Both varicap groups use RACNOISE 2 (see Varicap noise at the hot corners).
 
 The bench runs codes 8, 0 and 15 at every corner, and the specification's rows take the worst code.
 
@@ -533,49 +533,49 @@ Phase noise per code and corner
      - code 0
      - code 15
    * - tt
-     - -113.9
-     - -115.3
-     - -112.6
-     - 140.3
-     - 176.5
-     - 108.9
-   * - ss_cold
-     - -115.2
-     - -116.6
-     - -113.1
-     - 69.4
-     - 47.1
-     - 126.4
-   * - ss_hot
-     - -114.0
-     - -115.2
-     - -112.0
-     - 32.9
-     - 46.9
-     - 141.0
-   * - ff_cold
-     - -113.9
-     - -114.6
-     - -112.8
-     - 193.5
-     - 339.4
-     - 123.2
-   * - ff_hot
-     - -112.9
      - -113.8
-     - -111.8
-     - 158.7
-     - 247.2
-     - 117.5
+     - -115.3
+     - -112.0
+     - 159.5
+     - 176.6
+     - 177.1
+   * - ss_cold
+     - -115.3
+     - -116.1
+     - -112.8
+     - 36.7
+     - 54.1
+     - 164.0
+   * - ss_hot
+     - -113.8
+     - -115.2
+     - -112.1
+     - 58.3
+     - 47.0
+     - 145.8
+   * - ff_cold
+     - -114.0
+     - -114.6
+     - -112.1
+     - 170.8
+     - 336.8
+     - 206.2
+   * - ff_hot
+     - -113.0
+     - -113.8
+     - -111.7
+     - 136.6
+     - 248.6
+     - 124.3
 
-Code 15 is the worst code for the level at 1 MHz at every corner. It meets the limit at every corner, with 1.80 dB to spare at ff_hot (-111.80 dBc/Hz), and the other corners give -111.99 to -113.13 dBc/Hz, so the design budget of -111 dBc/Hz is met as well. Codes 8 and 0 meet the limit with 2.9 dB to spare or more. The 1/f\ :sup:`3` corner is worst at code 0 at tt, ff_cold and ff_hot and at code 15 at ss_cold and ss_hot, and it stays below 400 kHz at every corner and code, with 339.4 kHz at worst (ff_cold, code 0, whole run).
+Code 15 is the worst code for the level at 1 MHz at every corner. It meets the limit at every corner, with 1.72 dB to spare at ff_hot (-111.72 dBc/Hz), and the other corners give -112.02 to -112.78 dBc/Hz, so the design budget of -111 dBc/Hz is met as well. Codes 8 and 0 meet the limit with 3.0 dB to spare or more. The 1/f\ :sup:`3` corner is worst at code 15 at tt, ss_cold and ss_hot and at code 0 at ff_cold and ff_hot, and it stays below 400 kHz at every corner and code, with 336.8 kHz at worst (ff_cold, code 0, whole run). At tt, codes 0 and 15 give 176.6 and 177.1 kHz.
 
-With the 16 um coupling MIMs the gate node's ISF read a DC term of -0.213 at ff_cold, code 15, where every other corner and code read 0.016 or less in size, and the fit of its kicks ended with the amplitude recovery at its 3 ns bound (whole run of commit 29f6a14). That estimate, -109.85 dBc/Hz, was suspect and was the only one that missed ``pn_1mhz``. With the 14 um coupling and the 0.18 um PMOS the gate node reads 0.011 there, in line with the 0.001 to 0.023 in size of the other corners and codes, and its recovery is 0.08 ns (whole run). In the whole run the PMOS gate node's recovery reaches the 3 ns bound at all three codes at tt, at code 0 at ss_cold and at codes 0 and 15 at ss_hot, ff_cold and ff_hot. That node carries 0.4 to 1.5 % of the level.
+With the 16 um coupling MIMs the gate node's ISF read a DC term of -0.213 at ff_cold, code 15, where every other corner and code read 0.016 or less in size, and the fit of its kicks ended with the amplitude recovery at its 3 ns bound (whole run of commit 29f6a14). That estimate, -109.85 dBc/Hz, was suspect and was the only one that missed ``pn_1mhz``. With the 14 um coupling and the 0.18 um PMOS the gate node reads 0.004 there, in line with the 0.001 to 0.024 in size of the other corners and codes, and its recovery is 0.10 ns (whole run). In the whole run the PMOS gate node's recovery reaches the 3 ns bound at all three codes at tt, ss_cold and ss_hot and at codes 0 and 15 at ff_cold and ff_hot. That node carries 0.4 to 1.6 % of the level.
 
 .. image:: datasheet/phase_noise.png
    :alt: L(f) at code 8 at tt and at the worst code and corner
 
-L(f) at code 8 at tt and at the worst code and corner at 1 MHz (code 15 at ff_hot, -111.80 dBc/Hz), with the limit at 1 MHz marked (whole run).
+L(f) at code 8 at tt and at the worst code and corner at 1 MHz (code 15 at ff_hot, -111.72 dBc/Hz), with the limit at 1 MHz marked (whole run).
 
 Head path
 ~~~~~~~~~
@@ -594,42 +594,42 @@ The head current's noise reaches the phase through the frequency's sensitivity t
      - code 0
      - code 15
    * - tt
-     - -50.2
-     - -31.1
-     - -87.9
-     - -123.4 (11.2 %)
+     - -50.0
+     - -31.0
+     - -87.7
+     - -123.5 (10.8 %)
      - -126.1 (8.3 %)
-     - -119.5 (20.5 %)
+     - -119.5 (17.7 %)
    * - ss_cold
-     - -38.6
-     - -23.8
-     - -91.4
-     - -126.8 (7.0 %)
-     - -129.6 (5.0 %)
-     - -120.2 (19.8 %)
+     - -38.4
+     - -44.8
+     - -91.0
+     - -126.8 (7.1 %)
+     - -124.1 (15.6 %)
+     - -120.2 (18.1 %)
    * - ss_hot
-     - -33.9
+     - -33.8
      - -18.1
-     - -80.0
-     - -127.2 (4.7 %)
+     - -79.6
+     - -127.2 (4.5 %)
      - -131.3 (2.4 %)
-     - -120.7 (13.6 %)
+     - -120.7 (13.8 %)
    * - ff_cold
-     - -60.2
+     - -60.1
      - -40.3
-     - -92.1
-     - -121.2 (18.7 %)
+     - -92.0
+     - -121.2 (19.1 %)
      - -123.1 (14.3 %)
-     - -118.5 (26.8 %)
+     - -118.6 (22.6 %)
    * - ff_hot
      - -52.5
      - -34.6
      - -81.2
-     - -121.5 (13.8 %)
+     - -121.5 (14.1 %)
      - -123.4 (11.0 %)
-     - -118.8 (20.1 %)
+     - -118.8 (19.7 %)
 
-With the filtered line the head's part at code 15 is -118.5 to -120.7 dBc/Hz (whole run), against -106.7 to -108.7 dBc/Hz with the earlier bias block (earlier whole run), and the head makes 2.4 to 26.8 % of the level over the three codes and five corners (whole run). The bias bench gives the head's output noise into a held vtop at 1 MHz, with the bypass open, as 19.1 to 27.5 pA/√Hz over codes 0 and 15 and the five corners (15.0 to 20.0 pA/√Hz at code 15), the line filter's loss at 1 MHz as 23.2 to 30.7 dB, and the change of the head current when the bypass opens as 0.080 to 0.224 % (whole run).
+With the filtered line the head's part at code 15 is -118.6 to -120.7 dBc/Hz (whole run), against -106.7 to -108.7 dBc/Hz with the earlier bias block (earlier whole run), and the head makes 2.4 to 22.6 % of the level over the three codes and five corners (whole run). The bias bench gives the head's output noise into a held vtop at 1 MHz, with the bypass open, as 19.1 to 27.5 pA/√Hz over codes 0 and 15 and the five corners (15.0 to 20.0 pA/√Hz at code 15), the line filter's loss at 1 MHz as 23.2 to 30.7 dB, and the change of the head current when the bypass opens as 0.080 to 0.224 % (whole run).
 
 .. list-table:: Bias bench at codes 0 and 15 (whole run)
    :header-rows: 1
@@ -685,47 +685,47 @@ The reference current enters the head through the gain stage and the line filter
      - code 0
      - code 15
    * - tt
-     - 23.8
-     - 25.1
-     - 18.8
+     - 24.2
+     - 25.2
+     - 20.2
      - 0.83
      - 1.08
      - 0.70
    * - ss_cold
-     - 41.6
-     - 44.5
-     - 26.5
+     - 41.4
+     - 25.1
+     - 27.7
      - 0.53
      - 0.69
      - 0.45
    * - ss_hot
-     - 43.2
+     - 44.2
      - 54.6
-     - 27.3
+     - 27.1
      - 0.67
      - 0.87
      - 0.57
    * - ff_cold
-     - 14.8
+     - 14.7
      - 15.7
-     - 13.1
+     - 14.3
      - 1.11
      - 1.45
      - 0.94
    * - ff_hot
-     - 15.1
+     - 15.0
      - 15.8
-     - 13.2
+     - 13.4
      - 1.40
      - 1.83
      - 1.18
 
-The least is 13.10 pA/√Hz, at ff_cold, code 15. The reference-noise run modelled ff_cold, code 15 alone, without and with a white noise of that density at ibias. It gave -112.73 dBc/Hz at 1 MHz without it and -112.24 dBc/Hz with it, a cost of 0.49 dB, and the head's share rose from 26.2 to 34.1 % while the 1/f\ :sup:`3` corner fell from 120.1 to 105.9 kHz, because the white part rose. That run modelled code 15 alone, so it used code 15's own Kvco (149.0 MHz/V) and slow-node densities, where the whole run used code 8's (Kvco 110.5 MHz/V) and gave -112.82 dBc/Hz. A reference source with at most 13.1 pA/√Hz of white noise at 1 MHz therefore costs at most about 0.5 dB at every corner and code of the model.
+The least is 13.35 pA/√Hz, at ff_hot, code 15. The reference-noise run was made at commit 05f08de, whose whole run gave its least, 13.10 pA/√Hz, at ff_cold, code 15. It modelled ff_cold, code 15 alone, without and with a white noise of that density at ibias. It gave -112.73 dBc/Hz at 1 MHz without it and -112.24 dBc/Hz with it, a cost of 0.49 dB, and the head's share rose from 26.2 to 34.1 % while the 1/f\ :sup:`3` corner fell from 120.1 to 105.9 kHz, because the white part rose. That run modelled code 15 alone, so it used code 15's own Kvco (149.0 MHz/V) and slow-node densities, where the whole run of commit 05f08de used code 8's (Kvco 110.5 MHz/V) and gave -112.82 dBc/Hz. The reference-noise run has not been repeated at ff_hot with 13.35 pA/√Hz. A reference source with at most 13.1 pA/√Hz of white noise at 1 MHz therefore costs at most about 0.5 dB at every corner and code of the model, in the whole run and in that of commit 05f08de.
 
 1/f\ :sup:`3` corner
 ~~~~~~~~~~~~~~~~~~~~
 
-With the 0.13 um PMOS the filter lowered the white part of L(1 MHz) more than the 1/f\ :sup:`3` part, so the corner, where the two meet, moved up from 151 to 317 kHz (earlier whole run) to 148.8 to 686.6 kHz over the three codes and five corners, and the 1/f\ :sup:`3` corner row was missed at four corners (whole run of commit cce51ec). Most of it was the pair's PMOS flicker noise, 645 of the 686.6 kHz at ff_cold, code 0 (Attempts on the phase-noise rows, section Attempts on the PMOS channel length). With the 0.18 um PMOS the corner is 32.9 to 339.4 kHz, below 400 kHz at every corner and code (whole run). The table splits each level at 1 MHz into its two parts from the model's corner, for the filtered line with the 0.18 um PMOS and the 14 um coupling MIMs (whole run) and, in brackets, for the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs (earlier whole run).
+With the 0.13 um PMOS the filter lowered the white part of L(1 MHz) more than the 1/f\ :sup:`3` part, so the corner, where the two meet, moved up from 151 to 317 kHz (earlier whole run) to 148.8 to 686.6 kHz over the three codes and five corners, and the 1/f\ :sup:`3` corner row was missed at four corners (whole run of commit cce51ec). Most of it was the pair's PMOS flicker noise, 645 of the 686.6 kHz at ff_cold, code 0 (Attempts on the phase-noise rows, section Attempts on the PMOS channel length). With the 0.18 um PMOS the corner is 36.7 to 336.8 kHz, below 400 kHz at every corner and code (whole run). The table splits each level at 1 MHz into its two parts from the model's corner, for the filtered line with the 0.18 um PMOS and the 14 um coupling MIMs (whole run) and, in brackets, for the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs (earlier whole run).
 
 .. list-table:: 1/f\ :sup:`3` part and white part of L(1 MHz), filtered line and 0.18 um PMOS, whole run (earlier bias block in brackets)
    :header-rows: 1
@@ -739,44 +739,44 @@ With the 0.13 um PMOS the filter lowered the white part of L(1 MHz) more than th
      - code 0
      - code 15
    * - tt
-     - -123.0 (-118.4)
+     - -122.4 (-118.4)
      - -123.6 (-117.5)
-     - -122.7 (-114.8)
+     - -120.2 (-114.8)
      - -114.5 (-110.7)
      - -116.0 (-112.4)
-     - -113.1 (-107.2)
+     - -112.7 (-107.2)
    * - ss_cold
-     - -127.1 (-120.9)
-     - -130.1 (-121.7)
-     - -122.6 (-114.6)
+     - -129.8 (-120.9)
+     - -129.0 (-121.7)
+     - -121.3 (-114.6)
      - -115.5 (-113.1)
-     - -116.8 (-115.0)
-     - -113.6 (-108.0)
+     - -116.3 (-115.0)
+     - -113.4 (-108.0)
    * - ss_hot
-     - -128.9 (-120.7)
-     - -128.7 (-120.9)
-     - -121.1 (-115.8)
+     - -126.4 (-120.7)
+     - -128.6 (-120.9)
+     - -121.0 (-115.8)
      - -114.1 (-112.4)
      - -115.4 (-114.6)
-     - -112.6 (-108.0)
+     - -112.7 (-108.0)
    * - ff_cold
-     - -121.8 (-116.9)
+     - -122.4 (-116.9)
      - -120.6 (-115.6)
-     - -122.4 (-114.2)
+     - -119.8 (-114.2)
      - -114.7 (-109.3)
      - -115.9 (-110.5)
-     - -113.3 (-106.5)
+     - -112.9 (-106.5)
    * - ff_hot
-     - -121.6 (-116.6)
+     - -122.2 (-116.6)
      - -120.9 (-115.3)
-     - -121.6 (-114.3)
+     - -121.3 (-114.3)
      - -113.6 (-108.9)
      - -114.8 (-110.3)
-     - -112.3 (-106.5)
+     - -112.2 (-106.5)
 
-Against the earlier bias block the white part fell by 0.8 to 6.8 dB (4.6 to 6.8 dB at code 15), the 1/f\ :sup:`3` part by 4.6 to 8.4 dB and the level itself by 1.5 to 7.0 dB. Against the 0.13 um PMOS on the same line (whole run of commit cce51ec) the 1/f\ :sup:`3` part fell by 2.6 to 7.4 dB, while the white part rose by 0.2 to 1.6 dB, because the longer gate makes the frequency follow the PMOS gate bias more and the noise of the PMOS bias resistors counts for more. The level at 1 MHz fell by up to 0.8 dB at the fast corners and rose by up to 1.2 dB at the slow corners, where the PMOS bias leads.
+Against the earlier bias block the white part fell by 0.8 to 6.4 dB (4.7 to 6.4 dB at code 15), the 1/f\ :sup:`3` part by 4.1 to 9.0 dB and the level itself by 1.5 to 6.3 dB. Against the 0.13 um PMOS on the same line (whole run of commit cce51ec) the 1/f\ :sup:`3` part fell by 2.3 to 6.8 dB, while the white part rose by 0.3 to 2.1 dB, because the longer gate makes the frequency follow the PMOS gate bias more and the noise of the PMOS bias resistors counts for more. The level at 1 MHz fell by up to 0.7 dB at the fast corners, except at ff_cold, code 15, where it rose by 0.1 dB, and rose by 0.4 to 1.6 dB at the slow corners, where the PMOS bias leads.
 
-The model's group split of the level at 1 MHz puts 26.8 to 56.7 % of it on the PMOS bias (the pair's divider and gate resistors), the largest group at every corner and code but code 0 at ff_cold and ff_hot and code 15 at ff_hot, where the pair's PMOS leads with 39.0, 37.4 and 30.5 % (whole run). At ff_hot, code 8 the two groups are level at 31.5 %. The pair's PMOS makes 13.8 to 39.0 % of the level, where with the 0.13 um PMOS it was the largest group at every corner and code but two. The same run prints each device group's part of the corner, which its model record does not keep. At ff_cold, code 0, where the corner is highest, it puts 302.9 of the 339.4 kHz on the pair's PMOS, 17.8 kHz on the head and 16.9 kHz on the pair's NMOS.
+The model's group split of the level at 1 MHz puts 23.1 to 56.7 % of it on the PMOS bias (the pair's divider and gate resistors), the largest group at every corner and code but code 15 at tt, ff_cold and ff_hot and code 0 at ff_cold and ff_hot, where the pair's PMOS leads with 33.8, 36.1, 33.3, 38.8 and 37.5 % (whole run). The pair's PMOS makes 12.9 to 38.8 % of the level, where with the 0.13 um PMOS it was the largest group at every corner and code but two. The same run prints each device group's part of the corner, which its model record does not keep. At ff_cold, code 0, where the corner is highest, it puts 300.6 of the 336.8 kHz on the pair's PMOS, 17.8 kHz on the head and 16.6 kHz on the pair's NMOS.
 
 .. list-table:: Device groups' shares of L(1 MHz) at code 15 (whole run)
    :header-rows: 1
@@ -793,55 +793,55 @@ The model's group split of the level at 1 MHz puts 26.8 to 56.7 % of it on the P
      - Varactor (%)
      - Buffer (%)
    * - tt
-     - 12.9
-     - 5.8
-     - 24.7
-     - 32.7
+     - 10.4
+     - 6.9
+     - 33.8
+     - 28.3
      - 0.1
-     - 20.5
+     - 17.7
      - 0.1
-     - 3.0
-     - 0.1
+     - 2.5
+     - 0.2
    * - ss_cold
-     - 12.1
-     - 5.8
-     - 21.2
-     - 38.0
+     - 10.6
+     - 7.5
+     - 25.8
+     - 35.1
      - 0.1
-     - 19.8
+     - 18.1
+     - 0.1
+     - 2.5
+     - 0.1
+   * - ss_hot
+     - 13.0
+     - 7.9
+     - 25.1
+     - 37.1
+     - 0.1
+     - 13.8
      - 0.1
      - 2.7
      - 0.1
-   * - ss_hot
-     - 11.0
-     - 8.0
-     - 28.4
-     - 36.0
-     - 0.1
-     - 13.6
-     - 0.1
-     - 2.6
-     - 0.1
    * - ff_cold
-     - 11.3
-     - 5.6
-     - 25.0
-     - 28.1
+     - 9.4
+     - 6.1
+     - 36.1
+     - 23.1
      - 0.1
-     - 26.8
+     - 22.6
      - 0.1
-     - 2.8
+     - 2.4
      - 0.1
    * - ff_hot
-     - 13.1
-     - 6.1
-     - 30.5
-     - 26.8
+     - 11.3
+     - 7.1
+     - 33.3
+     - 25.3
      - 0.1
-     - 20.1
+     - 19.7
      - 0.1
-     - 3.0
-     - 0.1
+     - 2.9
+     - 0.2
 
 Two changes of the drawn pair were tried first against the PMOS's part of the phase noise, each on a copy of the project at commit 32390ab at ff_cold, code 15 (Attempts on the phase-noise rows, section Attempts on the pair). A 0.2 um PMOS at 1.5 times the width took the PMOS's part of the corner from 374 to 80 kHz on the schematic pair, but the level at 1 MHz stayed at -110.66 dBc/Hz because the PMOS bias group's noise grew by 5 dB, and the carrier fell by 5 to 7 %, so it was not kept. The coupling MIMs form a divider with the PMOS gate capacitance, so smaller MIMs put less of the gate winding's swing on the PMOS gates. With 12 um the schematic pair gave -111.5 dBc/Hz and 265 kHz, but the extracted pair gave -107.88 dBc/Hz and 1214 kHz from a fit at its bounds, an estimate taken as suspect. With 14 um the extracted pair gave -112.13 dBc/Hz and 415.2 kHz, against -109.85 dBc/Hz and 716.0 kHz for the extracted 16 um pair, and its coupling is the one now drawn. Run on the same copy at all five corners, the 14 um pair moved the level at 1 MHz by 0.3 dB or less at four corners, so the gain at ff_cold came mostly from the gate node's fit no longer falling on its bound, and the 1/f\ :sup:`3` corner stayed near where it was.
 
@@ -867,47 +867,47 @@ ISF samples of the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at tt,
      - Γdc pgp
      - Γrms pgp
    * - tt
-     - 0.0001
+     - -0.0003
      - 0.084
-     - 0.0057
-     - 0.205
-     - 0.521
-     - 0.530
+     - 0.0050
+     - 0.209
+     - 0.510
+     - 0.520
    * - ss_cold
-     - 0.0046
-     - 0.061
-     - 0.0128
-     - 0.190
-     - 0.369
-     - 0.376
+     - 0.0060
+     - 0.063
+     - 0.0122
+     - 0.194
+     - 0.432
+     - 0.437
    * - ss_hot
-     - 0.0026
-     - 0.064
-     - 0.0054
-     - 0.179
-     - 0.304
-     - 0.309
+     - 0.0021
+     - 0.067
+     - 0.0089
+     - 0.185
+     - 0.418
+     - 0.426
    * - ff_cold
-     - -0.0022
-     - 0.086
-     - 0.0055
-     - 0.216
-     - 0.502
-     - 0.505
-   * - ff_hot
-     - -0.0027
-     - 0.081
-     - -0.0021
-     - 0.214
+     - -0.0015
+     - 0.087
+     - 0.0068
+     - 0.222
      - 0.331
-     - 0.337
+     - 0.340
+   * - ff_hot
+     - -0.0018
+     - 0.080
+     - -0.0013
+     - 0.218
+     - 0.291
+     - 0.303
 
-The resolution of the DC terms is given by a run with zero-charge kicks on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs (zero-charge kick run of commit 7971eaa, tt, code 15). There the fit reads \|Γdc\| of 0.0077 at dp, 0.0086 at gp and 0.0075 at pgp where the true value is zero, against 0.0092, 0.0089 and 0.0087 on the earlier bias block with the 0.13 um PMOS. The DC terms of dp (at most 0.008 in magnitude at any corner and code) and of gp (0.001 to 0.023 in magnitude) are therefore within a few times the fit's own error and are not taken as resolved (whole run). The PMOS gate's DC term (0.30 to 0.67) stands clear of it. The gate's -0.213 at ff_cold, code 15 belonged to the 16 um pair and is discussed above.
+The resolution of the DC terms is given by a run with zero-charge kicks on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs (zero-charge kick run of commit 7971eaa, tt, code 15). There the fit reads \|Γdc\| of 0.0077 at dp, 0.0086 at gp and 0.0075 at pgp where the true value is zero, against 0.0092, 0.0089 and 0.0087 on the earlier bias block with the 0.13 um PMOS. The DC terms of dp (at most 0.008 in magnitude at any corner and code) and of gp (0.001 to 0.024 in magnitude) are therefore within a few times the fit's own error and are not taken as resolved (whole run). The PMOS gate's DC term (0.29 to 0.67) stands clear of it. The gate's -0.213 at ff_cold, code 15 belonged to the 16 um pair and is discussed above.
 
 Noise shares and slow nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shares are of L(1 MHz) by node and may add to more than 100 %, because the 1/f\ :sup:`3` part is shared out by each node's own weight. With the 0.18 um PMOS the PMOS bias carries the largest share at code 8 at tt, ss_cold and ss_hot, 38.1 to 54.7 %, and the drain node (dp) at ff_cold and ff_hot, 32.1 and 32.8 % (whole run). With the 0.13 um PMOS the drain node led at every corner (whole run of commit cce51ec).
+The shares are of L(1 MHz) by node and may add to more than 100 %, because the 1/f\ :sup:`3` part is shared out by each node's own weight. With the 0.18 um PMOS the PMOS bias carries the largest share at code 8 at every corner, 31.7 to 55.4 %, and the drain node (dp) comes close to it at ff_cold and ff_hot with 30.2 and 30.1 % (whole run). With the 0.13 um PMOS the drain node led at every corner (whole run of commit cce51ec).
 
 .. list-table:: Shares of L(1 MHz) and slow-node figures at code 8 (whole run)
    :header-rows: 1
@@ -924,59 +924,59 @@ The shares are of L(1 MHz) by node and may add to more than 100 %, because the 1
      - df/dI head (MHz/mA)
      - Loop filter L(1 MHz) (dBc/Hz)
    * - tt
-     - 11.2
-     - 32.6
-     - 13.5
-     - 38.1
+     - 10.8
+     - 32.5
+     - 13.8
+     - 38.3
      - 1.2
-     - 3.5
-     - 100.3
-     - -50.2
+     - 3.4
+     - 100.31
+     - -50.0
      - -120.6
    * - ss_cold
-     - 7.0
-     - 9.8
-     - 24.3
-     - 54.2
-     - 0.7
-     - 3.9
-     - 95.7
-     - -38.6
+     - 7.1
+     - 8.2
+     - 24.7
+     - 55.4
+     - 0.6
+     - 4.0
+     - 95.65
+     - -38.4
      - -121.7
    * - ss_hot
-     - 4.7
-     - 20.0
-     - 16.4
-     - 54.7
-     - 0.5
-     - 3.7
-     - 89.7
-     - -33.9
+     - 4.5
+     - 22.1
+     - 16.1
+     - 52.8
+     - 0.9
+     - 3.5
+     - 89.59
+     - -33.8
      - -120.8
    * - ff_cold
-     - 18.7
-     - 32.1
-     - 14.2
-     - 31.4
-     - 0.4
-     - 3.2
-     - 110.5
-     - -60.2
+     - 19.1
+     - 30.2
+     - 14.9
+     - 31.7
+     - 0.7
+     - 3.3
+     - 110.46
+     - -60.1
      - -120.5
    * - ff_hot
-     - 13.8
-     - 32.8
-     - 18.2
-     - 31.2
-     - 0.5
+     - 14.1
+     - 30.1
+     - 19.6
+     - 31.7
+     - 1.0
      - 3.4
-     - 106.7
+     - 106.53
      - -52.5
      - -119.3
 
-At code 15 the tank holds the least fixed capacitance, df/dI rises to -80.0 to -92.1 MHz/mA and the head's share to 13.6 to 26.8 % (whole run). The loop-filter column is the phase noise that the bench's own loop filter on vtune (10 kΩ into 20 pF) adds through Kvco, and the model prints it with code 8's Kvco.
+At code 15 the tank holds the least fixed capacitance, df/dI rises to -79.6 to -92.0 MHz/mA and the head's share to 13.8 to 22.6 % (whole run). The loop-filter column is the phase noise that the bench's own loop filter on vtune (10 kΩ into 20 pF) adds through Kvco, and the model prints it with code 8's Kvco.
 
-The tank bench splits the carrier's change with the drain amplitude among the blocks, from a second run of each block at a swing 4 % larger. At code 15 the carrier falls by 1.12 to 1.81 MHz per 10 mV of drain amplitude over the five corners (1.42 at tt), and the pair carries 113 to 129 % of it and the varactor -12 to -20 % (whole run). At tt, codes 0 and 8 give 0.80 and 1.14 MHz, the buffer -6.7 to 0.4 % and the bank at most -1 % (df/dA run). The df/dA run was made on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs, and it has not been repeated with the 14 um coupling or the 0.18 um PMOS. The pair's capacitance is what follows the swing, and the varactor already works against it. Four attempts to lower df/dA, three on the varactor's bias point and one on the pair's PMOS bias, were recorded in the df/dA run and none was kept (Known shortfalls).
+The tank bench splits the carrier's change with the drain amplitude among the blocks, from a second run of each block at a swing 4 % larger. At code 15 the carrier falls by 1.12 to 1.80 MHz per 10 mV of drain amplitude over the five corners (1.42 at tt), and the pair carries 113 to 129 % of it and the varactor -12 to -20 % (whole run). At tt, codes 0 and 8 give 0.80 and 1.14 MHz, the buffer -6.7 to 0.4 % and the bank at most -1 % (df/dA run). The df/dA run was made on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs, and it has not been repeated with the 14 um coupling or the 0.18 um PMOS. The pair's capacitance is what follows the swing, and the varactor already works against it. Four attempts to lower df/dA, three on the varactor's bias point and one on the pair's PMOS bias, were recorded in the df/dA run and none was kept (Known shortfalls).
 
 Special cases
 -------------
@@ -991,7 +991,7 @@ The kit's varicap model holds a well-to-substrate diode whose built-in potential
 Mismatch
 ~~~~~~~~
 
-Every sample draws each device's deviation from the kit's mismatch sections with its own fixed seed. The start-up row under mismatch at tt is from the whole run. The other samples are from the mismatch run of commit 08c202e, on the filtered head line with the 0.18 um PMOS, the 14 um coupling MIMs and the bank's earlier 2 um / 4 um switch drivers, which switch only on a code step. Every sample of a part simulated the same extracted cells. The model samples modelled code 8 alone, as their nominal figures (-113.93 dBc/Hz, 140.3 kHz) show.
+Every sample draws each device's deviation from the kit's mismatch sections with its own fixed seed. The start-up row under mismatch at tt is from the whole run. The other samples are from the mismatch run of commit 08c202e, on the filtered head line with the 0.18 um PMOS, the 14 um coupling MIMs and the bank's earlier 2 um / 4 um switch drivers, which switch only on a code step. Every sample of a part simulated the same extracted cells. The model samples modelled code 8 alone, and their nominal figures (-113.93 dBc/Hz, 140.3 kHz) are code 8's in the whole run of commit 05f08de, which had the same drivers.
 
 .. list-table:: Mismatch samples
    :header-rows: 1
@@ -1006,7 +1006,7 @@ Every sample draws each device's deviation from the kit's mismatch sections with
      - 8
      -
      -
-     - 107.41 to 123.28 ns
+     - 107.4 to 122.8 ns
    * - Start-up at ss_cold, code 0 (mismatch run)
      - 32
      - 150.05 ns
@@ -1142,47 +1142,49 @@ The one-shot keeps the filter's bypass closed from the supply ramp, so the line 
      - -0.16
      - 113.9
 
-The bypass opens 428 to 509 ns after the start of the ramp, well after the oscillator has started, and the amplitude moves by at most 0.16 % when it opens (ff_hot). The start-up time taken against the amplitude after the opening, with the start-up row's 2 % tolerance, is 77.0 to 117.6 ns against 200 ns, and 0.0 to 5.8 ns later than the start-up bench's own figures at code 15 (76.97 to 111.97 ns, whole run), which take the final amplitude from a 260 ns run. The long run has not been made at code 0.
+The bypass opens 428 to 509 ns after the start of the ramp, well after the oscillator has started, and the amplitude moves by at most 0.16 % when it opens (ff_hot). The start-up time taken against the amplitude after the opening, with the start-up row's 2 % tolerance, is 77.0 to 117.6 ns against 200 ns, and 0.0 to 5.8 ns later than the start-up bench's own figures at code 15 in the whole run of commit 05f08de (76.97 to 111.97 ns), which take the final amplitude from a 260 ns run. The whole run with the wider bank drivers gives 76.99 to 111.63 ns at code 15. The long run has not been made at code 0.
 
 Transformer Q
 ~~~~~~~~~~~~~
 
-The transformer is a lumped model with Q 10 (drain winding) and 7 (gate winding) at 2.45 GHz and no temperature dependence, and each tank net carries an estimated 6 fF of wiring. Both are estimates. The transformer-Q run lowers both Q by 20 % and runs the model and the start-up bench at ss_hot, code 0. It ran on the earlier bias block with the 0.13 um PMOS, the earlier windings and the 16 um coupling MIMs, and it is compared with the earlier whole run, whose circuits and benches are the same (commits 1265507 and ec8352b differ in records and documents only).
+The transformer is a lumped model with Q 10 (drain winding) and 7 (gate winding) at 2.45 GHz and no temperature dependence, and each tank net carries an estimated 6 fF of wiring. Both are estimates. The transformer-Q run lowers both Q by 20 % on a copy of the project and runs the model at ss_hot, code 0, and the start-up bench at ss_hot, codes 0 and 15. It was made at commit 0fc122c, on the filtered head line with the 0.18 um PMOS, the windings at 0.935 of their earlier inductance, the 14 um coupling MIMs and the 6 um / 12 um bank drivers. It is compared with the whole run, whose circuits and benches are the same (commits 0fc122c and 893c955 differ in records, documents and a record writer only).
 
-.. list-table:: Both windings at 20 % lower Q, ss_hot, code 0, earlier bias block
+.. list-table:: Both windings at 20 % lower Q, ss_hot, code 0
    :header-rows: 1
    :widths: 40 20 20 20
 
    * - Figure
      - Lower Q (transformer-Q run)
-     - Nominal Q (earlier whole run)
+     - Nominal Q (whole run)
      - Limit
    * - L(1 MHz)
-     - -114.4 dBc/Hz
-     - -113.7 dBc/Hz
+     - -113.3 dBc/Hz
+     - -115.2 dBc/Hz
      - at most -110 dBc/Hz
    * - 1/f\ :sup:`3` corner
-     - 84.9 kHz
-     - 234.9 kHz
+     - 12.5 kHz
+     - 47.0 kHz
      - at most 400 kHz
    * - Head share of L(1 MHz)
-     - 7.9 %
-     - 37.2 %
+     - 0.15 %
+     - 2.44 %
      -
-   * - df/dI head
-     - -7.7 MHz/mA
-     - -17.9 MHz/mA
+   * - df/dI head, settled
+     - -5.43 MHz/mA
+     - -18.14 MHz/mA
      -
    * - Model frequency error, codes 0, 8 and 15
-     - 1.145 %
-     - 0.853 %
+     - 1.221 %
+     - 0.684 %
      - at most 1 % (tt only)
-   * - Start-up, codes 0 and 15
-     - 122.22 ns
-     - 117.98 ns
+   * - Start-up, larger of codes 0 and 15
+     - 84.32 ns
+     - 78.25 ns
      - at most 200 ns
 
-The start-up row holds with the lower Q. The model's figures at lower Q are lower than at nominal Q, mainly because df/dI falls to less than half, so the lower-Q figures are not taken as a margin. The run has not been repeated on the filtered head line, where the head makes a smaller share of the level, or with the 14 um coupling MIMs, or with the 0.18 um PMOS and the windings at 0.935 of their earlier inductance.
+With both Q 20 % lower the level at 1 MHz rises by 1.9 dB and stays 3.3 dB inside the limit, and start-up takes 6.1 ns longer and stays inside 200 ns. The 1/f\ :sup:`3` corner falls to about a quarter and df/dI to less than a third, and the head's share of the level falls from 2.44 to 0.15 %. The model's frequency moves further from the transistors', from 0.684 to 1.221 %. The row that limits it to 1 % is judged at tt only, but the lower-Q estimates carry the larger error.
+
+The transformer-Q run modelled code 0 alone, so its slow nodes' densities are taken at code 0's DC point rather than code 8's as in the whole run, and its Kvco is code 0's own (68.7 MHz/V against 89.6 MHz/V at code 8). The head and vtune figures of the two columns therefore do not compare exactly. Code 15, the worst code for the level at 1 MHz at every corner (-112.1 dBc/Hz at ss_hot in the whole run), and the other corners were not run with lower Q, so no margin against lower Q is given for them.
 
 Varicap noise at the hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1196,14 +1198,14 @@ Known shortfalls
 
 The sign-off's list of unmet items holds the following.
 
-* The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -80.0 to -92.6 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
-* The design budget of at most about 30 pF on the head's line is missed. The line carries about 95 pF (the head's gate and 75 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 40 kΩ and the capacitance makes up the time constant. Start-up stays within 150.05 ns, and within 123.28 ns under mismatch at tt (whole run).
-* The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.2 to 25.1 points over the corners (22.2 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
-* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 08c202e, with the 0.18 um PMOS and no other load, took 34.8 minutes of wall time and 239.2 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 35.5 minutes of wall time and 249.8 CPU-minutes, with 1693 s in the oscillator's spec stage and 400 s in its faults stage (CPU time record). The model bench took 817 to 859 s a corner in the whole run, the longest bench. At about 240 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
+* The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -79.7 to -92.4 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
+* The design budget of at most about 30 pF on the head's line is missed. The line carries about 95 pF (the head's gate and 75 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 40 kΩ and the capacitance makes up the time constant. Start-up stays within 150.05 ns, and within 122.8 ns under mismatch at tt (whole run).
+* The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.1 to 25.0 points over the corners (22.1 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
+* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 08c202e, with the 0.18 um PMOS and no other load, took 34.8 minutes of wall time and 239.2 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 41.1 minutes of wall time and 256.0 CPU-minutes, with 1720 s in the oscillator's spec stage and 706 s in its faults stage (CPU time record). The model bench took 810 to 860 s a corner in the whole run, the longest bench. At about 240 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
 * The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.499 (Code steps). Three attempts on the bank's plate pull-downs and switch drivers moved the dip between phases without lifting it clear of 0.5 (code-step attempts).
-* A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 4e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
+* A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 5e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
 
-The design budget of -111 dBc/Hz at 1 MHz and the design's rule that the drains' top stays below vtop, both missed with the 0.13 um PMOS, are met in the whole run, with -111.80 dBc/Hz at worst (ff_hot, code 15) and at least 8.9 mV between vtop and the drains' top (see Phase noise per code and corner and Power and swing).
+The design budget of -111 dBc/Hz at 1 MHz and the design's rule that the drains' top stays below vtop, both missed with the 0.13 um PMOS, are met in the whole run, with -111.72 dBc/Hz at worst (ff_hot, code 15) and at least 9.1 mV between vtop and the drains' top (see Phase noise per code and corner and Power and swing).
 
 
 Layout
