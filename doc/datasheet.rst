@@ -403,9 +403,9 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Start-up through the opening of the head filter's bypass
    * - reference noise
-     - ``make reference-noise``, ff_cold, code 15
-     - 2026-12-24 18:17 UTC
-     - commit 05f08de, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
+     - ``make reference-noise``, ff_hot, code 15
+     - 2026-12-25 00:19 UTC
+     - commit c598d59, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
      - Model runs: make reference-noise
    * - noise sources
      - ``make noise-sources``
@@ -448,7 +448,7 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Crossings
 
-The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The whole run, the code-step run and the transformer-Q run have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. Against the whole run of commit 05f08de, which had the earlier drivers, the whole run's carriers fell by 1.2 MHz at code 8 and by 1.9 to 2.1 MHz at code 15, and code 0 moved by 0.1 MHz or less. The model's level at code 15 rose by 0.6 dB at tt and 0.7 dB at ff_cold (and by -0.1 to 0.3 dB at the other corners), with the drain node's ISF rms at tt, code 15 up from 0.092 to 0.112, while codes 0 and 8 at tt moved by 0.1 dB or less. So large a change at one code is not what a faster switch gate would give, and its cause has not been looked into. The whole run of commit 05f08de is quoted only beside the long start-up, reference-noise and mismatch runs, which had the same drivers. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
+The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The whole run, the code-step run and the transformer-Q run have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. Against the whole run of commit 05f08de, which had the earlier drivers, the whole run's carriers fell by 1.2 MHz at code 8 and by 1.9 to 2.1 MHz at code 15, and code 0 moved by 0.1 MHz or less. The model's level at code 15 rose by 0.6 dB at tt and 0.7 dB at ff_cold (and by -0.1 to 0.3 dB at the other corners), with the drain node's ISF rms at tt, code 15 up from 0.092 to 0.112, while codes 0 and 8 at tt moved by 0.1 dB or less. So large a change at one code is not what a faster switch gate would give, and its cause has not been looked into. The whole run of commit 05f08de is quoted only beside the long start-up and mismatch runs and the earlier reference-noise run, which had the same drivers. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
 
 Tuning
 ------
@@ -720,7 +720,7 @@ The reference current enters the head through the gain stage and the line filter
      - 1.83
      - 1.18
 
-The least is 13.35 pA/√Hz, at ff_hot, code 15. The reference-noise run was made at commit 05f08de, whose whole run gave its least, 13.10 pA/√Hz, at ff_cold, code 15. It modelled ff_cold, code 15 alone, without and with a white noise of that density at ibias. It gave -112.73 dBc/Hz at 1 MHz without it and -112.24 dBc/Hz with it, a cost of 0.49 dB, and the head's share rose from 26.2 to 34.1 % while the 1/f\ :sup:`3` corner fell from 120.1 to 105.9 kHz, because the white part rose. That run modelled code 15 alone, so it used code 15's own Kvco (149.0 MHz/V) and slow-node densities, where the whole run of commit 05f08de used code 8's (Kvco 110.5 MHz/V) and gave -112.82 dBc/Hz. The reference-noise run has not been repeated at ff_hot with 13.35 pA/√Hz. A reference source with at most 13.1 pA/√Hz of white noise at 1 MHz therefore costs at most about 0.5 dB at every corner and code of the model, in the whole run and in that of commit 05f08de.
+The least is 13.35 pA/√Hz, at ff_hot, code 15. The reference-noise run (commit c598d59, with the circuits of the whole run) modelled ff_hot, code 15 alone, without and with a white noise of that density at ibias. It gave -111.62 dBc/Hz at 1 MHz without it and -111.13 dBc/Hz with it, a cost of 0.49 dB, and the head's share rose from 19.2 to 27.8 % while the 1/f\ :sup:`3` corner fell from 121.2 to 106.9 kHz, because the white part rose. That run modelled code 15 alone, so it used code 15's own Kvco (144.3 MHz/V) and slow-node densities, where the whole run used code 8's (Kvco 106.5 MHz/V) and gave -111.72 dBc/Hz. A reference source with at most 13.35 pA/√Hz of white noise at 1 MHz therefore costs at most about 0.5 dB at every corner and code of the model. The run at commit 05f08de, with the earlier bank drivers, found the same at ff_cold, code 15 with 13.10 pA/√Hz (0.49 dB).
 
 1/f\ :sup:`3` corner
 ~~~~~~~~~~~~~~~~~~~~
