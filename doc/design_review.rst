@@ -125,12 +125,12 @@ At ss_cold codes 0 to 8 of the first circuit did not start, because the joined c
    * - M2
      - The start-up bench's .noise reads about three times more at the hot corners, for a reason not found.
      - serious
-     - The excess comes from the varicap's accumulation-layer noise, which the kit's model takes from the zero-bias conductance with a mobility exponent of 40 in temperature. The benches that use .noise set racnoise 2 on both varicap groups, which brings .noise within 1 % of 4kT Re(Y) at every corner (doc/notes/varicap-noise-hot.md). The rhigh and rppd resistors make thermal and flicker noise in .noise.
+     - The excess comes from the varicap's accumulation-layer noise, which the kit's model takes from the zero-bias conductance with a mobility exponent of 40 in temperature. The benches that use .noise set racnoise 2 on both varicap groups, which brings .noise within 0.2 pA/√Hz (1.2 %) of 4kT Re(Y) at every corner (doc/notes/varicap-noise-hot.md). The rhigh and rppd resistors make thermal and flicker noise in .noise.
      - ``make noise-sources``, recorded in runs/noise_sources.md
    * - M3
      - A code step while the oscillator runs let the plates half-conduct and dropped or stopped the oscillation.
      - serious
-     - A code-step bench records the least amplitude and the frequency settling of the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0. An NMOS pull-down on every bank plate, gated by its bit's switch node, grounds the plates as a bit turns on (R4-1). Every step now keeps at least half of the final amplitude (least 0.505, on 8 to 7, at one phase of the carrier).
+     - A code-step bench records the least amplitude and the frequency settling of the steps 7 to 8, 8 to 7, 0 to 15 and 15 to 0. An NMOS pull-down on every bank plate, gated by its bit's switch node, grounds the plates as a bit turns on (R4-1). The switch drivers are 6 um / 12 um, so a switch passes its lossy partly-on range quickly. The step 15 to 0, which turns every bit on at once, still keeps only 0.499 of the final amplitude at one of four phases, a miss listed in the pending list with three recorded attempts (runs/codestep_attempts.md); every other step keeps at least 0.528.
      - ``make codestep``, recorded in runs/codestep.md
    * - M4
      - The tuning deck saved every node.
@@ -237,7 +237,7 @@ With the corners closed and the model built, phase noise at 1 MHz stayed missed 
    * - R5-1
      - A code step 7 to 8 steers a segment's drain from vtop towards vss. Its gate-drain overlap puts about 108 fC on the line, so the head current moves 2 to 9 % and the carrier is still 2 to 4.6 MHz off after 1 us, which a 1.2 us code-step run reads as settled.
      - serious
-     - Each edge of any code bit re-closes the bypass for about 450 ns (a one-shot timed from a copy of the reference), and each steered drain goes to a dump node held near vtop's level by rppd. The code-step run reads the head current 1 us after the step against the DC point at the new code (at most 0.2 %) and the least amplitude share at four step phases of each step (at least 0.5). With the 0.18 um PMOS the step 15 to 0 keeps 0.498 at one phase, a miss listed in the pending list (code-step run of commit 05f08de).
+     - Each edge of any code bit re-closes the bypass for about 450 ns (a one-shot timed from a copy of the reference), and each steered drain goes to a dump node held near vtop's level by rppd. The code-step run reads the head current 1 us after the step against the DC point at the new code (at most 0.2 %) and the least amplitude share at four step phases of each step (at least 0.5). With the 0.18 um PMOS and the 6 um / 12 um bank drivers the step 15 to 0 keeps 0.499 at one phase, a miss listed in the pending list (code-step run of commit 0fc122c), and every head current is within 0.120 % of its DC point.
      - make codestep (runs/codestep.md, tt only)
    * - R5-2
      - With 15 dB on the diode side, code 15 at ff_hot reaches only -110.3 to -110.5 dBc/Hz, and rhigh at ff_hot is 0.66 of its tt value.
