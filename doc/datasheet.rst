@@ -409,8 +409,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Model runs: make reference-noise
    * - noise sources
      - ``make noise-sources``
-     - 2026-12-24 21:45 UTC
-     - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
+     - 2026-12-25 01:09 UTC
+     - commit ef9141a, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
      - Noise sources of the unpowered circuit and of the kit's resistors and varicap
    * - df/dI check
      - ``make df-di-check``, tt, codes 8 and 15
@@ -448,7 +448,7 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - commit 08c202e, filtered head line, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Crossings
 
-The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The whole run, the code-step run and the transformer-Q run have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. Against the whole run of commit 05f08de, which had the earlier drivers, the whole run's carriers fell by 1.2 MHz at code 8 and by 1.9 to 2.1 MHz at code 15, and code 0 moved by 0.1 MHz or less. The model's level at code 15 rose by 0.6 dB at tt and 0.7 dB at ff_cold (and by -0.1 to 0.3 dB at the other corners), with the drain node's ISF rms at tt, code 15 up from 0.092 to 0.112, while codes 0 and 8 at tt moved by 0.1 dB or less. So large a change at one code is not what a faster switch gate would give, and its cause has not been looked into. The whole run of commit 05f08de is quoted only beside the long start-up and mismatch runs and the earlier reference-noise run, which had the same drivers. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
+The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) is the block described under Blocks. Runs on the earlier bias block are given where no later run exists, and their sections say so. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the whole run and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The whole run and the code-step, transformer-Q, reference-noise and noise-source runs have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. Against the whole run of commit 05f08de, which had the earlier drivers, the whole run's carriers fell by 1.2 MHz at code 8 and by 1.9 to 2.1 MHz at code 15, and code 0 moved by 0.1 MHz or less. The model's level at code 15 rose by 0.6 dB at tt and 0.7 dB at ff_cold (and by -0.1 to 0.3 dB at the other corners), with the drain node's ISF rms at tt, code 15 up from 0.092 to 0.112, while codes 0 and 8 at tt moved by 0.1 dB or less. So large a change at one code is not what a faster switch gate would give, and its cause has not been looked into. The whole run of commit 05f08de is quoted only beside the long start-up and mismatch runs and the earlier reference-noise run, which had the same drivers. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by those of the whole run, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
 
 Tuning
 ------
@@ -1189,7 +1189,7 @@ The transformer-Q run modelled code 0 alone, so its slow nodes' densities are ta
 Varicap noise at the hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With the supply off and the kit's default noise setting, ``.noise`` at one drain reads 31.5 to 63.8 pA/√Hz at ss_hot and ff_hot, against 12.6 to 18.6 pA/√Hz at tt and the cold corners, while the thermal density of the same passive circuit there is 14.9 to 22.5 pA/√Hz (noise-sources run of commit 08c202e, with the 0.18 um PMOS and the 14 um coupling MIMs). The excess comes from the two mosvar instances of the varactor's gate group. The kit's card takes their accumulation-layer noise from the zero-bias conductance (RACNOISE 1) and scales its mobility steeply with temperature (STUAC = 40), so at 85 °C they make noise with no loss behind it. With RACNOISE 2 on both varicap groups, ``.noise`` agrees with the thermal density within 0.2 pA/√Hz (1.2 %) at every corner.
+With the supply off and the kit's default noise setting, ``.noise`` at one drain reads 31.8 to 63.3 pA/√Hz at ss_hot and ff_hot, against 12.5 to 18.8 pA/√Hz at tt and the cold corners, while the thermal density of the same passive circuit there is 14.8 to 22.8 pA/√Hz (noise-sources run of commit ef9141a, with the 0.18 um PMOS, the 14 um coupling MIMs and the 6 um / 12 um bank drivers). The excess comes from the two mosvar instances of the varactor's gate group. The kit's card takes their accumulation-layer noise from the zero-bias conductance (RACNOISE 1) and scales its mobility steeply with temperature (STUAC = 40), so at 85 °C they make noise with no loss behind it. With RACNOISE 2 on both varicap groups, ``.noise`` agrees with the thermal density within 0.2 pA/√Hz (1.4 %) at every corner.
 
 Every bench that uses ``.noise`` (start-up, phase-noise model and noise sources) sets RACNOISE 2 on both groups. The start-up figures therefore use seeds of the right density at every corner, and the model's densities hold while the varicaps pass through depletion on each cycle.
 
@@ -1201,7 +1201,7 @@ The sign-off's list of unmet items holds the following.
 * The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -79.7 to -92.4 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
 * The design budget of at most about 30 pF on the head's line is missed. The line carries about 95 pF (the head's gate and 75 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 40 kΩ and the capacitance makes up the time constant. Start-up stays within 150.05 ns, and within 122.8 ns under mismatch at tt (whole run).
 * The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.1 to 25.0 points over the corners (22.1 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
-* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit 08c202e, with the 0.18 um PMOS and no other load, took 34.8 minutes of wall time and 239.2 CPU-minutes, against the budget of 150 CPU-minutes (CPU time record). The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 41.1 minutes of wall time and 256.0 CPU-minutes, with 1720 s in the oscillator's spec stage and 706 s in its faults stage (CPU time record). The model bench took 810 to 860 s a corner in the whole run, the longest bench. At about 240 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
+* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit ef9141a, with no other load, took 41.3 minutes of wall time and 250.1 CPU-minutes, against the budget of 150 CPU-minutes, and that of commit 08c202e, before the bank's drivers were widened, 34.8 minutes (CPU time record). The whole run's ``make signoff``, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 41.1 minutes of wall time and 256.0 CPU-minutes, with 1720 s in the oscillator's spec stage and 706 s in its faults stage (CPU time record). The model bench took 810 to 860 s a corner in the whole run, the longest bench. At about 240 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
 * The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.499 (Code steps). Three attempts on the bank's plate pull-downs and switch drivers moved the dip between phases without lifting it clear of 0.5 (code-step attempts).
 * A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 5e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
 

@@ -125,7 +125,7 @@ At ss_cold codes 0 to 8 of the first circuit did not start, because the joined c
    * - M2
      - The start-up bench's .noise reads about three times more at the hot corners, for a reason not found.
      - serious
-     - The excess comes from the varicap's accumulation-layer noise, which the kit's model takes from the zero-bias conductance with a mobility exponent of 40 in temperature. The benches that use .noise set racnoise 2 on both varicap groups, which brings .noise within 0.2 pA/√Hz (1.2 %) of 4kT Re(Y) at every corner (doc/notes/varicap-noise-hot.md). The rhigh and rppd resistors make thermal and flicker noise in .noise.
+     - The excess comes from the varicap's accumulation-layer noise, which the kit's model takes from the zero-bias conductance with a mobility exponent of 40 in temperature. The benches that use .noise set racnoise 2 on both varicap groups, which brings .noise within 0.2 pA/√Hz (1.4 %) of 4kT Re(Y) at every corner (doc/notes/varicap-noise-hot.md). The rhigh and rppd resistors make thermal and flicker noise in .noise.
      - ``make noise-sources``, recorded in runs/noise_sources.md
    * - M3
      - A code step while the oscillator runs let the plates half-conduct and dropped or stopped the oscillation.

@@ -59,7 +59,7 @@ The head current's noise no longer sets the phase noise. Its gate line is filter
 
 The PMOS gates are coupled from the gate winding through 14 x 14 um MIMs and biased at 0.2 of vtop by a 20 kΩ over 5 kΩ rppd divider with 8.5 kΩ to each gate, so the NMOS Vgs and the PMOS Vsg no longer share the supply. At ss_cold, code 0, the head source keeps 0.201 V of Vds at the DC point, and every code starts at every corner. The two windings' centre taps are brought out of the transformer and joined through about 0.5 kΩ of rppd in the pair, with 1.1 pF of MIM from the drain tap to vss. The resistor damps the 9 GHz common mode that the joined taps let ring, and the capacitor returns the pair's 2f0 current, which would otherwise skew the drain edges (doc/notes/common-mode-damping.md). Each bank plate has a 1 um NMOS to vss, gated by its bit's switch node, which grounds the plate as the bit turns on, so a code step while the oscillator runs no longer leaves the switch half-conducting. The same pull-downs damp the common mode through the bank's MIMs. The switch gates are driven by 6 um / 12 um inverters, so a switch passes its lossy partly-on range quickly. Still, when every bit turns on at once (the step 15 to 0) the tank loses about half of its amplitude for a few ns, and at one of the four step phases it keeps 0.499 of it against the 0.5 aimed for (code-step run of commit 0fc122c, runs/codestep.md). The attempts are in runs/codestep_attempts.md, and the miss is listed in `signoff/pending`.
 
-The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 1.00 at tt, code 8, with 0.19 and 0.20 of a period near the top and the bottom. The frequency still drifts 0.015 to 0.026 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 20 to 25 points against the plan's 3, which is listed in `signoff/pending` with the reason. The drains' top now stays at least 9.1 mV below vtop at every corner (codes 7, 11 and 15). Every record outside CI was rerun on the 0.18 um PMOS: code steps, tuning curves, long start-up, reference noise, df/dI check, crossings of the specification's ranges (every figure held, runs/crossings.md), mismatch (every sample met its rows, runs/mismatch.md), noise sources, zero-charge kicks and transformer Q. All of them but the code steps and transformer Q ran before the bank's switch drivers were widened, which sets how fast a bit switches and moved the code-step run's final carriers by 0 to 2 MHz. CPU and wall times are in runs/cpu_time.md.
+The bank was resized for the drawn blocks' wiring, which lowered the tank by 4 to 9 % when the core was first simulated extracted (doc/notes/extracted-tank-shift.md), and the buffer's first inverter was widened 1.5 times for the least swing at slow transistors and -20 C (doc/notes/buffer-swing-crossing.md). The tuning bench also prints what the plan asks to watch. The drains' rise-to-fall slew ratio is 1.00 at tt, code 8, with 0.19 and 0.20 of a period near the top and the bottom. The frequency still drifts 0.015 to 0.026 MHz/ns in the window, because the swing moves the bank plates after the powered start. The windings' MOS shares differ by 20 to 25 points against the plan's 3, which is listed in `signoff/pending` with the reason. The drains' top now stays at least 9.1 mV below vtop at every corner (codes 7, 11 and 15). Every record outside CI was rerun on the 0.18 um PMOS: code steps, tuning curves, long start-up, reference noise, df/dI check, crossings of the specification's ranges (every figure held, runs/crossings.md), mismatch (every sample met its rows, runs/mismatch.md), noise sources, zero-charge kicks and transformer Q. All of them but the code steps, transformer Q, reference noise and noise sources ran before the bank's switch drivers were widened, which sets how fast a bit switches and moved the code-step run's final carriers by 0 to 2 MHz. CPU and wall times are in runs/cpu_time.md.
 
 ## Blocks
 

@@ -40,3 +40,7 @@ The head step is now followed for 80 ns and the PMOS bias step for 40 ns, after 
 ## Whole run of commit 893c955
 
 `make signoff` in the work tree, with the bank's 6 um / 12 um switch drivers and no other run on the 8 cores, started at 2026-12-24 23:29 UTC and took 15359 s of user and system time (256.0 CPU-minutes) and 2469 s of wall time (41.1 minutes). The oscillator's spec stage took 1720 s and its faults stage 706 s, against 1693 s and 400 s in the whole run of commit 05f08de. Why the faults stage took longer was not looked into.
+
+## CI run of commit ef9141a
+
+`bash .ci/run` in a fresh clone of commit ef9141a, with an empty HOME and CI=true and no other run on the machine, took 15004 s of user and system time (250.1 CPU-minutes) and 2481 s of wall time (41.3 minutes) on 2026-12-25 from 00:23 UTC. The oscillator's spec stage took 1648 s and its faults stage 760 s. It ended with SIGNOFF OPEN for the oscillator, whose only open item was the listed miss joined_centre_taps, and SIGNOFF PASS for the pair, the bank and the varactor. The plan's 30 minutes are missed by 11.3 minutes. Against the CI run of commit 08c202e (34.8 minutes, 239.2 CPU-minutes) the faults stage grew by about 6 minutes, as in the whole run of commit 893c955, and why was not looked into.

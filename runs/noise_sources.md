@@ -1,6 +1,6 @@
 # Noise sources of the unpowered circuit and of the kit's resistors and varicap
 
-Written by `tools/record_noise_sources.py` (`make noise-sources`) from the runs of `signoff sim tools/noise_sources.toml noise_sources` and `signoff sim tools/noise_sources.toml noise_devices`, which finished at 2026-12-24 21:45 UTC. When this record was written, the work tree stood at commit 08c202e with no changes to the circuits, layouts or these decks. The pair, bank and varactor are simulated from their extracted netlists.
+Written by `tools/record_noise_sources.py` (`make noise-sources`) from the runs of `signoff sim tools/noise_sources.toml noise_sources` and `signoff sim tools/noise_sources.toml noise_devices`, which finished at 2026-12-25 01:09 UTC. When this record was written, the work tree stood at commit ef9141a with no changes to the circuits, layouts or these decks. The pair, bank and varactor are simulated from their extracted netlists.
 
 ## Unpowered circuit at one drain
 
@@ -8,18 +8,18 @@ The circuit stands at the start-up bench's operating point at t = 0, with the su
 
 | Corner | Temperature | Code | .noise | racnoise 2 | 4kT Re(Y) | Largest shares of the noise power | Same, with racnoise 2 |
 |---|---|---|---|---|---|---|---|
-| tt | 27 C | 0 | 17.4 | 17.3 | 17.4 | xxfmr.rdp 38 %, xpair.x83.nr1 25 %, xvaractor.xrwd.nr1 11 % | xxfmr.rdp 38 %, xpair.x83.nr1 25 %, xvaractor.xrwd.nr1 11 % |
-| tt | 27 C | 15 | 15.2 | 14.8 | 14.8 | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 15 % | xxfmr.rgn 33 %, xxfmr.rgp 30 %, xxfmr.rdp 16 % |
-| tt_hot | 85 C | 0 | 37.1 | 19.0 | 19.2 | xvaractor.xvarg.nmvcap2 41 %, xvaractor.xvarg.nmvcap1 26 %, xxfmr.rdp 10 % | xxfmr.rdp 38 %, xpair.x83.nr1 25 %, xvaractor.xrwd.nr1 11 % |
-| tt_hot | 85 C | 15 | 56.8 | 16.1 | 16.1 | xvaractor.xvarg.nmvcap2 47 %, xvaractor.xvarg.nmvcap1 42 %, xxfmr.rgn 3 % | xxfmr.rgn 33 %, xxfmr.rgp 30 %, xxfmr.rdp 16 % |
-| ss_cold | -20 C | 0 | 18.6 | 18.6 | 18.7 | xxfmr.rdp 42 %, xpair.x83.nr1 22 %, xvaractor.xrwd.nr1 10 % | xxfmr.rdp 42 %, xpair.x83.nr1 22 %, xvaractor.xrwd.nr1 10 % |
-| ss_cold | -20 C | 15 | 12.6 | 12.6 | 12.6 | xxfmr.rgn 34 %, xxfmr.rgp 31 %, xxfmr.rdp 15 % | xxfmr.rgn 34 %, xxfmr.rgp 31 %, xxfmr.rdp 15 % |
-| ss_hot | 85 C | 0 | 44.4 | 22.4 | 22.5 | xvaractor.xvarg.nmvcap2 41 %, xvaractor.xvarg.nmvcap1 28 %, xxfmr.rdp 11 % | xxfmr.rdp 41 %, xpair.x83.nr1 22 %, xvaractor.xrwd.nr1 10 % |
-| ss_hot | 85 C | 15 | 51.7 | 14.9 | 14.9 | xvaractor.xvarg.nmvcap2 46 %, xvaractor.xvarg.nmvcap1 42 %, xxfmr.rgn 3 % | xxfmr.rgn 34 %, xxfmr.rgp 32 %, xxfmr.rdp 15 % |
-| ff_cold | -20 C | 0 | 13.7 | 13.7 | 13.8 | xxfmr.rdp 35 %, xpair.x83.nr1 29 %, xvaractor.xrwd.nr1 13 % | xxfmr.rdp 35 %, xpair.x83.nr1 29 %, xvaractor.xrwd.nr1 13 % |
-| ff_cold | -20 C | 15 | 15.2 | 15.2 | 15.2 | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 17 % | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 17 % |
-| ff_hot | 85 C | 0 | 31.5 | 16.4 | 16.6 | xvaractor.xvarg.nmvcap2 42 %, xvaractor.xvarg.nmvcap1 24 %, xxfmr.rdp 9 % | xxfmr.rdp 34 %, xpair.x83.nr1 29 %, xvaractor.xrwd.nr1 13 % |
-| ff_hot | 85 C | 15 | 63.8 | 18.0 | 18.0 | xvaractor.xvarg.nmvcap2 47 %, xvaractor.xvarg.nmvcap1 41 %, xvaractor.xvard.nmvcap2 3 % | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 17 % |
+| tt | 27 C | 0 | 17.6 | 17.5 | 17.6 | xxfmr.rdp 38 %, xpair.x83.nr1 25 %, xvaractor.xrwd.nr1 11 % | xxfmr.rdp 38 %, xpair.x83.nr1 25 %, xvaractor.xrwd.nr1 11 % |
+| tt | 27 C | 15 | 15.1 | 14.7 | 14.8 | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 15 % | xxfmr.rgn 33 %, xxfmr.rgp 30 %, xxfmr.rdp 16 % |
+| tt_hot | 85 C | 0 | 37.6 | 19.3 | 19.4 | xvaractor.xvarg.nmvcap2 41 %, xvaractor.xvarg.nmvcap1 27 %, xxfmr.rdp 10 % | xxfmr.rdp 38 %, xpair.x83.nr1 25 %, xvaractor.xrwd.nr1 11 % |
+| tt_hot | 85 C | 15 | 56.5 | 16.0 | 16.0 | xvaractor.xvarg.nmvcap2 47 %, xvaractor.xvarg.nmvcap1 42 %, xxfmr.rgn 3 % | xxfmr.rgn 33 %, xxfmr.rgp 30 %, xxfmr.rdp 16 % |
+| ss_cold | -20 C | 0 | 18.8 | 18.8 | 19.0 | xxfmr.rdp 41 %, xpair.x83.nr1 22 %, xvaractor.xrwd.nr1 10 % | xxfmr.rdp 41 %, xpair.x83.nr1 22 %, xvaractor.xrwd.nr1 10 % |
+| ss_cold | -20 C | 15 | 12.5 | 12.5 | 12.5 | xxfmr.rgn 34 %, xxfmr.rgp 32 %, xxfmr.rdp 15 % | xxfmr.rgn 34 %, xxfmr.rgp 32 %, xxfmr.rdp 15 % |
+| ss_hot | 85 C | 0 | 44.9 | 22.7 | 22.8 | xvaractor.xvarg.nmvcap2 41 %, xvaractor.xvarg.nmvcap1 28 %, xxfmr.rdp 11 % | xxfmr.rdp 41 %, xpair.x83.nr1 22 %, xvaractor.xrwd.nr1 10 % |
+| ss_hot | 85 C | 15 | 51.4 | 14.8 | 14.8 | xvaractor.xvarg.nmvcap2 46 %, xvaractor.xvarg.nmvcap1 42 %, xxfmr.rgn 3 % | xxfmr.rgn 34 %, xxfmr.rgp 32 %, xxfmr.rdp 15 % |
+| ff_cold | -20 C | 0 | 13.8 | 13.8 | 14.0 | xxfmr.rdp 34 %, xpair.x83.nr1 29 %, xvaractor.xrwd.nr1 13 % | xxfmr.rdp 34 %, xpair.x83.nr1 29 %, xvaractor.xrwd.nr1 13 % |
+| ff_cold | -20 C | 15 | 15.1 | 15.1 | 15.1 | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 17 % | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 17 % |
+| ff_hot | 85 C | 0 | 31.8 | 16.6 | 16.8 | xvaractor.xvarg.nmvcap2 41 %, xvaractor.xvarg.nmvcap1 24 %, xxfmr.rdp 9 % | xxfmr.rdp 34 %, xpair.x83.nr1 29 %, xvaractor.xrwd.nr1 13 % |
+| ff_hot | 85 C | 15 | 63.3 | 17.8 | 17.8 | xvaractor.xvarg.nmvcap2 47 %, xvaractor.xvarg.nmvcap1 41 %, xvaractor.xvard.nmvcap2 3 % | xxfmr.rgn 31 %, xxfmr.rgp 28 %, xxfmr.rdp 17 % |
 
 ## Resistors alone
 
