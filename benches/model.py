@@ -60,6 +60,11 @@ REFERENCE_NOISE = 0.0
 
 # the 1/f part is read between these two octaves below the carrier
 LOW_OCTAVES = (15, 14)
+# the slow nodes' spectra, ten points a decade from a thousandth of the offset to the offset, where the 1/f^3
+# corner can lie
+SLOW_SWEEP = f"dec 10 {OFFSET / 1000:.6e} {OFFSET * 1.0001:.6e}"
+# offsets of the written spectrum; above the offset the part above the Lorentzian is taken to fall as 1/f^3
+SPECTRUM_OFFSETS = np.geomspace(1e4, 1e8, 41)
 
 # device groups of the phase noise, in the order printed
 GROUPS_PRINTED = ("transformer", "pair_nmos", "pair_pmos", "pmos_bias", "pair_other", "head", "bank", "varactor",
@@ -140,7 +145,7 @@ def preruns(workdir, runs, densities=False):
             # the slow nodes' own densities, taken at the dc point
             for output, name in (("v(pcm)", "bias"), ("v(vtune)", "tune"), ("v(xdut.xvaractor.wd)", "well_d"),
                                  ("v(xdut.xvaractor.wg)", "well_g")):
-                control += [f"noise {output} vnref oct 1 {OFFSET / 2 ** 4} {OFFSET * 1.0001} 1", "setplot previous",
+                control += [f"noise {output} vnref {SLOW_SWEEP} 1", "setplot previous",
                             f"write slow_{name}.raw", "destroy all"]
         control += ["save " + " ".join(saved), f"tran {STEP} {PRERUN} 0 {STEP}", f"write {raw}.raw", "destroy all"]
     netlist = [f"istart xdut.dn xdut.dp pulse(0 {START_CHARGE / 200e-12} 0.2n 20p 20p 200p)",
@@ -294,13 +299,11 @@ def noise_run(workdir, code, vectors, points, carrier):
                 control += [f"noise {output} vnref {sweep}", "setplot previous",
                             f"write noise_{point}_{group}_{i}{j}.raw", "destroy all"]
         if point == 0:
+            # the head's current into the held vtop, a slow node: its spectrum below the offset, referred to the
+            # reference current as well, which gives the reference's gain into the head
             top = FORCED.index("xdut.vtop")
-            control += [f"noise v(s{top}) vnref {sweep}", "setplot previous", "write noise_vtop.raw", "destroy all"]
-            # the head's line filter leaves no white floor below the offset, so its noise is also read there,
-            # referred to the reference current as well, which gives the reference's gain into the head
-            control += ["alter @iref[acmag] = 1",
-                        f"noise v(s{top}) iref oct 1 {OFFSET / 2:.6e} {OFFSET * 1.0001:.6e} 1", "setplot previous",
-                        "write noise_vtop_offset.raw", "destroy all"]
+            control += ["alter @iref[acmag] = 1", f"noise v(s{top}) iref {SLOW_SWEEP} 1", "setplot previous",
+                        "write noise_vtop_spectrum.raw", "destroy all"]
     simulate(workdir, "noise", netlist, control)
     return low
 
@@ -379,22 +382,26 @@ def fast_node_noise(workdir, points, carrier, low, isfs):
 
 
 def slow_generators(path, keep):
-    """White density and 1/f coefficient of each generator that keep accepts, from the first two frequencies."""
+    """The spectrum and white floor of each generator that keep accepts, and the frequencies."""
     frequency, generators = noise.generators(path)
     out = {}
     for name, density in generators.items():
         if keep(name):
-            b, w = phase_noise.split_flicker(density[0], density[1], frequency[0], frequency[1])
-            out[name] = (w, b)
-    return out
+            white = 0.0 if name.endswith(noise.FLICKER_SUFFIXES) else noise.at(frequency, density, OFFSET)
+            out[name] = (white, density)
+    return frequency, out
 
 
-def slow_density(path, keep):
-    white, flicker = 0.0, 0.0
-    for w, b in slow_generators(path, keep).values():
-        white += w
-        flicker += b
-    return white, flicker
+def slow_density(path, keep, grid):
+    """A slow node's spectrum on the grid, and its white floor at the offset."""
+    frequency, density, white = noise.node_spectrum(path, keep, OFFSET)
+    same_grid(frequency, grid, path)
+    return density, white
+
+
+def same_grid(frequency, grid, path):
+    if len(frequency) != len(grid) or np.any(np.abs(frequency / grid - 1) > 1e-3):
+        raise ModelError(f"{path}: its frequencies are not the slow nodes' grid")
 
 
 def tank_frequencies(workdir, codes):
@@ -503,63 +510,88 @@ def measure(workdir, code, start, scale=1.0, name="main"):
     low = noise_run(workdir, code, vectors, points, carrier)
     fast, fast_blocks, devices = fast_node_noise(workdir, PHASES, carrier, low, isfs)
 
-    # the head's current into the held vtop, read at the offset: the line filter's pole lies below it
-    head_white, head_flicker = noise.split_at(workdir / "noise_vtop_offset.raw",
-                                              lambda generator: noise.block(generator) == "xbias", OFFSET)
-    figures["head_noise_1mhz_pa"] = np.sqrt(head_white + head_flicker / OFFSET) * 1e12
-    figures["reference_gain_1mhz"] = noise.input_gain(workdir / "noise_vtop_offset.raw", OFFSET)
+    # the head's current into the held vtop, a spectrum: the line filter's pole lies far below the offset
+    path = workdir / "noise_vtop_spectrum.raw"
+    grid, head_density, head_white = noise.node_spectrum(path, lambda generator: noise.block(generator) == "xbias",
+                                                         OFFSET)
+    figures["head_noise_1mhz_pa"] = np.sqrt(noise.at(grid, head_density, OFFSET)) * 1e12
+    figures["head_noise_100khz_pa"] = np.sqrt(noise.at(grid, head_density, OFFSET / 10)) * 1e12
+    gain = noise.input_gain(path)
+    figures["reference_gain_1mhz"] = float(noise.at(grid, gain, OFFSET))
+    # each slow sensitivity at every frequency of the grid, from its fitted settling
     return {"figures": figures, "found": found, "fast": fast, "fast_blocks": fast_blocks, "devices": devices,
-            "k_bias": k_bias, "head": (k_head, head_white, head_flicker)}
+            "grid": grid, "k_bias": (k_bias, np.abs(responses["bias"].at(grid))),
+            "head": (k_head, np.abs(responses["head"].at(grid)), head_density, head_white, gain)}
+
+
+def slow_rest(sensitivity, sensitivities, density, white, grid):
+    """A slow node's part of L(f) above its white floor's Lorentzian, on the grid."""
+    return phase_noise.slow_part(sensitivities, density, grid) - phase_noise.slow_part(sensitivity, white, grid)
 
 
 def combine(measured, kvco, slow_bias, slow_wells, bias_generators, resistors):
-    """Phase noise of one code from its own figures and the slow nodes' densities, with the code in each name."""
-    figures, fast, fast_blocks, devices = (measured[key] for key in ("figures", "fast", "fast_blocks", "devices"))
-    k_bias, (k_head, _, _) = measured["k_bias"], measured["head"]
-    # a reference noise reaches the head through the gain that the vtop noise run measured
-    k_head, head_white, head_flicker = measured["head"]
+    """Phase noise of one code from its own figures and the slow nodes' spectra, with the code in each name.
+
+    Every part is (D, R): its white diffusion and its L(f) above the Lorentzian on the grid of the slow nodes.
+    """
+    figures, fast, fast_blocks, devices, grid = (measured[key] for key in ("figures", "fast", "fast_blocks", "devices",
+                                                                            "grid"))
+    k_bias, k_bias_grid = measured["k_bias"]
+    k_head, k_head_grid, head_density, head_white, gain = measured["head"]
+    # a white reference noise reaches the head through the gain that the head's noise run measured
+    head_density = head_density + (gain * REFERENCE_NOISE) ** 2
     head_white += (figures["reference_gain_1mhz"] * REFERENCE_NOISE) ** 2
-    slow = {"bias": (k_bias,) + slow_bias, "vtop": (k_head, head_white, head_flicker), "vtune": (kvco,) + slow_wells}
-    contributions = dict(fast)
-    for node, (k, white, flicker) in slow.items():
-        contributions[node] = (phase_noise.slow_diffusion(k, white), phase_noise.slow_flicker_weight_squared(k, flicker))
+    slow = {"bias": (k_bias, k_bias_grid) + slow_bias, "vtop": (k_head, k_head_grid, head_density, head_white),
+            "vtune": (kvco, kvco) + slow_wells}
+    contributions = {node: (d, phase_noise.flicker_part(c, grid)) for node, (d, c) in fast.items()}
+    for node, (k, k_grid, density, white) in slow.items():
+        contributions[node] = (phase_noise.slow_diffusion(k, white), slow_rest(k, k_grid, density, white, grid))
     diffusion = sum(d for d, _ in contributions.values())
-    weight = sum(c for _, c in contributions.values())
-    level = phase_noise.spectrum(diffusion, weight, OFFSET)
+    rest = sum(r for _, r in contributions.values())
+    level = phase_noise.lorentzian(diffusion, OFFSET) + noise.at(grid, rest, OFFSET)
     # the reference noise at ibias that would raise L(1 MHz) by 0.5 dB, through the head
     allowed = (10 ** 0.05 - 1) * level
     figures["reference_noise_half_db_pa"] = 1e12 * np.sqrt(allowed * 2 * OFFSET ** 2) / abs(
         k_head * figures["reference_gain_1mhz"])
-    figures.update({"pn_1mhz_dbc": phase_noise.dbc(level), "corner_khz": phase_noise.corner(diffusion, weight) / 1e3,
-                    "diffusion_rad2_per_s": diffusion, "flicker_weight_rad2_per_s2": weight,
+    figures.update({"pn_1mhz_dbc": phase_noise.dbc(level),
+                    "corner_khz": phase_noise.corner_on(grid, rest, diffusion) / 1e3,
+                    "diffusion_rad2_per_s": diffusion,
                     "df_di_head_mhz_per_ma": k_head / 1e9, "df_dv_pmos_bias_mhz_per_v": k_bias / 1e6})
-    for node, (d, c) in contributions.items():
-        figures[f"share_{node}_pct"] = 100 * phase_noise.spectrum(d, c, OFFSET) / level
-        figures[f"corner_part_{node}_khz"] = c / (2 * diffusion) / 1e3
+
+    def at_offset(parts):
+        return {name: (d, noise.at(grid, r, OFFSET)) for name, (d, r) in parts.items()}
+
+    for node, (d, r) in at_offset(contributions).items():
+        figures[f"share_{node}_pct"] = 100 * (phase_noise.lorentzian(d, OFFSET) + r) / level
+        figures[f"corner_part_{node}_khz"] = phase_noise.corner_on(grid, contributions[node][1], diffusion) / 1e3
     for block, (d, c) in sorted(fast_blocks.items()):
         figures[f"share_fast_{block}_pct"] = 100 * phase_noise.spectrum(d, c, OFFSET) / level
 
     # device groups: the fast nodes' generators, the PMOS bias tap's, the head and the wells
-    parts = {group: [0.0, 0.0] for group in GROUPS_PRINTED}
-    slow_parts = [(name, phase_noise.slow_diffusion(k_bias, white), phase_noise.slow_flicker_weight_squared(k_bias, flicker))
-                  for name, (white, flicker) in bias_generators.items()]
-    for name, d, c in [(name, d, c) for name, (d, c) in devices.items()] + slow_parts:
+    parts = {group: [0.0, np.zeros(len(grid))] for group in GROUPS_PRINTED}
+    generators = [(name, d, phase_noise.flicker_part(c, grid)) for name, (d, c) in devices.items()]
+    generators += [(name, phase_noise.slow_diffusion(k_bias, white), slow_rest(k_bias, k_bias_grid, density, white, grid))
+                   for name, (white, density) in bias_generators.items()]
+    for name, d, r in generators:
         total = parts[noise.device_group(name, resistors)]
         total[0] += d
-        total[1] += c
+        total[1] = total[1] + r
     for group, node in (("head", "vtop"), ("varactor", "vtune")):
         parts[group][0] += contributions[node][0]
-        parts[group][1] += contributions[node][1]
-    levels = phase_noise.split_level(parts, OFFSET)
+        parts[group][1] = parts[group][1] + contributions[node][1]
+    levels = phase_noise.split_level(at_offset(parts), OFFSET)
     if abs(sum(levels.values()) / level - 1) > 1e-6:
         raise ModelError("the device groups do not add up to the phase noise")
     for group, part in levels.items():
         figures[f"group_{group}_pct"] = 100 * part / level
         if part > 0:
             figures[f"group_{group}_1mhz_dbc"] = phase_noise.dbc(part)
-        # each group's part of the 1/f^3 corner, against the whole white diffusion
-        figures[f"group_{group}_corner_khz"] = parts[group][1] / (2 * diffusion) / 1e3
-    return figures
+        # each group's corner on its own rest, against the whole white diffusion
+        figures[f"group_{group}_corner_khz"] = phase_noise.corner_on(grid, parts[group][1], diffusion) / 1e3
+    spectrum = phase_noise.lorentzian(diffusion, SPECTRUM_OFFSETS) + np.where(
+        SPECTRUM_OFFSETS <= OFFSET, np.exp(np.interp(np.log(SPECTRUM_OFFSETS), np.log(grid), np.log(np.clip(rest, 1e-300, None)))),
+        noise.at(grid, rest, OFFSET) * (OFFSET / SPECTRUM_OFFSETS) ** 3)
+    return figures, spectrum
 
 
 def code_runs(workdir, code, runs, first, null):
@@ -617,15 +649,20 @@ def main():
     def in_block(*blocks):
         return lambda generator: noise.block(generator) in blocks
 
-    slow_bias = slow_density(first / "slow_bias.raw", in_block("xpair"))
-    bias_generators = slow_generators(first / "slow_bias.raw", in_block("xpair"))
-    slow_wells = tuple(map(sum, zip(*(slow_density(first / f"slow_{well}.raw", in_block("xvaractor"))
+    grid = done[codes[0]][1]["grid"]
+    for code in codes:
+        same_grid(done[code][1]["grid"], grid, f"the head's noise run of code {code}")
+    slow_bias = slow_density(first / "slow_bias.raw", in_block("xpair"), grid)
+    frequency, bias_generators = slow_generators(first / "slow_bias.raw", in_block("xpair"))
+    same_grid(frequency, grid, first / "slow_bias.raw")
+    slow_wells = tuple(map(sum, zip(*(slow_density(first / f"slow_{well}.raw", in_block("xvaractor"), grid)
                                      for well in ("well_d", "well_g")))))
-    loop_white, loop_flicker = slow_density(first / "slow_tune.raw", lambda generator: noise.block(generator) == "")
-    loop = phase_noise.spectrum(phase_noise.slow_diffusion(kvco, loop_white),
-                                phase_noise.slow_flicker_weight_squared(kvco, loop_flicker), OFFSET)
+    loop_density, _ = slow_density(first / "slow_tune.raw", lambda generator: noise.block(generator) == "", grid)
+    loop = phase_noise.slow_part(kvco, noise.at(grid, loop_density, OFFSET), OFFSET)
 
-    results = {code: combine(done[code][1], kvco, slow_bias, slow_wells, bias_generators, resistors) for code in codes}
+    results, spectra = {}, {}
+    for code in codes:
+        results[code], spectra[code] = combine(done[code][1], kvco, slow_bias, slow_wells, bias_generators, resistors)
 
     f_transistors = {c: pre[f"pre_code{c}"]["f"] for c in compared}
     for code in codes:
@@ -658,6 +695,11 @@ def main():
                     label = name.replace("_dbc", "_first_dbc").replace("_khz", "_first_khz")
                 print(f"{label} = {value:.6g}")
     (workdir / "isf.csv").write_text((first / f"isf_code{codes[0]}.csv").read_text())
+    with open(workdir / "spectrum.csv", "w") as handle:
+        handle.write("code,offset_hz,l_dbc\n")
+        for code in codes:
+            handle.writelines(f"{code},{offset:.4g},{phase_noise.dbc(level):.2f}\n"
+                              for offset, level in zip(SPECTRUM_OFFSETS, spectra[code]))
 
     if args.null:
         gammas = {node: results[codes[0]][f"q_max_{node}_fc"] * 1e-15 for node in KICK_NODES}

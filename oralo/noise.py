@@ -69,31 +69,32 @@ def block(generator):
 FLICKER_SUFFIXES = ("_flicker", "_1overf")
 
 
-def split_at(path, keep, offset):
-    """White density and 1/f coefficient of the generators that keep accepts, read at one frequency.
+def node_spectrum(path, keep, offset):
+    """Frequencies, the summed density S(f) of the generators that keep accepts, and its white floor.
 
-    A generator whose name ends in a flicker suffix counts as 1/f, b = S(offset) * offset,
-    and every other one as white. A slow node behind a filter has no white floor and
-    1/f slope below the offset, so its densities are read at the offset itself.
+    The white floor is the part of S at the offset from generators not named as
+    flicker. Behind a filter a slow node's density still rises below the offset,
+    as 1/f from flicker and as 1/f^2 from noise that reaches it above the
+    filter's pole, so S is kept at every analysed frequency.
     """
     frequency, found = generators(path)
-    white, flicker, kept = 0.0, 0.0, 0
+    total, white, kept = np.zeros(len(frequency)), 0.0, 0
     for name, density in found.items():
         if not keep(name):
             continue
-        value = at(frequency, density, offset)
         kept += 1
-        if name.endswith(FLICKER_SUFFIXES):
-            flicker += value * offset
-        else:
-            white += value
+        total = total + density
+        if not name.endswith(FLICKER_SUFFIXES):
+            white += at(frequency, density, offset)
     if kept == 0:
         raise NoiseFileError(f"{path}: no generator of the node was found")
-    return white, flicker
+    at(frequency, total, offset)
+    return frequency, total, white
 
 
-def input_gain(path, offset):
-    """Gain from the noise analysis's input source to its output at one frequency (onoise over inoise)."""
+def input_gain(path, offset=None):
+    """Gain from the noise analysis's input source to its output (onoise over inoise), at one frequency if
+    offset is given, else at every analysed frequency."""
     try:
         names, table = rawfile.read_table(Path(path))
     except (rawfile.RawError, OSError) as error:
@@ -102,11 +103,13 @@ def input_gain(path, offset):
         if needed not in names:
             raise NoiseFileError(f"{path}: no {needed} vector")
     frequency = table[:, names.index("frequency")]
-    output = at(frequency, table[:, names.index("onoise_spectrum")], offset)
-    referred = at(frequency, table[:, names.index("inoise_spectrum")], offset)
-    if not (referred > 0 and np.isfinite(output)):
-        raise NoiseFileError(f"{path}: the input-referred noise is {referred:g}")
-    return float(output / referred)
+    output, referred = (table[:, names.index(name)] for name in ("onoise_spectrum", "inoise_spectrum"))
+    if offset is not None:
+        output, referred = at(frequency, output, offset), at(frequency, referred, offset)
+    if not (np.all(referred > 0) and np.all(np.isfinite(output))):
+        raise NoiseFileError(f"{path}: the input-referred noise is {np.min(referred):g}")
+    gain = output / referred
+    return float(gain) if offset is not None else gain
 
 
 BLOCK_GROUPS = {"xxfmr": "transformer", "xbias": "head", "xbank": "bank", "xvaractor": "varactor", "xbuffer": "buffer"}

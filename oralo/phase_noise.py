@@ -15,9 +15,12 @@ physical units:
 
 A flicker generator b(x)/f reaches the phase through its mean over the period,
 c = < sum_i s_i h_i sqrt(b_ii) > with s_i the sign of its cross density, and
-adds c^2 / (8 pi^2 f^3). A slow node with sensitivity K (Hz per ampere) and
-current density W + B/f adds K^2 (W + B/f) / (2 f^2). The 1/f^3 corner, where
-the two parts meet, is C / (2 D) with C the sum of every c^2.
+adds c^2 / (8 pi^2 f^3). A slow node with sensitivity K(f) (Hz per ampere)
+and current density S(f) adds |K(f)|^2 S(f) / (2 f^2); its white floor W, the
+part of S at the offset not named as flicker, counts in D as 2 pi^2 K^2 W.
+The 1/f^3 corner is where the rest of L(f), above the Lorentzian of D, meets
+that Lorentzian. With only 1/f^3 parts it is C / (2 D), C the sum of every c^2;
+a slow node behind a filter is read on its spectrum instead.
 """
 
 import numpy as np
@@ -83,9 +86,32 @@ def slow_diffusion(sensitivity, white):
     return 2 * np.pi ** 2 * sensitivity ** 2 * white
 
 
-def slow_flicker_weight_squared(sensitivity, flicker):
-    """c^2 of a slow node: K^2 B / (2 f^3) equals c^2 / (8 pi^2 f^3)."""
-    return 4 * np.pi ** 2 * sensitivity ** 2 * flicker
+def slow_part(sensitivity, density, offset):
+    """L(f) of a slow node: |K|^2 S / (2 f^2), for a sensitivity in Hz per unit and a density in unit^2/Hz."""
+    return np.abs(sensitivity) ** 2 * np.asarray(density, dtype=float) / (2 * np.asarray(offset, dtype=float) ** 2)
+
+
+def corner_on(frequency, rest, diffusion):
+    """The 1/f^3 corner read on L(f): the highest frequency where the rest of L(f) reaches the Lorentzian of D.
+
+    Between two analysed frequencies the ratio of the two is interpolated on
+    log scales; beyond the first or the last it is taken to fall as 1/f, as it
+    does for a 1/f^3 rest.
+    """
+    if diffusion <= 0:
+        raise NoiseError("no white phase diffusion: the densities are missing or zero")
+    frequency = np.asarray(frequency, dtype=float)
+    if frequency.ndim != 1 or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise NoiseError("the corner needs two or more frequencies in rising order")
+    ratio = np.clip(np.asarray(rest, dtype=float) / lorentzian(diffusion, frequency), 1e-30, None)
+    above = np.nonzero(ratio >= 1)[0]
+    if len(above) == 0:
+        return float(frequency[0] * ratio[0])
+    last = int(above[-1])
+    if last == len(frequency) - 1:
+        return float(frequency[-1] * ratio[-1])
+    low, high = np.log(ratio[last]), np.log(ratio[last + 1])
+    return float(frequency[last] * (frequency[last + 1] / frequency[last]) ** (low / (low - high)))
 
 
 def lorentzian(diffusion, offset):
@@ -112,7 +138,7 @@ def dbc(ratio):
 
 
 def split_level(parts, offset):
-    """L(offset) of each part, for parts of (D, C), adding up to the spectrum of their sums.
+    """L(offset) of each part, for parts of (D, R) with R its L above the Lorentzian at the offset.
 
     The Lorentzian of the whole D is shared in proportion to each part's D, so
     the parts add up exactly, and each equals the part's own Lorentzian wherever
@@ -122,4 +148,4 @@ def split_level(parts, offset):
     if diffusion <= 0:
         raise NoiseError("no white phase diffusion: the densities are missing or zero")
     white = lorentzian(diffusion, offset)
-    return {name: white * d / diffusion + flicker_part(c, offset) for name, (d, c) in parts.items()}
+    return {name: white * d / diffusion + r for name, (d, r) in parts.items()}

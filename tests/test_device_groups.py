@@ -51,7 +51,7 @@ def test_group_levels_add_up_to_the_total():
     for d, c, group in generators.values():
         total = parts.setdefault(group, [0.0, 0.0])
         total[0] += d
-        total[1] += c
+        total[1] += phase_noise.flicker_part(c, 1e6)
     levels = phase_noise.split_level(parts, 1e6)
     whole = phase_noise.spectrum(350.0, 5e10, 1e6)
     assert sum(levels.values()) == pytest.approx(whole, rel=1e-12)

@@ -10,8 +10,9 @@ def model_folder(path, level=-110.5, corner=150.0):
     path.mkdir(parents=True)
     (path / "command.log").write_text(
         f"model_code = 8\npn_1mhz_dbc = {level}\ncorner_khz = {corner}\nf_error_pct = 0.8\n"
-        "diffusion_rad2_per_s = 350\nflicker_weight_rad2_per_s2 = 1e8\n")
+        "diffusion_rad2_per_s = 350\n")
     (path / "isf.csv").write_text("node,phase_rad,gamma\ndp,0.1,0.05\n")
+    (path / "spectrum.csv").write_text(f"code,offset_hz,l_dbc\n8,1e+05,{level + 20:.2f}\n8,1e+06,{level:.2f}\n")
     return path
 
 
@@ -32,9 +33,8 @@ def test_record_lists_each_run_and_writes_the_spectrum(tmp_path):
     assert "| tt | 8 | -110.5 |" in text and "| ff_hot | 8 | -108.3 |" in text
     rows = spectrum.read_text().splitlines()
     assert rows[0] == "corner,code,offset_hz,l_dbc"
-    # D = 350 rad^2/s gives -110.52 dBc/Hz at 1 MHz, and the corner C / 2D = 143 kHz adds a seventh of it
-    at_1mhz = [row for row in rows if row.startswith("tt,8,1e+06,")][0]
-    assert abs(float(at_1mhz.split(",")[3]) + 109.94) < 0.02
+    # each run's own spectrum, with its corner's name before it
+    assert rows[1:] == ["tt,8,1e+05,-90.50", "tt,8,1e+06,-110.50", "ff_hot,8,1e+05,-88.30", "ff_hot,8,1e+06,-108.30"]
 
 
 def test_each_modelled_code_gets_its_row(tmp_path):
@@ -43,13 +43,21 @@ def test_each_modelled_code_gets_its_row(tmp_path):
     (folder / "command.log").write_text(
         "model_code = 8\npn_1mhz_dbc = -106.5\ncorner_khz = 200\nf_error_pct = 0.8\n"
         "pn_1mhz_code8_dbc = -110.1\ncorner_code8_khz = 150\ndiffusion_code8_rad2_per_s = 350\n"
-        "flicker_weight_code8_rad2_per_s2 = 1e8\npn_1mhz_code15_dbc = -106.5\ncorner_code15_khz = 200\n"
-        "diffusion_code15_rad2_per_s = 800\nflicker_weight_code15_rad2_per_s2 = 3e8\n")
+        "pn_1mhz_code15_dbc = -106.5\ncorner_code15_khz = 200\n"
+        "diffusion_code15_rad2_per_s = 800\n")
+    (folder / "spectrum.csv").write_text("code,offset_hz,l_dbc\n8,1e+06,-110.1\n15,1e+06,-106.5\n")
     result, out = record(tmp_path, folder, extra=("--spectrum", str(tmp_path / "spectrum.csv")))
     assert result.returncode == 0, result.stderr
     text = out.read_text()
     assert "| tt | 8 | -110.1 | 150 | 0.8 |" in text and "| tt | 15 | -106.5 | 200 | 0.8 |" in text
     assert any(row.startswith("tt,15,") for row in (tmp_path / "spectrum.csv").read_text().splitlines())
+
+
+def test_a_run_without_its_spectrum_fails(tmp_path):
+    tt = model_folder(tmp_path / "tt")
+    (tt / "spectrum.csv").unlink()
+    result, _ = record(tmp_path, tt, extra=("--spectrum", str(tmp_path / "spectrum.csv")))
+    assert result.returncode != 0 and "spectrum.csv is missing" in result.stderr
 
 
 def test_a_failed_run_stays_in_the_record_and_fails(tmp_path):

@@ -5,13 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from records import ROOT, RecordError, cell, commit, exit_with, heading, need, read_log, stamp, table
-
-sys.path.insert(0, str(ROOT))
-
-from oralo import phase_noise  # noqa: E402
+from records import RecordError, cell, commit, exit_with, heading, need, read_log, stamp, table
 
 COLUMNS = [
     ("pn_1mhz_dbc", "L(1 MHz) (dBc/Hz)"),
@@ -25,6 +19,7 @@ COLUMNS = [
     ("share_bias_pct", "PMOS bias (%)"), ("share_vtop_pct", "head (%)"), ("share_vtune_pct", "vtune wells (%)"),
     ("kvco_mhz_per_v", "Kvco (MHz/V)"), ("df_di_head_mhz_per_ma", "df/dI head at 1 MHz (MHz/mA)"),
     ("df_di_head_settled_mhz_per_ma", "df/dI head settled (MHz/mA)"), ("head_tau_slow_ns", "head slow τ (ns)"),
+    ("head_noise_1mhz_pa", "head noise at 1 MHz (pA/rtHz)"), ("head_noise_100khz_pa", "at 100 kHz (pA/rtHz)"),
     ("loop_filter_pn_1mhz_dbc", "loop filter L(1 MHz) (dBc/Hz)"),
     ("null_gamma_dc_dp", "null Γdc dp"), ("null_gamma_dc_gp", "null Γdc gp"), ("null_gamma_dc_pgp", "null Γdc pgp"),
 ]
@@ -32,9 +27,7 @@ GROUPS = [("transformer", "transformer"), ("pair_nmos", "pair NMOS"), ("pair_pmo
           ("pmos_bias", "PMOS bias"), ("pair_other", "pair, other"), ("head", "head"), ("bank", "bank"),
           ("varactor", "varactor"), ("buffer", "buffer")]
 GROUP_COLUMNS = [(f"group_{group}_pct", f"{label} (%)") for group, label in GROUPS]
-OFFSETS = np.geomspace(1e4, 1e8, 41)
 UNIT = re.compile(r"_(pct|dbc|khz|ns|fs|fc|deg|mhz_per_ma|mhz_per_v|mhz_per_ns|rad2_per_s|rad2_per_s2)$")
-SPECTRUM = ("diffusion_rad2_per_s", "flicker_weight_rad2_per_s2")
 # figures that the model bench prints once for the whole run, not for each code
 SHARED = {"f_error_pct", "kvco_mhz_per_v", "loop_filter_pn_1mhz_dbc"}
 
@@ -50,7 +43,7 @@ def per_code(values):
     codes = [int(match.group(1)) for name in values for match in [re.fullmatch(r"pn_1mhz_code(\d+)_dbc", name)] if match]
     if not codes:
         return [(int(values.get("model_code", -1)), values)]
-    names = [name for name, _ in COLUMNS + GROUP_COLUMNS] + list(SPECTRUM)
+    names = [name for name, _ in COLUMNS + GROUP_COLUMNS]
     runs = []
     for index, code in enumerate(codes):
         own = {name: values[coded(name, code)] for name in names if coded(name, code) in values}
@@ -102,12 +95,13 @@ def main():
         lines += [f"- {folder}: {reason}" for folder, reason in failures]
     lines += ["", "The f error column holds the largest error of the model's frequency over codes 0, 8 and 15 in "
               "that run, whichever code the row models. The shares are of L(1 MHz) and may add to more than 100 %, "
-              "because the 1/f^3 part is shared out by each node's own weight."]
+              "because each node's part above the Lorentzian is its own. The corner is read on L(f) itself, with each slow node's "
+              "spectrum from 1 kHz to 1 MHz."]
     grouped = [(folder, code, own) for folder, code, own in modelled if any(name in own for name, _ in GROUP_COLUMNS)]
     if grouped:
         lines += [*heading("Phase noise at 1 MHz by device group"),
                   "Each group's share of L(1 MHz). The Lorentzian is shared out in proportion to each group's phase "
-                  "diffusion and the 1/f^3 part by each group's own weight, so the shares of a row add up to 100 %. "
+                  "diffusion and the part above it by each group's own, so the shares of a row add up to 100 %. "
                   "The PMOS bias is the pair's divider and gate resistors, the head is every device of the bias block, "
                   "and the pair's other parts are the centre taps' damping resistor and the MIMs' series resistance.", "",
                   *table(["Run", "Code", "L(1 MHz) (dBc/Hz)", *(label for _, label in GROUP_COLUMNS)],
@@ -118,11 +112,14 @@ def main():
     if args.spectrum:
         with open(args.spectrum, "w") as handle:
             handle.write("corner,code,offset_hz,l_dbc\n")
-            for folder, code, own in modelled:
-                diffusion, weight = (need(own, name, folder) for name in SPECTRUM)
-                for offset in OFFSETS:
-                    level = phase_noise.dbc(phase_noise.spectrum(diffusion, weight, offset))
-                    handle.write(f"{folder.name},{code},{offset:.4g},{level:.2f}\n")
+            for folder, _ in rows:
+                path = folder / "spectrum.csv"
+                if not path.exists():
+                    raise RecordError(f"{path} is missing")
+                lines = path.read_text().splitlines()
+                if not lines or lines[0] != "code,offset_hz,l_dbc" or len(lines) < 2:
+                    raise RecordError(f"{path} is not the model's spectrum")
+                handle.writelines(f"{folder.name},{line}\n" for line in lines[1:])
     if args.isf:
         with open(args.isf, "w") as handle:
             handle.write("corner,code,node,phase_rad,gamma\n")
