@@ -13,16 +13,24 @@ xmsink feed copy vss vss sg13_lv_nmos w=48u l=2u ng=24 as=9.16p ad=9.12p ps=57.3
 * 2 um long, like the head, for the head's own flicker noise, which the filter cannot remove
 xmfeed feed feed vdd vdd sg13_lv_pmos w=272u l=2u ng=136 as=51.8p ad=51.7p ps=324.8u pd=323.7u
 
-* filtered head line
-* the head's gate current, 12 na at ff_hot, flows through the filter resistor,
-* so r stays near 40 kohm and 75 pf of mim beside the head's own 20 pf make up the time constant
-xrfilter feed line vss rhigh w=0.5u l=12.3u
+* filtered head line, pole near 12 khz at tt
+* above the pole the resistor's noise reaches the head as 4kT / (R (2 pi f C)^2) and the feed's as 1 / (2 pi f R C)^2,
+* so both fall with R and C
+* the head's gate current, 12 na at ff_hot, flows through the filter resistor and moves the head current by
+* 0.44 % at ff_cold with 80 kohm when the bypass opens (0.5 % allowed), so r stays there
+xrfilter feed line vss rhigh w=0.5u l=24.6u
+* 150 pf of mim beside the head's own 20 pf; more slows the start-up at ss_cold past 170 ns
 * the line's capacitance is returned to vdd, so supply steps do not move the head's vsg
 xcline1 line vdd cap_cmim w=100u l=100u
 xcline2 line vdd cap_cmim w=100u l=100u
 xcline3 line vdd cap_cmim w=100u l=100u
 xcline4 line vdd cap_cmim w=100u l=100u
 xcline5 line vdd cap_cmim w=100u l=100u
+xcline6 line vdd cap_cmim w=100u l=100u
+xcline7 line vdd cap_cmim w=100u l=100u
+xcline8 line vdd cap_cmim w=100u l=100u
+xcline9 line vdd cap_cmim w=100u l=100u
+xcline10 line vdd cap_cmim w=100u l=100u
 
 * filter bypass
 * equal nmos and pmos halves, so their channel charges cancel when it opens

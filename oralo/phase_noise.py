@@ -96,14 +96,17 @@ def corner_on(frequency, rest, diffusion):
 
     Between two analysed frequencies the ratio of the two is interpolated on
     log scales; beyond the first or the last it is taken to fall as 1/f, as it
-    does for a 1/f^3 rest.
+    does for a 1/f^3 rest. A part with no rest above the Lorentzian has none.
     """
     if diffusion <= 0:
         raise NoiseError("no white phase diffusion: the densities are missing or zero")
     frequency = np.asarray(frequency, dtype=float)
     if frequency.ndim != 1 or len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
         raise NoiseError("the corner needs two or more frequencies in rising order")
-    ratio = np.clip(np.asarray(rest, dtype=float) / lorentzian(diffusion, frequency), 1e-30, None)
+    rest = np.asarray(rest, dtype=float)
+    if not np.any(rest > 0):
+        return 0.0
+    ratio = np.clip(rest / lorentzian(diffusion, frequency), 1e-30, None)
     above = np.nonzero(ratio >= 1)[0]
     if len(above) == 0:
         return float(frequency[0] * ratio[0])

@@ -60,7 +60,7 @@ def test_corner_of_white_noise_behind_one_pole(tmp_path):
     # read at the offset alone, the node would add nothing above its floor and leave no corner
     flat = phase_noise.slow_part(sensitivity, np.full(len(grid), white), grid) - phase_noise.slow_part(
         sensitivity, white, grid)
-    assert phase_noise.corner_on(grid, flat, diffusion) < 1e3
+    assert phase_noise.corner_on(grid, flat, diffusion) == 0.0
 
 
 def test_zero_diffusion_fails():
