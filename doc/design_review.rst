@@ -335,6 +335,11 @@ The first bias block drawn to the plan (rhigh of 0.5 MΩ at tt, the head's own 2
      - serious
      - Two changes of the drawn pair were tried first (runs/model_attempts.md, Attempts on the pair). A 0.2 um PMOS took its part of the corner from 374 to 80 kHz on the schematic pair but moved the carrier 5 to 7 % down, and was not kept. The 14 um coupling MIMs left the corner at 386.5 to 686.6 kHz (whole run of commit cce51ec). The PMOS's channel length was then run from 0.13 to 0.26 um with both windings scaled to hold the carrier (runs/model_attempts.md, Attempts on the PMOS channel length). The pair is now 72.2 um / 0.18 um with both windings at 0.935 of their inductance, and the corner is 126.4 to 339.4 kHz over the corners and codes, met at every corner (whole run of commit 05f08de). Longer channels raise the PMOS bias resistors' noise and the model's frequency error.
      - flicker_corner (model); runs/model.md; runs/model_attempts.md
+   * - M12
+     - Between the line filter's pole and 1 MHz the head's noise rises as 1/f²; read as a spectrum, the corner was 490 kHz.
+     - serious
+     - Slow nodes read from 1 kHz; filter 80 kΩ, 150 pF of MIM.
+     - flicker_corner; tests/test_phase_noise.py
 
 Found sound in the same review: the gate current's shift within 0.5 % at every corner, the filter's loss, the gain stage's headroom at ss_cold (about 0.85 V needed), its supply dependence (about 4 MHz/V of pushing), the mismatch of the added mirrors (about 0.35 to 0.5 % sigma), the latch and one-shot on 10 ns and 1 ms supply ramps with no stuck state, the steering switches' leakage and edge overlap, and the CI time. The review also found the 1/f^3 corner improving, from the head's own 1/f part; the whole run showed the opposite (M11), because the white floor fell further. The 1 ms ramp was checked by hand only; no bench runs it.
 
