@@ -1,6 +1,7 @@
 ORALO start-up bench, codes 0 and 15, from the tank's own thermal noise
 .include circuits/oralo.sp
 .include benches/fixture.sp
+.include benches/stress_nodes.sp
 
 * the tank's thermal noise as seeded random currents into each drain, so both modes are seeded
 * each sample is held for thold, so its density is 2 sigma^2 thold
@@ -30,6 +31,8 @@ foreach code 0 15
   altermod @xdut.xvaractor.xvard:sg13_hv_svaricap[racnoise] = 2
   altermod @xdut.xvaractor.xvarg:sg13_hv_svaricap[racnoise] = 2
   * at t = 0 the supply is off, so .noise sees the passive tank at one drain
+  * benches/stress_nodes.sp's .save lines leave .noise nothing to save unless its spectra are named
+  save onoise_spectrum inoise_spectrum
   if $code = 0
     noise v(xdut.dp) inoisep lin 1 2.2g 2.2g
   else

@@ -1,7 +1,8 @@
-"""Start-up time, from the supply ramp's start to the amplitude settling within 2%.
+"""Start-up time, from the supply ramp's start to the amplitude settling within 2%, and the largest
+|Vgs| or |Vgd| of any sg13_lv device over the whole run.
 
 startup_ns is printed only when both codes settle, so a code that does not start
-fails the rows as not measured.
+fails the rows as not measured; the peak voltage is printed for every code run.
 """
 
 import os
@@ -17,9 +18,14 @@ CODES = (0, 15)
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    times = []
+    net = oscillator.run_netlist(run_dir)
+    times, peaks = [], []
     for code in CODES:
         run = oscillator.Run(run_dir / f"startup_{code}.raw")
+        peak, where, when = run.stress(net)
+        peaks.append(peak)
+        print(f"vgs_peak_startup_code{code}_v = {peak:.4f}")
+        print(f"# code {code}: the largest |Vgs| or |Vgd| is at {where}, {when * 1e9:.1f} ns after the ramp's start")
         try:
             settled, amplitude = waveform.settling_time(
                 run.time, run.drain_differential(), oscillator.LEAST_OSCILLATION, tolerance=0.02)
@@ -31,6 +37,7 @@ def main():
         print(f"amplitude_code{code}_v = {amplitude:.4f}")
     if len(times) == len(CODES):
         print(f"startup_ns = {max(times) * 1e9:.2f}")
+    print(f"vgs_peak_startup_v = {max(peaks):.4f}")
     return 0
 
 

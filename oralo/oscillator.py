@@ -90,13 +90,14 @@ class Run:
         return float(np.min(self.node(supply) - top))
 
     def stress(self, net):
-        """Largest |Vgs| or |Vgd| over every sg13_lv device, and where it was."""
-        worst, where = 0.0, None
+        """Largest |Vgs| or |Vgd| over every sg13_lv device, the device and the time it was reached."""
+        worst, where, when = 0.0, None, None
         for path, _, nodes, _ in net.devices(LOW_VOLTAGE_MOS):
             drain, gate, source = (self.node(n) for n in nodes[:3])
-            peak = max(np.max(np.abs(gate - source)), np.max(np.abs(gate - drain)))
-            if peak > worst:
-                worst, where = float(peak), path
+            peak = np.maximum(np.abs(gate - source), np.abs(gate - drain))
+            index = int(np.argmax(peak))
+            if peak[index] > worst:
+                worst, where, when = float(peak[index]), path, float(self.time[index])
         if where is None:
             raise waveform.MeasureError("no sg13_lv device found in the netlist")
-        return worst, where
+        return worst, where, when

@@ -56,13 +56,16 @@ def test_stress_picks_the_worst_device_in_either_order(tmp_path, gate_peak, pmos
     vectors["v(g2)"] = vectors["v(g2)"] if not pmos_worst else -0.7 + 0.1 * np.cos(omega * time)
     vectors["v(d1)"] = np.full_like(time, 0.45)
     run = load(tmp_path, vectors)
-    worst, where = run.stress(netlist.Netlist(NETLIST))
+    worst, where, when = run.stress(netlist.Netlist(NETLIST))
     if pmos_worst:
         assert where == "xdut.xpair.xmp1"
         assert worst == pytest.approx(0.9 + 0.8, rel=1e-3)
+        # first reached half a period in, where the gate is lowest
+        assert when == pytest.approx(0.5 / F0, abs=time[1])
     else:
         assert where == "xdut.xpair.xmn1"
         assert worst == pytest.approx(1.3, rel=1e-3)
+        assert when == 0.0
 
 
 def test_stress_fails_on_a_missing_net(tmp_path):
