@@ -25,17 +25,17 @@ unit: venv
 
 layout: layout-pair layout-bank layout-varactor
 
-layout-pair:
+layout-pair: venv
 	$(MAGIC) layout/oralo_pair.tcl
 	$(KLAYOUT_PYTHON) layout/resistor_layers.py build/layout/oralo_pair.magic.gds build/layout/oralo_pair.gds
 	$(KLAYOUT_PYTHON) layout/merged_extracted.py oralo_pair
 
-layout-bank:
+layout-bank: venv
 	$(MAGIC) layout/oralo_bank.tcl
 	$(KLAYOUT_PYTHON) layout/resistor_layers.py --rhigh build/layout/oralo_bank.magic.gds build/layout/oralo_bank.gds
 	$(KLAYOUT_PYTHON) layout/merged_extracted.py oralo_bank
 
-layout-varactor:
+layout-varactor: venv
 	$(MAGIC) layout/oralo_varactor.tcl
 	$(KLAYOUT_PYTHON) layout/varactor_extracted.py
 
