@@ -286,6 +286,13 @@ Every row of the specification is listed with its limit, the worst figure over i
      - extracted layout
      - met
      - whole
+   * - ``vgs_peak_startup``, the same over the whole start-up run from the supply ramp, codes 0 and 15
+     - at most 1.5 V
+     - 1.4265 V (1.3078)
+     - ff_cold
+     - extracted layout
+     - met
+     - start-up stress
    * - ``common_mode_damping``, drains' common-mode envelope 10 ns after a common-mode kick, as a share of the kick, codes 0 and 15
      - at most 0.5
      - 5.9e-18 (2.4e-23)
@@ -366,6 +373,8 @@ Every row of the specification is listed with its limit, the worst figure over i
 
 Bias bench means the bias bench's second bias block, a schematic, simulated beside the oscillator with its vtop held at the oscillator's DC level. The last three rows belong to the drawn blocks' own configurations. The whole run judged them, but its record keeps only the figures of the oscillator's configuration, so their figures are not given here. In the oscillator's own configuration the head source's Vds at the DC point, code 0, is 0.201 V at ss_cold, 0.385 V at tt and 0.544 V at ff_cold, and its least Vds in oscillation is 0.2968 V at ss_hot and 0.3005 V at ss_cold (whole run). The pair's headroom at the crossings is given under Corners and crossings.
 
+The rows ``vgs_peak`` and ``vgs_peak_step_tops`` are read in the running oscillator, and ``vgs_peak_startup`` over the start-up from the supply ramp. There the start-up latch pulls the head's line a little past its level before it lets go, so vtop and the swing overshoot. At ff_cold, code 0, vtop peaks at 1.019 V against 0.724 V running and the differential drain amplitude at 0.733 V against 0.596 V, and the pair's NMOS x11 reaches 1.4265 V 45 ns after the ramp's start (start-up stress run). The same run gives 1.3078 V at tt, 1.3910 V at ss_cold, 1.1313 V at ss_hot and 1.3470 V at ff_hot, and 1.2938 to 1.3150 V over the 8 mismatch samples at tt. The latch changes that were tried are in Gate peak during start-up.
+
 Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and ``bypass_gates_swapped`` failed their rows in the whole run, and ``joined_centre_taps`` passed the common-mode row and stays a listed miss (Known shortfalls).
 
 .. list-table:: Runs
@@ -402,6 +411,11 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - 2026-12-24 23:29 UTC
      - commit 965b81a and 0fc122c with the pull-downs or drivers changed, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Attempts on the amplitude dip of the code step 15 to 0
+   * - start-up stress
+     - ``signoff sim signoff/oralo.toml startup -j 8`` in a fresh clone, every corner and 8 mismatch samples at tt
+     - 2026-12-25 11:06 UTC
+     - commit a287674, head line filtered by 80 kΩ and 150 pF of MIM, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
+     - none, figures from the run's output
    * - long start-up
      - ``make startup-long``, code 15
      - 2026-12-24 18:24 UTC
@@ -1064,7 +1078,7 @@ Every sample draws each device's deviation from the kit's mismatch sections with
      - 0.590 % (0.057)
      - 0.502 to 0.653 %
 
-Every sample meets every row that names its figure. On the 40 kΩ filter the start-up time at ss_cold, then the slowest corner, spread by 28 ns under mismatch and stayed at least 37 ns inside the 200 ns limit (mismatch run). With the 80 kΩ filter the whole run gives 144.30 ns at ss_cold, code 0, and 188.38 ns at ss_hot, code 0, the slowest. The 32 samples at ss_cold have not been rerun with that filter. Eight samples at ss_cold on a scratch copy with it reached 161.6 ns at worst (The head's noise below the offset and the 1/f\ :sup:`3` corner), and none has been run at ss_hot. On the earlier bias block with the 0.13 um PMOS it spread from 29.5 to 93.8 ns, and the filtered line's slower start has narrowed the spread. The tank's ratios and the MOS-share gap move by less than 0.01 and 0.4 points. The model samples spread by 0.27 dB at 1 MHz and 58 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) are among the sampled devices.
+Every sample meets every row that names its figure. On the 40 kΩ filter the start-up time at ss_cold, then the slowest corner, spread by 28 ns under mismatch and stayed at least 37 ns inside the 200 ns limit (mismatch run). With the 80 kΩ filter the whole run gives 144.30 ns at ss_cold, code 0, and 188.38 ns at ss_hot, code 0, the slowest. The 32 samples at ss_cold have not been rerun with that filter. Eight samples at ss_cold on a scratch copy with it reached 161.6 ns at worst (The head's noise below the offset and the 1/f\ :sup:`3` corner), and eight samples at ss_hot on a scratch copy of commit 3e95832 gave 180.17 to 196.52 ns, 3.5 ns inside the limit (Gate peak during start-up). The latch changes that would shorten start-up at ss_hot raise the gate's peak during start-up at ff_cold past 1.5 V, and none was kept. On the earlier bias block with the 0.13 um PMOS it spread from 29.5 to 93.8 ns, and the filtered line's slower start has narrowed the spread. The tank's ratios and the MOS-share gap move by less than 0.01 and 0.4 points. The model samples spread by 0.27 dB at 1 MHz and 58 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) are among the sampled devices.
 
 Code steps
 ~~~~~~~~~~

@@ -34,6 +34,7 @@ Every figure below is from the whole run of commit 3e95832 (`make signoff` in th
 | output swing, share of vdd | at least 0.9 | 1.041 | 0.998 to 1.041 | extracted core | met |
 | peak \|Vgs\| or \|Vgd\|, codes 0, 8, 15 | at most 1.5 V | 1.2114 V | 1.1045 to 1.3305 V | extracted core | met |
 | peak \|Vgs\| or \|Vgd\|, codes 3, 7, 11 | at most 1.5 V | 1.2149 V | 1.1055 to 1.3337 V | extracted core | met |
+| peak \|Vgs\| or \|Vgd\| over start-up from the supply ramp, codes 0 and 15 (own row) | at most 1.5 V | 1.3078 V | 1.1313 to 1.4265 V | extracted core, start-up run of commit a287674 | met |
 | power at code 8 (tt only) | at most 4.8 mW | 2.987 mW | | extracted core | met |
 | start-up, codes 0 and 15 | at most 200 ns | 74.4 ns | 74.4 to 188.4 ns | extracted core | met |
 | start-up under mismatch, 8 samples at tt | at most 200 ns | 73.6 to 83.6 ns | | extracted core | met |
@@ -53,7 +54,7 @@ Every figure below is from the whole run of commit 3e95832 (`make signoff` in th
 | phase noise at 1 MHz, stretch (tt only) | at most -116 dBc/Hz | -112.23 dBc/Hz | | model | missed, stretch |
 | 1/f^3 corner, stretch (tt only) | at most 150 kHz | 219.5 kHz | | model | missed, stretch |
 
-The drawn blocks' own rows, from the same run: the pair keeps at least 0.15 V of head-source headroom at ss_cold, and the gate-to-drain ratio of the capacitance steps stays within 0.80 to 0.88 for the bank and the varactor. All three drawn configurations signed off with SIGNOFF PASS. The oscillator's configuration met all 21 of its rows and ended SIGNOFF OPEN, with the planted fault `joined_centre_taps` as its one open item (a listed miss).
+The drawn blocks' own rows, from the same run: the pair keeps at least 0.15 V of head-source headroom at ss_cold, and the gate-to-drain ratio of the capacitance steps stays within 0.80 to 0.88 for the bank and the varactor. All three drawn configurations signed off with SIGNOFF PASS. The oscillator's configuration met all 21 of its rows in that run and ended SIGNOFF OPEN, with the planted fault `joined_centre_taps` as its one open item (a listed miss). The row `vgs_peak_startup`, the largest |Vgs| or |Vgd| over start-up from the supply ramp, was added after that run and is met at every corner in the start-up run of commit a287674 (`signoff sim signoff/oralo.toml startup` in a fresh clone), which gave the same start-up times as the whole run.
 
 The head current's noise no longer sets the phase noise. Its gate line is filtered from a feed diode by 80 kΩ of rhigh and about 170 pF (150 pF of MIM beside the head's own gate of about 20 pF), a pole near 12 kHz at tt. Above the pole the filter resistor's thermal noise and the feed's noise reach the head falling as 1/f^2, so the filter is sized for the 1/f^3 corner rather than for the level at 1 MHz (The head's noise below the offset and the 1/f^3 corner). Below the offset the head's output noise rises to 34 to 88 pA/√Hz at 100 kHz over the three codes and five corners (the model's `.noise` at vtop), and the head's part of L(1 MHz) at code 15 is -120.2 to -121.5 dBc/Hz over the corners. The resistor is bounded by the head's gate current, which flows through it and shifts the head current when the bypass opens, and the MIM by start-up, which is slowest at ss_hot, code 0 (both rows in the table above). A resistor in the MΩ range with the head's own gate as the capacitance, as the plan had it, moves the head current by 1.8 to 2.7 % (The head's gate current and the line filter).
 
