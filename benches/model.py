@@ -381,22 +381,16 @@ def fast_node_noise(workdir, points, carrier, low, isfs):
     return nodes, blocks, devices
 
 
-def slow_generators(path, keep):
-    """The spectrum and white floor of each generator that keep accepts, and the frequencies."""
-    frequency, generators = noise.generators(path)
-    out = {}
-    for name, density in generators.items():
-        if keep(name):
-            white = 0.0 if name.endswith(noise.FLICKER_SUFFIXES) else noise.at(frequency, density, OFFSET)
-            out[name] = (white, density)
-    return frequency, out
+def slow_generators(path, keep, grid):
+    """The white floor and spectrum of each generator of a slow node that keep accepts, on the grid."""
+    frequency, spectra = noise.generator_spectra(path, keep, OFFSET)
+    same_grid(frequency, grid, path)
+    return spectra
 
 
 def slow_density(path, keep, grid):
     """A slow node's spectrum on the grid, and its white floor at the offset."""
-    frequency, density, white = noise.node_spectrum(path, keep, OFFSET)
-    same_grid(frequency, grid, path)
-    return density, white
+    return noise.summed(slow_generators(path, keep, grid))
 
 
 def same_grid(frequency, grid, path):
@@ -652,9 +646,8 @@ def main():
     grid = done[codes[0]][1]["grid"]
     for code in codes:
         same_grid(done[code][1]["grid"], grid, f"the head's noise run of code {code}")
-    slow_bias = slow_density(first / "slow_bias.raw", in_block("xpair"), grid)
-    frequency, bias_generators = slow_generators(first / "slow_bias.raw", in_block("xpair"))
-    same_grid(frequency, grid, first / "slow_bias.raw")
+    bias_generators = slow_generators(first / "slow_bias.raw", in_block("xpair"), grid)
+    slow_bias = noise.summed(bias_generators)
     slow_wells = tuple(map(sum, zip(*(slow_density(first / f"slow_{well}.raw", in_block("xvaractor"), grid)
                                      for well in ("well_d", "well_g")))))
     loop_density, _ = slow_density(first / "slow_tune.raw", lambda generator: noise.block(generator) == "", grid)

@@ -19,7 +19,7 @@ xmfeed feed feed vdd vdd sg13_lv_pmos w=272u l=2u ng=136 as=51.8p ad=51.7p ps=32
 * the head's gate current, 12 na at ff_hot, flows through the filter resistor and moves the head current by
 * 0.44 % at ff_cold with 80 kohm when the bypass opens (0.5 % allowed), so r stays there
 xrfilter feed line vss rhigh w=0.5u l=24.6u
-* 150 pf of mim beside the head's own 20 pf; more slows the start-up at ss_cold past 170 ns
+* 150 pf of mim beside the head's own 20 pf; more lengthens start-up, already 188 ns at ss_hot
 * the line's capacitance is returned to vdd, so supply steps do not move the head's vsg
 xcline1 line vdd cap_cmim w=100u l=100u
 xcline2 line vdd cap_cmim w=100u l=100u

@@ -69,27 +69,35 @@ def block(generator):
 FLICKER_SUFFIXES = ("_flicker", "_1overf")
 
 
-def node_spectrum(path, keep, offset):
-    """Frequencies, the summed density S(f) of the generators that keep accepts, and its white floor.
+def generator_spectra(path, keep, offset):
+    """Frequencies, and the white floor and density at every analysed frequency of each generator that keep accepts.
 
-    The white floor is the part of S at the offset from generators not named as
-    flicker. Behind a filter a slow node's density still rises below the offset,
-    as 1/f from flicker and as 1/f^2 from noise that reaches it above the
-    filter's pole, so S is kept at every analysed frequency.
+    A generator not named as flicker is white, and its floor is its density at
+    the offset. Behind a filter a slow node's density still rises below the
+    offset, as 1/f from flicker and as 1/f^2 from noise that reaches it above
+    the filter's pole, so every density is kept whole.
     """
     frequency, found = generators(path)
-    total, white, kept = np.zeros(len(frequency)), 0.0, 0
+    at(frequency, frequency, offset)
+    spectra = {}
     for name, density in found.items():
-        if not keep(name):
-            continue
-        kept += 1
-        total = total + density
-        if not name.endswith(FLICKER_SUFFIXES):
-            white += at(frequency, density, offset)
-    if kept == 0:
+        if keep(name):
+            white = 0.0 if name.endswith(FLICKER_SUFFIXES) else float(at(frequency, density, offset))
+            spectra[name] = (white, density)
+    if not spectra:
         raise NoiseFileError(f"{path}: no generator of the node was found")
-    at(frequency, total, offset)
-    return frequency, total, white
+    return frequency, spectra
+
+
+def summed(spectra):
+    """The summed density and white floor of generator spectra."""
+    return sum(density for _, density in spectra.values()), sum(white for white, _ in spectra.values())
+
+
+def node_spectrum(path, keep, offset):
+    """Frequencies, the summed density S(f) of the generators that keep accepts, and its white floor."""
+    frequency, spectra = generator_spectra(path, keep, offset)
+    return (frequency,) + summed(spectra)
 
 
 def input_gain(path, offset=None):
