@@ -47,7 +47,8 @@ foreach code 0 15
   alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
   alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
   save vsrc xdut.dp xdut.dn
-  tran 5p 260n 0 5p
+  * 400 ns, so that the last 100 ns show whether the head's line and the amplitude have settled
+  tran 5p 400n 0 5p
   write startup_{$code}.raw
 end
 .endc

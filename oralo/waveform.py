@@ -94,6 +94,21 @@ def settling_time(time, signal, least, tolerance=0.02, final_window=20e-9):
     return cycles[outside[-1] + 1, 0], final
 
 
+def amplitude_drift(time, signal, span=100e-9, window=20e-9):
+    """Relative change of the mean cycle amplitude over the last span of the run.
+
+    The mean over the first window of that span is compared with the mean over the
+    run's last window, so a positive figure means the amplitude still grows.
+    """
+    cycles = cycle_amplitudes(time, signal)
+    end = time[-1]
+    first = (cycles[:, 0] >= end - span) & (cycles[:, 0] < end - span + window)
+    last = cycles[:, 0] >= end - window
+    if first.sum() < 4 or last.sum() < 4:
+        raise MeasureError(f"too few cycles in the last {span * 1e9:.0f} ns")
+    return float(cycles[last, 1].mean() / cycles[first, 1].mean() - 1)
+
+
 def falling_crossings(time, signal, level=0.0):
     return rising_crossings(time, -np.asarray(signal), -level)
 

@@ -54,6 +54,24 @@ def test_settling_fails_on_a_run_that_is_too_short():
         waveform.settling_time(time, signal, 0.1)
 
 
+def test_drift_of_a_known_envelope():
+    # amplitude 0.5 (1 - 0.1 exp(-t/tau)): between the means over 300-320 ns and 380-400 ns
+    # it grows by the closed form's ratio, and a flat envelope gives no drift
+    tau = 100e-9
+    time = np.linspace(0, 400e-9, 400 * 500 + 1)
+    envelope = 0.5 * (1 - 0.1 * np.exp(-time / tau))
+    signal = envelope * np.sin(2 * np.pi * 2.4e9 * time)
+
+    def mean(start, stop):
+        grid = np.linspace(start, stop, 2001)
+        return np.mean(0.5 * (1 - 0.1 * np.exp(-grid / tau)))
+
+    expected = mean(380e-9, 400e-9) / mean(300e-9, 320e-9) - 1
+    assert waveform.amplitude_drift(time, signal) == pytest.approx(expected, rel=0.05)
+    flat = 0.5 * np.sin(2 * np.pi * 2.4e9 * time)
+    assert abs(waveform.amplitude_drift(time, flat)) < 1e-5
+
+
 def test_settling_fails_on_noise_alone():
     time = np.linspace(0, 100e-9, 100 * 500 + 1)
     noise = 1e-4 * np.random.default_rng(1).standard_normal(len(time))

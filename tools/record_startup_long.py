@@ -30,7 +30,7 @@ def main():
     lines = [
         "# Start-up through the opening of the head filter's bypass",
         "",
-        "The start-up testbench at code 15, run for 900 ns from the 10 ns supply ramp instead of 260 ns, so that the "
+        "The start-up testbench at code 15, run for 900 ns from the 10 ns supply ramp instead of 400 ns, so that the "
         "one-shot opens the bypass of the head's line filter inside the run. The amplitude is half the "
         "peak-to-peak differential drain voltage in 0.5 ns windows. The last column is the start-up time against the "
         "amplitude of the last 20 ns of the long run, after the bypass has opened, with the start-up row's 2 % "
