@@ -170,13 +170,13 @@ model-record: venv
 
 .PHONY: startup-long
 
-# one 900 ns start-up a corner at code 15, five runs side by side, to show the filter bypass opening
+# one 900 ns start-up a corner at codes 0 and 15, five runs side by side, to show the filter bypass opening
 build/startup_long/startup_long.sp: benches/startup.sp
 	mkdir -p build/startup_long
-	sed -e '1s/codes 0 and 15/code 15, 900 ns/' -e 's/^foreach code 0 15$$/foreach code 15/' \
+	sed -e '1s/codes 0 and 15/codes 0 and 15, 900 ns/' \
 	  -e 's/^  save vsrc xdut.dp xdut.dn$$/  save vsrc xdut.dp xdut.dn xdut.xbias.bypass xdut.xbias.line/' \
-	  -e 's/^  tran 5p 400n 0 5p$$/  tran 5p 900n 0 5p/' $< > $@.part
-	grep -qx 'foreach code 15' $@.part && grep -q 'xdut.xbias.bypass' $@.part && grep -qx '  tran 5p 900n 0 5p' $@.part
+	  -e 's/^  tran 5p 600n 0 5p$$/  tran 5p 900n 0 5p/' $< > $@.part
+	grep -q 'xdut.xbias.bypass' $@.part && grep -qx '  tran 5p 900n 0 5p' $@.part
 	mv $@.part $@
 
 startup-long: venv build/startup_long/startup_long.sp

@@ -47,8 +47,9 @@ foreach code 0 15
   alter @d.xdut.xvaractor.xvard.dsubw[temp] = 27
   alter @d.xdut.xvaractor.xvarg.dsubw[temp] = 27
   save vsrc xdut.dp xdut.dn
-  * 400 ns, so that the last 100 ns show whether the head's line and the amplitude have settled
-  tran 5p 400n 0 5p
+  * 600 ns, past the opening of the line filter's bypass, so that the last 100 ns show whether the head's line
+  * and the amplitude have settled
+  tran 5p 600n 0 5p
   write startup_{$code}.raw
 end
 .endc

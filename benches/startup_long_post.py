@@ -1,4 +1,4 @@
-"""Start-up over 900 ns at code 15: the filter bypass opening and the amplitude on either side of it."""
+"""Start-up over 900 ns at codes 0 and 15: the filter bypass opening and the amplitude on either side of it."""
 
 import os
 import sys
@@ -12,6 +12,7 @@ from oralo import oscillator, waveform  # noqa: E402
 
 BEFORE = 50e-9
 AFTER = 100e-9
+CODES = (0, 15)
 
 
 def opening(time, bypass, supply):
@@ -33,19 +34,20 @@ def mean_amplitude(time, signal, start, stop):
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     supply = float(os.environ["SIGNOFF_VDD"])
-    run = oscillator.Run(run_dir / "startup_15.raw")
-    differential = run.drain_differential()
-    opened = opening(run.time, run.inner("xbias.bypass"), supply)
-    if run.time[-1] - opened < AFTER + 20e-9:
-        raise waveform.MeasureError("the run ends too soon after the bypass opens")
-    before = mean_amplitude(run.time, differential, opened - BEFORE, opened)
-    after = mean_amplitude(run.time, differential, run.time[-1] - AFTER, run.time[-1])
-    settled, final = waveform.settling_time(run.time, differential, oscillator.LEAST_OSCILLATION, tolerance=0.02)
-    print(f"bypass_open_ns = {opened * 1e9:.1f}")
-    print(f"amplitude_before_open_v = {before:.4f}")
-    print(f"amplitude_after_open_v = {after:.4f}")
-    print(f"amplitude_change_pct = {100 * (after / before - 1):.3f}")
-    print(f"startup_to_final_ns = {settled * 1e9:.2f}")
+    for code in CODES:
+        run = oscillator.Run(run_dir / f"startup_{code}.raw")
+        differential = run.drain_differential()
+        opened = opening(run.time, run.inner("xbias.bypass"), supply)
+        if run.time[-1] - opened < AFTER + 20e-9:
+            raise waveform.MeasureError("the run ends too soon after the bypass opens")
+        before = mean_amplitude(run.time, differential, opened - BEFORE, opened)
+        after = mean_amplitude(run.time, differential, run.time[-1] - AFTER, run.time[-1])
+        settled, final = waveform.settling_time(run.time, differential, oscillator.LEAST_OSCILLATION, tolerance=0.02)
+        print(f"bypass_open_code{code}_ns = {opened * 1e9:.1f}")
+        print(f"amplitude_before_open_code{code}_v = {before:.4f}")
+        print(f"amplitude_after_open_code{code}_v = {after:.4f}")
+        print(f"amplitude_change_code{code}_pct = {100 * (after / before - 1):.3f}")
+        print(f"startup_to_final_code{code}_ns = {settled * 1e9:.2f}")
     return 0
 
 

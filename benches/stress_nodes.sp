@@ -10,6 +10,8 @@
 .save xdut.xbank.switch0 xdut.xbank.switch1 xdut.xbank.switch2 xdut.xbank.switch3
 .save xdut.xbias.copy xdut.xbias.feed xdut.xbias.line xdut.xbias.seg2 xdut.xbias.seg3 xdut.xbias.dump2 xdut.xbias.dump3
 .save xdut.xbias.timer xdut.xbias.bypass xdut.xbias.bypass_n xdut.xbias.sense xdut.xbias.senseref xdut.xbias.start
+.save xdut.xbias.boostfeed xdut.xbias.boostgate xdut.xbias.join xdut.xbias.join_n xdut.xbias.jnand
+.save xdut.xbias.btimer xdut.xbias.boost xdut.xbias.boost_n xdut.xbias.bslow xdut.xbias.boostgate_on xdut.xbias.boostgate_off
 .save xdut.xbias.code0_p xdut.xbias.code0_n xdut.xbias.code1_p xdut.xbias.code1_n
 .save xdut.xbias.code2_p xdut.xbias.code2_n xdut.xbias.code3_p xdut.xbias.code3_n
 .save xdut.xbias.xedge0.slow xdut.xbias.xedge0.late xdut.xbias.xedge0.late_n xdut.xbias.xedge0.rise xdut.xbias.xedge0.fall

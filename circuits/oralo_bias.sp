@@ -91,6 +91,52 @@ xminvsp start sense vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xmhold sense start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmstart line start vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
+* start-up boost
+* after the supply ramp the line settles on the feed's conductance, which with 170 pF is 100 ns at ss_hot,
+* so three more units of feed diode and sink join the feed until about 150 ns after the latch lets go
+* the boost pair balances on its own node, so its join carries no current and adds no offset
+xmfeedb boostfeed boostfeed vdd vdd sg13_lv_pmos w=816u l=2u ng=408 as=155.4p ad=155.1p ps=974.4u pd=971.1u
+xmsinkb boostfeed boostgate vss vss sg13_lv_nmos w=144u l=2u ng=72 as=27.5p ad=27.4p ps=172u pd=171.4u
+* joined to feed, not to the line, so the open join's leakage lands on the diode's low impedance
+xmjoinn boostfeed join feed vss sg13_lv_nmos w=200u l=0.13u ng=100 as=38p ad=38p ps=238u pd=238u
+xmjoinp boostfeed join_n feed vdd sg13_lv_pmos w=200u l=0.13u ng=100 as=38p ad=38p ps=238u pd=238u
+* a second bypass, twice as wide as the first, so the line's settling is not held by the switches' resistance
+xmbyp2n feed join line vss sg13_lv_nmos w=160u l=0.13u ng=80 as=30.4p ad=30.4p ps=190.4u pd=190.4u
+xmbyp2p feed join_n line vdd sg13_lv_pmos w=160u l=0.13u ng=80 as=30.4p ad=30.4p ps=190.4u pd=190.4u
+* the boost sink's gate follows copy while boostgate_on is high and is held at vss after
+xmbgaten copy boostgate_on boostgate vss sg13_lv_nmos w=10u l=0.13u ng=5 as=1.9p ad=1.9p ps=11.9u pd=11.9u
+xmbgatep copy boostgate_off boostgate vdd sg13_lv_pmos w=20u l=0.13u ng=10 as=3.8p ad=3.8p ps=23.8u pd=23.8u
+xmbgateclamp boostgate boostgate_off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* boost timer
+* held empty while the start-up latch pulls, then charged from a 2.3 ua copy of the reference,
+* and never emptied again, so code edges do not restart the boost
+xmbtimer btimer ibias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbtimer btimer vss cap_cmim w=19u l=19u
+xmbtreset btimer start vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbinvn boost btimer vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbinvp boost btimer vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbinv2n boost_n boost vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbinv2p boost_n boost vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the boost sink turns on with boost and off about 20 ns after the joins have opened,
+* so the boost pair never pushes its node's charge into feed
+xrbdelay boost bslow vss rppd w=0.5u l=80u
+xmbfast bslow boost_n boost vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbdelay bslow vss cap_cmim w=20u l=20u
+xmbgn1 boostgate_off bslow vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbgp1 boostgate_off bslow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbgn2 boostgate_on boostgate_off vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmbgp2 boostgate_on boostgate_off vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* join and second bypass close only while both boost and the boost sink are on,
+* so a supply dip that pulls btimer down without restarting the latch never joins a diode with no sink
+xmjnandn1 join_n boost jnand vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=5.6u pd=5.6u
+xmjnandn2 jnand boostgate_on vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=5.6u pd=5.6u
+xmjnandp1 join_n boost vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=5.6u pd=5.6u
+xmjnandp2 join_n boostgate_on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=5.6u pd=5.6u
+xmjinvn join join_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmjinvp join join_n vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=0.8p ad=0.8p ps=5.6u pd=5.6u
+
 * vtop decoupling, 5.5 pF
 xctop1 vtop vss cap_cmim w=35u l=35u
 xctop2 vtop vss cap_cmim w=35u l=35u
