@@ -1,35 +1,35 @@
 # Figures of the last whole run
 
-Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-25 10:07 UTC, in a work tree at commit 3e95832. The pair, bank and varactor are simulated from the netlists extracted from their layouts, and the bias, transformer and buffer from their schematics. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
+Written by `tools/record_run.py` (`make record`) from the figures that each bench printed in the whole `signoff run signoff/oralo.toml` that finished at 2026-12-25 18:09 UTC, in a work tree at commit 59b4f56. The pair, bank and varactor are simulated from the netlists extracted from their layouts, and the bias, transformer and buffer from their schematics. A blank cell is a figure that the bench did not print, because the code it needs did not oscillate there.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| frequency at code 0 (GHz) | 2.1870 | 2.1342 | 2.1311 | 2.2418 | 2.2419 |
+| frequency at code 0 (GHz) | 2.1870 | 2.1342 | 2.1312 | 2.2418 | 2.2419 |
 | frequency at code 8 (GHz) | 2.4419 | 2.4024 | 2.3991 | 2.4826 | 2.4826 |
-| frequency at code 15 (GHz) | 2.7648 | 2.7526 | 2.7496 | 2.7771 | 2.7782 |
-| least output swing over codes 0, 8, 15 (share of vdd) | 1.0409 | 0.9981 | 1.0170 | 1.0322 | 1.0230 |
-| peak abs Vgs or Vgd, codes 0, 8, 15 (V) | 1.2114 | 1.1245 | 1.1045 | 1.3305 | 1.3304 |
-| peak abs Vgs or Vgd, codes 3, 7, 11 (V) | 1.2149 | 1.1275 | 1.1055 | 1.3337 | 1.3333 |
-| supply power at code 8 (mW) | 2.9873 | 2.3980 | 2.4465 | 3.6394 | 3.7591 |
-| least Vds of the head source in oscillation (V) | 0.4350 | 0.3005 | 0.2968 | 0.5616 | 0.5761 |
-| Vds of the head source at the DC point, code 0 (V) | 0.384876 | 0.200965 | 0.236387 | 0.543533 | 0.586693 |
-| pair block current (channels and bias divider) at the DC point, code 0 (mA) | 1.45361 | 1.32449 | 1.34125 | 1.54898 | 1.53754 |
-| least vtop less the drains' common mode (V) | 0.3112 | 0.3127 | 0.3075 | 0.3073 | 0.2935 |
+| frequency at code 15 (GHz) | 2.7648 | 2.7526 | 2.7496 | 2.7771 | 2.7783 |
+| least output swing over codes 0, 8, 15 (share of vdd) | 1.0409 | 0.9981 | 1.0169 | 1.0321 | 1.0229 |
+| peak abs Vgs or Vgd, codes 0, 8, 15 (V) | 1.2114 | 1.1245 | 1.1043 | 1.3305 | 1.3304 |
+| peak abs Vgs or Vgd, codes 3, 7, 11 (V) | 1.2149 | 1.1275 | 1.1052 | 1.3337 | 1.3333 |
+| supply power at code 8 (mW) | 2.9873 | 2.3980 | 2.4461 | 3.6394 | 3.7599 |
+| least Vds of the head source in oscillation (V) | 0.4351 | 0.3005 | 0.2969 | 0.5616 | 0.5763 |
+| Vds of the head source at the DC point, code 0 (V) | 0.384878 | 0.200966 | 0.236437 | 0.543533 | 0.586763 |
+| pair block current (channels and bias divider) at the DC point, code 0 (mA) | 1.45359 | 1.32448 | 1.34086 | 1.54899 | 1.53692 |
+| least vtop less the drains' common mode (V) | 0.3112 | 0.3127 | 0.3074 | 0.3073 | 0.2935 |
 | vtop less the drains' top, code 7 (V) | 0.0363 | 0.0429 | 0.0510 | 0.0148 | 0.0154 |
-| vtop less the drains' top, code 11 (V) | 0.0318 | 0.0372 | 0.0437 | 0.0134 | 0.0129 |
+| vtop less the drains' top, code 11 (V) | 0.0318 | 0.0372 | 0.0438 | 0.0134 | 0.0130 |
 | vtop less the drains' top, code 15 (V) | 0.0251 | 0.0306 | 0.0336 | 0.0110 | 0.0092 |
 | largest frequency drift over the window (MHz/ns) | 0.0214 | 0.0264 | 0.0261 | 0.0178 | 0.0146 |
-| drain rise-to-fall slew ratio, code 8 | 0.9966 | 0.9456 | 1.0473 | 1.0045 | 1.1104 |
+| drain rise-to-fall slew ratio, code 8 | 0.9966 | 0.9456 | 1.0474 | 1.0046 | 1.1104 |
 | share of a period near the drain's top, code 8 | 0.1911 | 0.1484 | 0.1677 | 0.1914 | 0.1601 |
 | share of a period near the drain's bottom, code 8 | 0.2032 | 0.1836 | 0.1875 | 0.2226 | 0.2148 |
-| start-up at code 0 (ns) | 74.20 | 144.30 | 188.38 | 130.14 | 82.69 |
-| start-up at code 15 (ns) | 74.36 | 141.39 | 179.40 | 125.78 | 75.48 |
-| supply pushing at code 8 (MHz/V) | 24.34 | 21.22 | 15.05 | 30.71 | 21.53 |
-| common-mode envelope after 10 ns, share of the kick | 2.377e-23 | 5.908e-18 | 1.06e-21 | 1.736e-27 | 4.408e-29 |
-| head current change when the line filter's bypass opens, codes 0 and 15 (%) | 0.304511 | 0.19072 | 0.160681 | 0.443497 | 0.290448 |
-| head output noise at 1 MHz, bypass open, codes 0 and 15 (pA/rtHz) | 18.5918 | 17.1002 | 18.4492 | 18.8693 | 20.3741 |
-| head output noise at 1 MHz, code 15 (pA/rtHz) | 14.8899 | 13.8477 | 14.8854 | 14.9747 | 16.1234 |
-| line filter's loss at 1 MHz (dB) | 37.0453 | 38.875 | 38.4367 | 35.0687 | 33.622 |
+| start-up at code 0 (ns) | 69.35 | 127.28 | 150.00 | 59.54 | 50.09 |
+| start-up at code 15 (ns) | 69.40 | 129.52 | 145.59 | 57.17 | 48.79 |
+| supply pushing at code 8 (MHz/V) | 24.34 | 21.22 | 15.04 | 30.72 | 21.53 |
+| common-mode envelope after 10 ns, share of the kick | 1.314e-23 | 5.593e-18 | 9.472e-22 | 5.75e-28 | 1.527e-29 |
+| head current change when the line filter's bypass opens, codes 0 and 15 (%) | 0.306166 | 0.191261 | 0.191222 | 0.443356 | 0.305333 |
+| head output noise at 1 MHz, bypass open, codes 0 and 15 (pA/rtHz) | 18.5904 | 17.0995 | 18.4467 | 18.8671 | 20.3691 |
+| head output noise at 1 MHz, code 15 (pA/rtHz) | 14.8891 | 13.8472 | 14.8834 | 14.9735 | 16.12 |
+| line filter's loss at 1 MHz (dB) | 37.0558 | 38.8844 | 38.4473 | 35.0793 | 33.6332 |
 | least upper-resonance ratio, vtune 0.6 V | 3.0084 | 3.0127 | 2.9832 | 3.0306 | 3.0068 |
 | largest upper-resonance ratio, vtune 0.6 V | 3.0267 | 3.0315 | 2.9890 | 3.0608 | 3.0266 |
 | least ratio, vtune 0.1 V and 1.0 V | 3.0085 | 3.0126 | 2.9840 | 3.0295 | 3.0069 |
@@ -39,18 +39,18 @@ Written by `tools/record_run.py` (`make record`) from the figures that each benc
 | carrier change per 10 mV of drain amplitude, code 15 (MHz) | -1.420 | -1.803 | -1.307 | -1.594 | -1.118 |
 | pair's share of that change, code 15 (%) | 120.3 | 112.9 | 116.5 | 122.7 | 129.1 |
 | varactor's share of that change, code 15 (%) | -15.8 | -12.3 | -15.7 | -15.4 | -20.1 |
-| phase noise at 1 MHz, worst of codes 0, 8 and 15, model estimate (dBc/Hz) | -112.23 | -112.91 | -112.18 | -112.53 | -112.09 |
-| 1/f^3 corner, worst of codes 0, 8 and 15, model estimate (kHz) | 219.5 | 199.5 | 178.6 | 388.6 | 295.7 |
+| phase noise at 1 MHz, worst of codes 0, 8 and 15, model estimate (dBc/Hz) | -112.23 | -112.91 | -112.18 | -112.54 | -112.12 |
+| 1/f^3 corner, worst of codes 0, 8 and 15, model estimate (kHz) | 220.0 | 199.4 | 178.6 | 388.7 | 295.1 |
 | largest model frequency error at codes 0, 8, 15 (%) | 0.509 | 0.563 | 0.683 | 0.488 | 0.496 |
-| phase noise at 1 MHz, code 8, model estimate (dBc/Hz) | -113.952 | -115.402 | -113.85 | -114.295 | -113.243 |
-| 1/f^3 corner, code 8, model estimate (kHz) | 195.642 | 74.2238 | 82.2319 | 255.551 | 206.284 |
-| carrier drift before the kicks, code 8 (MHz/ns) | -0.000141407 | 0.000261007 | 3.89488e-05 | -0.000250721 | 5.45455e-05 |
-| ISF DC term at the drain, code 8 | -0.000422851 | 0.0060315 | 0.00206374 | -0.00239934 | -0.00244309 |
-| ISF DC term at the gate, code 8 | 0.0049272 | 0.00951459 | 0.00834185 | 0.00663043 | -0.00128862 |
-| share of the head current's noise at 1 MHz, code 8 (%) | 8.29876 | 5.90071 | 3.73438 | 13.2168 | 9.138 |
-| frequency change with head current, code 8 (MHz/mA) | -50.1805 | -38.3731 | -34.0855 | -60.4163 | -52.668 |
-| Kvco at vtune 0.6 V (MHz/V) | 100.28 | 95.82 | 89.70 | 110.58 | 106.58 |
-| phase noise the bench's loop filter adds at 1 MHz (dBc/Hz) | -124.55 | -125.68 | -124.75 | -124.44 | -123.25 |
+| phase noise at 1 MHz, code 8, model estimate (dBc/Hz) | -113.953 | -115.402 | -113.85 | -114.297 | -113.216 |
+| 1/f^3 corner, code 8, model estimate (kHz) | 195.684 | 74.1816 | 82.0633 | 255.601 | 211.201 |
+| carrier drift before the kicks, code 8 (MHz/ns) | -0.000134456 | 0.000261148 | 5.07585e-05 | -0.00025621 | -0.000248843 |
+| ISF DC term at the drain, code 8 | -0.000427863 | 0.00603022 | 0.00208198 | -0.00237535 | -0.00307348 |
+| ISF DC term at the gate, code 8 | 0.00496844 | 0.0095169 | 0.00892451 | 0.00665229 | -0.00119137 |
+| share of the head current's noise at 1 MHz, code 8 (%) | 8.3001 | 5.90022 | 3.73271 | 13.2208 | 9.06784 |
+| frequency change with head current, code 8 (MHz/mA) | -50.1803 | -38.3728 | -34.0855 | -60.4174 | -52.6415 |
+| Kvco at vtune 0.6 V (MHz/V) | 100.39 | 95.83 | 89.70 | 110.49 | 106.49 |
+| phase noise the bench's loop filter adds at 1 MHz (dBc/Hz) | -124.54 | -125.68 | -124.75 | -124.45 | -123.26 |
 
 ## Run times
 
@@ -58,12 +58,12 @@ Each run is one ngspice process on one thread, so its wall time, taken from its 
 
 | Bench | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| tuning | 351 s | 368 s | 391 s | 552 s | 534 s |
-| startup | 369 s | 383 s | 354 s | 436 s | 400 s |
-| pushing | 187 s | 183 s | 217 s | 193 s | 190 s |
-| common_mode | 80 s | 66 s | 57 s | 79 s | 75 s |
-| bias | 11 s | 15 s | 12 s | 10 s | 5 s |
-| tank | 58 s | 63 s | 76 s | 76 s | 83 s |
-| model | 782 s | 773 s | 762 s | 777 s | 765 s |
+| tuning | 265 s | 268 s | 260 s | 295 s | 288 s |
+| startup | 802 s | 800 s | 790 s | 902 s | 853 s |
+| pushing | 148 s | 126 s | 142 s | 234 s | 279 s |
+| common_mode | 63 s | 57 s | 58 s | 68 s | 57 s |
+| bias | 9 s | 11 s | 8 s | 15 s | 9 s |
+| tank | 38 s | 45 s | 51 s | 55 s | 62 s |
+| model | 686 s | 670 s | 663 s | 714 s | 693 s |
 
-The 8 mismatch samples of the startup bench at tt took 366 to 400 s each, 51.1 minutes in all.
+The 8 mismatch samples of the startup bench at tt took 658 to 804 s each, 95.4 minutes in all.
