@@ -3,7 +3,7 @@ ORALO datasheet
 
 ORALO is a 2.4 GHz LC oscillator on IHP SG13G2, made for the radio of a wearable health patch. A complementary cross-coupled pair of sg13_lv devices drives the primary of a 1:2 transformer, and the NMOS gates are driven from the secondary. The PMOS gates are coupled from the secondary through MIM capacitors and biased at 0.2 of the pair's supply node (vtop). The gate winding's capacitance is set to 0.84 of the drain winding's, which places the tank's upper resonance at three times the carrier. The third-harmonic current of the pair then flows into the tank's resistance, the drain wave takes the squarish class-F shape, and little of the devices' 1/f noise is converted into close-in phase noise (Chen et al., "Flicker Phase-Noise Reduction Using Gate–Drain Phase Shift in Transformer-Based Oscillators", Sections III and IV). A 4-bit MIM bank tunes coarsely, an accumulation-mode MOS varactor on both windings tunes finely, and an inverter buffer drives 50 fF per side.
 
-At the typical corner the oscillator runs at 2.4419 GHz at code 8 with vtune at 0.6 V and draws 2.99 mW from 1.2 V, core, bias and buffer together (whole run). The 16 codes and the fine range of vtune cover 2.1555 to 2.8161 GHz at tt (tuning-curve run). At tt the phase-noise model estimates -114.0 dBc/Hz at 1 MHz for code 8 and -112.2 dBc/Hz for code 15 (whole run). The phase-noise row of the specification is met at every corner, with -112.09 dBc/Hz at worst (ff_hot, code 15), and so is the 1/f\ :sup:`3` corner row, with 388.6 kHz at worst (ff_cold, code 0).
+At the typical corner the oscillator runs at 2.4419 GHz at code 8 with vtune at 0.6 V and draws 2.99 mW from 1.2 V, core, bias and buffer together (whole run). The 16 codes and the fine range of vtune cover 2.1555 to 2.8161 GHz at tt (tuning-curve run). At tt the phase-noise model estimates -114.0 dBc/Hz at 1 MHz for code 8 and -112.2 dBc/Hz for code 15 (whole run). The phase-noise row of the specification is met at every corner, with -112.12 dBc/Hz at worst (ff_hot, code 15), and so is the 1/f\ :sup:`3` corner row, with 388.7 kHz at worst (ff_cold, code 0).
 
 Block diagram
 -------------
@@ -39,7 +39,7 @@ Block diagram
    * - oralo_pair
      - NMOS pair (18 um / 0.13 um) on the gate winding, PMOS pair (72.2 um / 0.18 um) coupled through 14 x 14 um MIMs and biased from vtop by an rppd divider, about 0.5 kΩ between the centre taps and 1.1 pF from the drain tap to vss. Drawn.
    * - oralo_bias
-     - The 50 uA reference diode, a current gain of six into a feed diode, and the head's gate line filtered from the feed by 80 kΩ of rhigh and 170 pF returned to vdd (the head's own gate and 150 pF of MIM), a pole near 12 kHz at tt. A transmission gate bypasses the filter from the supply ramp and for about 450 ns after every edge of any code bit, timed by a one-shot that charges from a copy of the reference. The head is three segments on the line (18.9, 3.5 and 6.8 units of 50 uA); code2 and code3 steer the last two into a dump node held near vtop's level instead of vtop. A start-up latch compares a copy of the line's current with a copy of the reference and pulls the line down until it is near its level. Every PMOS of the mirror is 2 um long for the head's own flicker noise.
+     - The 50 uA reference diode, a current gain of six into a feed diode, and the head's gate line filtered from the feed by 80 kΩ of rhigh and 170 pF returned to vdd (the head's own gate and 150 pF of MIM), a pole near 12 kHz at tt. A transmission gate bypasses the filter from the supply ramp and for about 450 ns after every edge of any code bit, timed by a one-shot that charges from a copy of the reference. The head is three segments on the line (18.9, 3.5 and 6.8 units of 50 uA); code2 and code3 steer the last two into a dump node held near vtop's level instead of vtop. A start-up latch compares a copy of the line's current with a copy of the reference and pulls the line down until it is near its level. From the supply ramp until about 150 ns after the latch lets go, a start-up boost joins three more units of feed diode and sink to the feed and closes a second bypass of twice the width, so the line settles with a time constant of about 40 to 50 ns instead of about 100 ns at the ss corners. The boost pair balances on its own node, and a boost timer that only the latch empties ends it about 250 ns before the bypass opens, so code edges never restart it. Every PMOS of the mirror is 2 um long for the head's own flicker noise.
    * - oralo_bank
      - Binary MIM-switch-MIM bits on both windings in the windings' capacitance ratio, fixed drain capacitance, switch drivers, plate bias, and a pull-down on every plate that grounds it as its bit turns on. Drawn.
    * - oralo_varactor
@@ -168,7 +168,7 @@ The corners of the specification are listed below. Every figure in this datashee
 Specification
 -------------
 
-Every row of the specification is listed with its limit, the worst figure over its corners, the corner (and for the model's rows the code) where that figure occurs, the source of the figure, its status and the run that made it. The runs are described in the table that follows. In the Source column, extracted layout means that the pair, bank and varactor were simulated from netlists extracted from their layouts and the bias, transformer and buffer from their schematics, because those three blocks are not drawn. For that reason the sign-off tool marks these rows "met on the schematic". Model means an estimate of the phase-noise model on the same extracted core, taken without trim. The model runs codes 8, 0 and 15 at every corner, and each of its rows takes the worst of the three codes, although the sign-off table names code 8 in these rows. The Corner column gives the code that set the figure. The stretch rows gate nothing. In the whole run the oscillator's configuration met its 21 gated rows and ended SIGNOFF OPEN on the planted fault ``joined_centre_taps`` alone, which is a listed miss (Known shortfalls). The pair, bank and varactor configurations ended SIGNOFF PASS.
+Every row of the specification is listed with its limit, the worst figure over its corners, the corner (and for the model's rows the code) where that figure occurs, the source of the figure, its status and the run that made it. The runs are described in the table that follows. In the Source column, extracted layout means that the pair, bank and varactor were simulated from netlists extracted from their layouts and the bias, transformer and buffer from their schematics, because those three blocks are not drawn. For that reason the sign-off tool marks these rows "met on the schematic". Model means an estimate of the phase-noise model on the same extracted core, taken without trim. The model runs codes 8, 0 and 15 at every corner, and each of its rows takes the worst of the three codes, although the sign-off table names code 8 in these rows. The Corner column gives the code that set the figure. The stretch rows gate nothing. In the whole run the oscillator's configuration met its 22 gated rows and ended SIGNOFF OPEN on the planted fault ``joined_centre_taps`` alone, which is a listed miss (Known shortfalls). The pair, bank and varactor configurations ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -218,21 +218,21 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``pushing``, largest frequency slope against supply at code 8, 1.08 to 1.32 V
      - at most 150 MHz/V
-     - 30.71 MHz/V (24.34)
+     - 30.72 MHz/V (24.34)
      - ff_cold
      - extracted layout
      - met
      - whole
    * - ``pn_1mhz``, phase noise at 1 MHz offset, worst of codes 8, 0 and 15
      - at most -110 dBc/Hz
-     - -112.09 dBc/Hz (-112.23)
+     - -112.12 dBc/Hz (-112.23)
      - ff_hot, code 15 (tt: code 15)
      - model
      - met
      - whole
    * - ``flicker_corner``, 1/f\ :sup:`3` corner, worst of codes 8, 0 and 15
      - at most 400 kHz
-     - 388.6 kHz (219.5)
+     - 388.7 kHz (220.0)
      - ff_cold, code 0 (tt: code 15)
      - model
      - met
@@ -253,22 +253,22 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``flicker_corner_stretch``, 1/f\ :sup:`3` corner, worst of codes 8, 0 and 15, tt only, stretch
      - at most 150 kHz
-     - 219.5 kHz
+     - 220.0 kHz
      - tt, code 15
      - model
      - missed (stretch)
      - whole
    * - ``startup``, start-up from the supply ramp to within 2 % of the final amplitude, codes 0 and 15
      - at most 200 ns
-     - 188.38 ns (74.36)
+     - 150.00 ns (69.40)
      - ss_hot, code 0
      - extracted layout
      - met
      - whole
    * - ``startup_mismatch``, start-up under mismatch, every one of 8 samples at tt, codes 0 and 15
      - at most 200 ns
-     - 83.61 ns
-     - tt, sample 2
+     - 70.70 ns
+     - tt, sample 5
      - extracted layout
      - met
      - whole
@@ -288,14 +288,14 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``vgs_peak_startup``, the same over the whole start-up run from the supply ramp, codes 0 and 15
      - at most 1.5 V
-     - 1.4265 V (1.3078)
-     - ff_cold
+     - 1.4340 V (1.3531)
+     - ss_cold, code 15
      - extracted layout
      - met
-     - start-up stress
+     - whole
    * - ``common_mode_damping``, drains' common-mode envelope 10 ns after a common-mode kick, as a share of the kick, codes 0 and 15
      - at most 0.5
-     - 5.9e-18 (2.4e-23)
+     - 5.6e-18 (1.3e-23)
      - ss_cold
      - extracted layout
      - met
@@ -330,7 +330,7 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``head_filter_shift``, largest change of the head current when the line filter's bypass opens, DC points at codes 0 and 15
      - at most 0.5 %
-     - 0.4435 % (0.3045)
+     - 0.4434 % (0.3062)
      - ff_cold
      - bias bench
      - met
@@ -344,7 +344,7 @@ Every row of the specification is listed with its limit, the worst figure over i
      - whole
    * - ``head_filter_loss``, least loss of the line filter at 1 MHz from the feed diode to the head's gate, bypass open, codes 0 and 15
      - at least 20 dB
-     - 33.62 dB (37.05)
+     - 33.63 dB (37.06)
      - ff_hot
      - bias bench
      - met
@@ -371,9 +371,9 @@ Every row of the specification is listed with its limit, the worst figure over i
      - judged in the whole run
      - whole
 
-Bias bench means the bias bench's second bias block, a schematic, simulated beside the oscillator with its vtop held at the oscillator's DC level. The last three rows belong to the drawn blocks' own configurations. The whole run judged them, but its record keeps only the figures of the oscillator's configuration, so their figures are not given here. In the oscillator's own configuration the head source's Vds at the DC point, code 0, is 0.201 V at ss_cold, 0.385 V at tt and 0.544 V at ff_cold, and its least Vds in oscillation is 0.2968 V at ss_hot and 0.3005 V at ss_cold (whole run). The pair's headroom at the crossings is given under Corners and crossings.
+Bias bench means the bias bench's second bias block, a schematic, simulated beside the oscillator with its vtop held at the oscillator's DC level. The last three rows belong to the drawn blocks' own configurations. The whole run judged them, but its record keeps only the figures of the oscillator's configuration, so their figures are not given here. In the oscillator's own configuration the head source's Vds at the DC point, code 0, is 0.201 V at ss_cold, 0.385 V at tt and 0.544 V at ff_cold, and its least Vds in oscillation is 0.2969 V at ss_hot and 0.3005 V at ss_cold (whole run). The pair's headroom at the crossings is given under Corners and crossings.
 
-The rows ``vgs_peak`` and ``vgs_peak_step_tops`` are read in the running oscillator, and ``vgs_peak_startup`` over the start-up from the supply ramp. There the start-up latch pulls the head's line a little past its level before it lets go, so vtop and the swing overshoot. At ff_cold, code 0, vtop peaks at 1.019 V against 0.724 V running and the differential drain amplitude at 0.733 V against 0.596 V, and the pair's NMOS x11 reaches 1.4265 V 45 ns after the ramp's start (start-up stress run). The same run gives 1.3078 V at tt, 1.3910 V at ss_cold, 1.1313 V at ss_hot and 1.3470 V at ff_hot, and 1.2938 to 1.3150 V over the 8 mismatch samples at tt. The latch changes that were tried are in Gate peak during start-up.
+The rows ``vgs_peak`` and ``vgs_peak_step_tops`` are read in the running oscillator, and ``vgs_peak_startup`` over the start-up from the supply ramp. There the start-up latch pulls the head's line a little past its level before it lets go, so vtop and the swing overshoot. At ss_cold, code 15, vtop peaks at 0.957 V against 0.690 V running and the differential drain amplitude at 0.736 V against 0.587 V, and the pair's NMOS x11 reaches 1.4340 V 101.3 ns after the ramp's start (whole run). At ff_cold, code 0, vtop peaks at 1.026 V and the same device reaches 1.4205 V. The whole run gives 1.2270 to 1.4340 V over the five corners (1.3531 V at tt) and 1.3472 to 1.3646 V over the 8 mismatch samples at tt. The latch changes that were tried are in Gate peak during start-up.
 
 Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and ``bypass_gates_swapped`` failed their rows in the whole run, and ``joined_centre_taps`` passed the common-mode row and stays a listed miss (Known shortfalls).
 
@@ -388,8 +388,8 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - Record
    * - whole
      - ``make signoff`` (``signoff run signoff/oralo.toml`` with the three drawn blocks' configurations), then ``make record``
-     - 2026-12-25 10:14 UTC, records 10:14 UTC. ``make signoff`` started at 09:37 UTC and took about 37 minutes of wall time while two scratch start-up simulations ran on the same machine, so its time is not a figure without other load. Its CPU time was not measured.
-     - commit 3e95832, head line filtered by 80 kΩ and 150 pF of MIM, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers, model with the slow nodes' spectra
+     - 2026-12-25 18:17 UTC, records 18:23 UTC. ``make signoff`` started at 17:31 UTC and took 318.3 CPU-minutes (19099 s of user and system time) and 45.9 minutes of wall time (2751 s), with no other run on the 8 cores until its last two minutes.
+     - commit 59b4f56, head line filtered by 80 kΩ and 150 pF of MIM with the start-up boost, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers, model with the slow nodes' spectra, start-up runs of 600 ns
      - Figures of the last whole run, Sign-off table of the last whole run, Model runs: signoff run signoff/oralo.toml
    * - whole run of commit 893c955
      - ``make signoff``, then ``make record``
@@ -411,15 +411,10 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - 2026-12-24 23:29 UTC
      - commit 965b81a and 0fc122c with the pull-downs or drivers changed, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Attempts on the amplitude dip of the code step 15 to 0
-   * - start-up stress
-     - ``signoff sim signoff/oralo.toml startup -j 8`` in a fresh clone, every corner and 8 mismatch samples at tt
-     - 2026-12-25 11:06 UTC
-     - commit a287674, head line filtered by 80 kΩ and 150 pF of MIM, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
-     - none, figures from the run's output
    * - long start-up
-     - ``make startup-long``, code 15
-     - 2026-12-24 18:24 UTC
-     - commit 05f08de, head line filtered by 40 kΩ and 75 pF of MIM, 0.18 um PMOS, 14 x 14 um coupling MIMs
+     - ``make startup-long``, codes 0 and 15
+     - 2026-12-25 18:36 UTC
+     - commit 59b4f56 in a fresh clone, head line filtered by 80 kΩ and 150 pF of MIM with the start-up boost, 0.18 um PMOS, 14 x 14 um coupling MIMs, 6 um / 12 um bank drivers
      - Start-up through the opening of the head filter's bypass
    * - reference noise
      - ``make reference-noise``, ff_hot, code 15
@@ -467,7 +462,7 @@ Of the planted faults, ``gate_winding_inductance``, ``head_mirror_doubled`` and 
      - commit 08c202e, head line filtered by 40 kΩ and 75 pF of MIM, 0.18 um PMOS, 14 x 14 um coupling MIMs
      - Crossings
 
-The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) filtered it by 40 kΩ and about 95 pF (75 pF of MIM) up to commit 8e303d1, and by 80 kΩ and about 170 pF (150 pF of MIM) from commit 3e95832, the block described under Blocks. Commit 8e303d1 also changed the phase-noise model, which now reads the slow nodes as spectra below the offset and the 1/f\ :sup:`3` corner on L(f) (see Model). Only the whole run has the 80 kΩ filter and that model. Every other run in the table was made before commit 3e95832, on the 40 kΩ filter or the earlier bias block, and those that run the model used it as it was before commit 8e303d1. None has been repeated with the new filter or the new model, and their sections say so where the difference matters. Runs on the earlier bias block are given where no later run exists. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the two whole runs and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The two whole runs and the code-step, transformer-Q, reference-noise and noise-source runs have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. Between the whole run of commit 05f08de, which had the earlier drivers, and the whole run of commit 893c955, which had the wider ones (both on the 40 kΩ filter with the earlier model), the carriers fell by 1.2 MHz at code 8 and by 1.9 to 2.1 MHz at code 15, and code 0 moved by 0.1 MHz or less. Between the same two runs the model's level at code 15 rose by 0.6 dB at tt and 0.7 dB at ff_cold (and by -0.1 to 0.3 dB at the other corners), with the drain node's ISF rms at tt, code 15 up from 0.092 to 0.112, while codes 0 and 8 at tt moved by 0.1 dB or less. So large a change at one code is not what a faster switch gate would give, and its cause has not been looked into. The whole run of commit 05f08de is quoted only beside the long start-up and mismatch runs and the earlier reference-noise run, which had the same drivers, and the whole run of commit 893c955 only beside the runs made on the 40 kΩ filter with the earlier model. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by later whole runs, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
+The earlier bias block, up to commit 97919fe, fed the head's gate straight from the 50 uA reference diode through a mirror of 2 um devices, with no filter on the line. The filtered head line (commit 479713d and later) filtered it by 40 kΩ and about 95 pF (75 pF of MIM) up to commit 8e303d1, and by 80 kΩ and about 170 pF (150 pF of MIM) from commit 3e95832. Commit 59b4f56 added the start-up boost, the block described under Blocks, which is off once the oscillator runs. Between the whole runs of commits 3e95832 and 59b4f56 the start-up times fell (from 188.38 to 150.00 ns at worst), and every other figure of the run records moved by at most 0.03 dB at the phase-noise rows, 0.1 kHz at the worst 1/f\ :sup:`3` corner, 4.9 kHz at any code's and corner's (ff_hot, code 8) and 0.03 % of the head current at the bypass opening. Commit 8e303d1 also changed the phase-noise model, which now reads the slow nodes as spectra below the offset and the 1/f\ :sup:`3` corner on L(f) (see Model). Only the whole run and the long start-up run have the start-up boost, and only the whole run has the new model. Every other run in the table was made before commit 3e95832, on the 40 kΩ filter or the earlier bias block, and those that run the model used it as it was before commit 8e303d1. None has been repeated with the new filter or the new model, and their sections say so where the difference matters. Runs on the earlier bias block are given where no later run exists. The earlier whole run is used only to compare the phase noise of the two bias blocks. The pair's PMOS was coupled through 16 x 16 um MIMs from the first drawn pair (commit b879829) up to commit 32390ab and is coupled through 14 x 14 um MIMs from commit cce51ec. The PMOS itself was 52 um / 0.13 um (26 fingers of 2 um) up to commit ebfa567 and is 72.2 um / 0.18 um (38 fingers of 1.9 um) from commit 05f08de, which also set both transformer windings to 0.935 of their earlier inductance to hold the carrier. Of the runs above, the two whole runs and the tuning-curve, code-step, long start-up, reference-noise, df/dI check, noise-source, zero-charge kick, crossing, mismatch and transformer-Q runs were made with the 0.18 um PMOS and the 14 um coupling. The others ran with the 0.13 um PMOS, the earlier windings and the 16 um coupling, and have not been repeated with the 0.18 um PMOS. The bank's switch drivers were widened from 2 um / 4 um to 6 um / 12 um at commit e40e223. The two whole runs and the code-step, long start-up, transformer-Q, reference-noise and noise-source runs have the wider drivers, and the other runs the earlier ones. The drivers set how fast a bit switches, and the larger drawn bank moved the code-step run's final carriers by 0 to 2 MHz. Between the whole run of commit 05f08de, which had the earlier drivers, and the whole run of commit 893c955, which had the wider ones (both on the 40 kΩ filter with the earlier model), the carriers fell by 1.2 MHz at code 8 and by 1.9 to 2.1 MHz at code 15, and code 0 moved by 0.1 MHz or less. Between the same two runs the model's level at code 15 rose by 0.6 dB at tt and 0.7 dB at ff_cold (and by -0.1 to 0.3 dB at the other corners), with the drain node's ISF rms at tt, code 15 up from 0.092 to 0.112, while codes 0 and 8 at tt moved by 0.1 dB or less. So large a change at one code is not what a faster switch gate would give, and its cause has not been looked into. The whole run of commit 05f08de is quoted only beside the mismatch runs and the earlier reference-noise run, which had the same drivers, and the whole run of commit 893c955 only beside the runs made on the 40 kΩ filter with the earlier model. The whole run of commit cce51ec (0.13 um PMOS, 14 um coupling), whose records were replaced by later whole runs, is quoted only where the two PMOS lengths are compared. Every run used one ngspice process on one thread.
 
 Tuning
 ------
@@ -537,7 +532,7 @@ The model works on the running oscillator at one corner and one code, with vtune
 
 The slow nodes are the head's current into a held vtop, the pair's PMOS bias and the two varactor wells. Each is read by ``.noise`` at ten points a decade from 1 kHz to 1 MHz, the head with every device of the bias block counted, so its noise is taken behind the line filter. The head and the PMOS bias enter through their frequency sensitivities K(f). A current step into vtop and then into the PMOS bias is followed for 80 and 40 ns, the frequency after each step is fitted with two exponentials, and K(f) is taken from the fit at each frequency. The wells enter through Kvco. Each slow node adds \|K(f)\|\ :sup:`2` S(f) / (2 f\ :sup:`2`) to L(f), where S(f) is its noise density, and its white floor (its generators not named as flicker, read at 1 MHz) counts in D. L(f) is the Lorentzian of D plus the rest, which is the fast nodes' 1/f\ :sup:`3` part and each slow node's spectrum above its floor. The 1/f\ :sup:`3` corner is read on L(f) itself, at the highest frequency where the rest reaches the Lorentzian. Above 1 MHz the rest is taken to fall as 1/f\ :sup:`3`. The model's unit tests include a white source behind one RC pole in ngspice, whose corner is checked against its closed form.
 
-The fit's sensitivity at 1 MHz and the settled sensitivity of the head are both printed. In the whole run they agree within 1.2 % at every corner and code but ss_cold, code 0, where the fit gives -27.69 MHz/mA at 1 MHz against -20.38 MHz/mA settled, and the head's part of the level there is taken from the fit. At ff_cold and ff_hot, code 15 the fit's slow time constant reaches the 80 ns length of the step. The same ``.noise`` run at vtop gives the current gain from ibias to the head. The level at 1 MHz is also split by device group (transformer, pair NMOS, pair PMOS, PMOS bias, the pair's other parts, head, bank, varactor and buffer), with the Lorentzian shared in proportion to each group's diffusion and the rest by each group's own, so the groups add up to the total. The model's own frequency comes from the tank bench's block simulations with the transformer's inductance matrix and is compared with the transistors at codes 0, 8 and 15. Both varicap groups use RACNOISE 2 (see Varicap noise at the hot corners).
+The fit's sensitivity at 1 MHz and the settled sensitivity of the head are both printed. In the whole run they agree within 1.2 % at every corner and code but ss_cold, code 0, where the fit gives -27.73 MHz/mA at 1 MHz against -20.38 MHz/mA settled, and the head's part of the level there is taken from the fit. At ff_cold and ff_hot, code 15 the fit's slow time constant reaches the 80 ns length of the step. The same ``.noise`` run at vtop gives the current gain from ibias to the head. The level at 1 MHz is also split by device group (transformer, pair NMOS, pair PMOS, PMOS bias, the pair's other parts, head, bank, varactor and buffer), with the Lorentzian shared in proportion to each group's diffusion and the rest by each group's own, so the groups add up to the total. The model's own frequency comes from the tank bench's block simulations with the transformer's inductance matrix and is compared with the transistors at codes 0, 8 and 15. Both varicap groups use RACNOISE 2 (see Varicap noise at the hot corners).
 
 The bench runs codes 8, 0 and 15 at every corner, and the specification's rows take the worst code.
 
@@ -559,46 +554,46 @@ Phase noise per code and corner
      - -114.0
      - -115.4
      - -112.2
-     - 195.6
+     - 195.7
      - 208.9
-     - 219.5
+     - 220.0
    * - ss_cold
      - -115.4
      - -116.6
      - -112.9
      - 74.2
-     - 69.4
-     - 199.5
+     - 69.3
+     - 199.4
    * - ss_hot
      - -113.8
      - -115.2
      - -112.2
-     - 82.2
-     - 66.8
+     - 82.1
+     - 66.7
      - 178.6
    * - ff_cold
      - -114.3
      - -114.9
      - -112.5
      - 255.6
-     - 388.6
-     - 272.9
+     - 388.7
+     - 272.7
    * - ff_hot
      - -113.2
      - -114.1
      - -112.1
-     - 206.3
-     - 295.7
-     - 202.2
+     - 211.2
+     - 295.1
+     - 199.0
 
-Code 15 is the worst code for the level at 1 MHz at every corner. It meets the limit at every corner, with 2.09 dB to spare at ff_hot (-112.09 dBc/Hz), and the other corners give -112.18 to -112.91 dBc/Hz, so the design budget of -111 dBc/Hz is met as well. Codes 8 and 0 meet the limit with 3.2 dB to spare or more. The 1/f\ :sup:`3` corner is worst at code 15 at tt, ss_cold and ss_hot and at code 0 at ff_cold and ff_hot, and it stays below 400 kHz at every corner and code, with 388.6 kHz at worst (ff_cold, code 0, whole run), 11.4 kHz inside the limit. At tt, codes 0 and 15 give 208.9 and 219.5 kHz.
+Code 15 is the worst code for the level at 1 MHz at every corner. It meets the limit at every corner, with 2.12 dB to spare at ff_hot (-112.12 dBc/Hz), and the other corners give -112.18 to -112.91 dBc/Hz, so the design budget of -111 dBc/Hz is met as well. Codes 8 and 0 meet the limit with 3.2 dB to spare or more. The 1/f\ :sup:`3` corner is worst at code 15 at tt, ss_cold and ss_hot and at code 0 at ff_cold and ff_hot, and it stays below 400 kHz at every corner and code, with 388.7 kHz at worst (ff_cold, code 0, whole run), 11.3 kHz inside the limit. At tt, codes 0 and 15 give 208.9 and 220.0 kHz.
 
 With the 16 um coupling MIMs the gate node's ISF read a DC term of -0.213 at ff_cold, code 15, where every other corner and code read 0.016 or less in size, and the fit of its kicks ended with the amplitude recovery at its 3 ns bound (whole run of commit 29f6a14). That estimate, -109.85 dBc/Hz, was suspect and was the only one that missed ``pn_1mhz``. With the 14 um coupling and the 0.18 um PMOS the gate node reads 0.004 there, in line with the 0.001 to 0.024 in size of the other corners and codes, and its recovery is 0.10 ns (whole run). In the whole run the PMOS gate node's recovery reaches the 3 ns bound at all three codes at tt, ss_cold and ss_hot and at codes 0 and 15 at ff_cold and ff_hot. That node carries 0.4 to 1.7 % of the level.
 
 .. image:: datasheet/phase_noise.png
    :alt: L(f) at code 8 at tt and at the worst code and corner
 
-L(f) at code 8 at tt and at the worst code and corner at 1 MHz (code 15 at ff_hot, -112.09 dBc/Hz), with the limit at 1 MHz marked (whole run). Above 1 MHz the part of L(f) above the Lorentzian is taken to fall as 1/f\ :sup:`3`.
+L(f) at code 8 at tt and at the worst code and corner at 1 MHz (code 15 at ff_hot, -112.12 dBc/Hz), with the limit at 1 MHz marked (whole run). Above 1 MHz the part of L(f) above the Lorentzian is taken to fall as 1/f\ :sup:`3`.
 
 Head path
 ~~~~~~~~~
@@ -632,7 +627,7 @@ The head current's noise reaches the phase through the frequency's sensitivity t
      - -120.9 (15.9 %)
    * - ss_hot
      - -34.1
-     - -18.2
+     - -18.1
      - -79.9
      - -128.1 (3.7 %)
      - -132.5 (1.9 %)
@@ -640,19 +635,19 @@ The head current's noise reaches the phase through the frequency's sensitivity t
    * - ff_cold
      - -60.4
      - -40.6
-     - -92.5
+     - -92.4
      - -123.1 (13.2 %)
      - -125.3 (9.1 %)
      - -120.2 (17.2 %)
    * - ff_hot
-     - -52.7
+     - -52.6
      - -34.8
-     - -81.5
+     - -81.6
      - -123.6 (9.1 %)
      - -126.0 (6.4 %)
-     - -120.6 (14.0 %)
+     - -120.6 (14.1 %)
 
-With the filtered line the head's part at code 15 is -120.2 to -121.5 dBc/Hz (whole run), against -106.7 to -108.7 dBc/Hz with the earlier bias block (earlier whole run), and the head makes 1.9 to 17.2 % of the level over the three codes and five corners (whole run). The bias bench gives the head's output noise into a held vtop at 1 MHz, with the bypass open, as 17.1 to 20.4 pA/√Hz over codes 0 and 15 and the five corners (13.8 to 16.1 pA/√Hz at code 15), the line filter's loss at 1 MHz as 33.6 to 38.9 dB, and the change of the head current when the bypass opens as 0.161 to 0.443 % (whole run). Below the offset the model's ``.noise`` at vtop gives 34.3 to 87.9 pA/√Hz at 100 kHz over the three codes and five corners, the most at ff_hot, code 0 (whole run).
+With the filtered line the head's part at code 15 is -120.2 to -121.5 dBc/Hz (whole run), against -106.7 to -108.7 dBc/Hz with the earlier bias block (earlier whole run), and the head makes 1.9 to 17.2 % of the level over the three codes and five corners (whole run). The bias bench gives the head's output noise into a held vtop at 1 MHz, with the bypass open, as 17.1 to 20.4 pA/√Hz over codes 0 and 15 and the five corners (13.8 to 16.1 pA/√Hz at code 15), the line filter's loss at 1 MHz as 33.6 to 38.9 dB, and the change of the head current when the bypass opens as 0.191 to 0.443 % (whole run). Below the offset the model's ``.noise`` at vtop gives 34.2 to 87.8 pA/√Hz at 100 kHz over the three codes and five corners, the most at ff_hot, code 0 (whole run).
 
 .. list-table:: Bias bench at codes 0 and 15 (whole run)
    :header-rows: 1
@@ -664,30 +659,30 @@ With the filtered line the head's part at code 15 is -120.2 to -121.5 dBc/Hz (wh
      - Head noise at 1 MHz, code 15 (pA/√Hz)
      - Filter loss at 1 MHz (dB)
    * - tt
-     - 0.305
+     - 0.306
      - 18.59
      - 14.89
-     - 37.05
+     - 37.06
    * - ss_cold
      - 0.191
      - 17.10
      - 13.85
      - 38.88
    * - ss_hot
-     - 0.161
+     - 0.191
      - 18.45
-     - 14.89
-     - 38.44
+     - 14.88
+     - 38.45
    * - ff_cold
      - 0.443
      - 18.87
      - 14.97
-     - 35.07
+     - 35.08
    * - ff_hot
-     - 0.290
+     - 0.305
      - 20.37
      - 16.12
-     - 33.62
+     - 33.63
 
 The model's df/dI was checked against a 1 MHz modulation of the running oscillator (df/dI check run), on the 40 kΩ filter with the model as it was before commit 8e303d1. A 30 uA sinusoid pulled from vtop at tt gave -48.67 MHz/mA at code 8 and -88.63 MHz/mA at code 15, and the model's fit gave -50.21 and -87.92 MHz/mA, within 3.2 % of the modulation. An earlier check on the earlier bias block agreed within 2.8 %. The check covers 1 MHz only. Below 1 MHz the model's sensitivity comes from the fitted settling alone and has not been checked by a modulation, and the check has not been repeated with the 80 kΩ filter.
 
@@ -708,37 +703,37 @@ The reference current enters the head through the gain stage and the line filter
      - code 0
      - code 15
    * - tt
-     - 83.5
-     - 86.9
-     - 68.8
+     - 83.6
+     - 87.0
+     - 68.9
      - 0.24
      - 0.31
      - 0.20
    * - ss_cold
-     - 146.0
+     - 146.2
      - 136.1
-     - 96.8
+     - 96.9
      - 0.15
      - 0.19
      - 0.13
    * - ss_hot
-     - 155.1
-     - 193.3
-     - 94.9
+     - 155.3
+     - 193.8
+     - 95.1
      - 0.19
      - 0.24
      - 0.16
    * - ff_cold
      - 49.0
      - 52.2
-     - 46.5
+     - 46.6
      - 0.32
      - 0.42
      - 0.27
    * - ff_hot
-     - 50.2
-     - 52.9
-     - 43.9
+     - 50.4
+     - 53.1
+     - 43.8
      - 0.41
      - 0.53
      - 0.34
@@ -750,7 +745,7 @@ The reference-noise run (commit c598d59) was made on the 40 kΩ filter with the 
 1/f\ :sup:`3` corner
 ~~~~~~~~~~~~~~~~~~~~
 
-With the 0.13 um PMOS the filter lowered the white part of L(1 MHz) more than the 1/f\ :sup:`3` part, so the corner, where the two meet, moved up from 151 to 317 kHz (earlier whole run) to 148.8 to 686.6 kHz over the three codes and five corners, and the 1/f\ :sup:`3` corner row was missed at four corners (whole run of commit cce51ec). Most of it was the pair's PMOS flicker noise, 645 of the 686.6 kHz at ff_cold, code 0 (Attempts on the phase-noise rows, section Attempts on the PMOS channel length). With the 0.18 um PMOS and the 80 kΩ filter the corner is 66.8 to 388.6 kHz, below 400 kHz at every corner and code (whole run). The table splits each level at 1 MHz into its white part, the Lorentzian of the diffusion D that the model prints for each code, and the rest above it, which is L(1 MHz) less the Lorentzian. It gives them for the filtered line with the 0.18 um PMOS and the 14 um coupling MIMs (whole run) and, in brackets, for the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs (earlier whole run). The earlier whole run's model took the rest as a 1/f\ :sup:`3` part alone, so its two parts follow from its level and corner.
+With the 0.13 um PMOS the filter lowered the white part of L(1 MHz) more than the 1/f\ :sup:`3` part, so the corner, where the two meet, moved up from 151 to 317 kHz (earlier whole run) to 148.8 to 686.6 kHz over the three codes and five corners, and the 1/f\ :sup:`3` corner row was missed at four corners (whole run of commit cce51ec). Most of it was the pair's PMOS flicker noise, 645 of the 686.6 kHz at ff_cold, code 0 (Attempts on the phase-noise rows, section Attempts on the PMOS channel length). With the 0.18 um PMOS and the 80 kΩ filter the corner is 66.7 to 388.7 kHz, below 400 kHz at every corner and code (whole run). The table splits each level at 1 MHz into its white part, the Lorentzian of the diffusion D that the model prints for each code, and the rest above it, which is L(1 MHz) less the Lorentzian. It gives them for the filtered line with the 0.18 um PMOS and the 14 um coupling MIMs (whole run) and, in brackets, for the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs (earlier whole run). The earlier whole run's model took the rest as a 1/f\ :sup:`3` part alone, so its two parts follow from its level and corner.
 
 .. list-table:: Part above the Lorentzian and white part of L(1 MHz), filtered line and 0.18 um PMOS, whole run (earlier bias block in brackets)
    :header-rows: 1
@@ -801,7 +796,7 @@ With the 0.13 um PMOS the filter lowered the white part of L(1 MHz) more than th
 
 Against the earlier bias block the white part fell by 0.8 to 6.8 dB (4.8 to 6.8 dB at code 15), the part above the Lorentzian by 4.1 to 9.4 dB and the level itself by 1.5 to 6.7 dB. The two runs' models read the head below the offset differently, so the parts above the Lorentzian do not compare exactly. Between the whole runs of commits cce51ec (0.13 um PMOS) and 893c955 (0.18 um PMOS), both on the 40 kΩ filter with the earlier model, the 1/f\ :sup:`3` part fell by 2.3 to 6.8 dB, while the white part rose by 0.3 to 2.1 dB, because the longer gate makes the frequency follow the PMOS gate bias more and the noise of the PMOS bias resistors counts for more. The level at 1 MHz fell by up to 0.7 dB at the fast corners, except at ff_cold, code 15, where it rose by 0.1 dB, and rose by 0.4 to 1.6 dB at the slow corners, where the PMOS bias leads.
 
-The model's group split of the level at 1 MHz puts 25.3 to 56.9 % of it on the PMOS bias (the pair's divider and gate resistors), the largest group at every corner and code but code 15 at tt, ff_cold and ff_hot and code 0 at ff_cold and ff_hot, where the pair's PMOS leads with 34.6, 37.8, 35.2, 40.8 and 39.4 % (whole run). The pair's PMOS makes 13.0 to 40.8 % of the level, where with the 0.13 um PMOS it was the largest group at every corner and code but two. The same run prints each device group's own corner, where that group's part above the Lorentzian alone would meet the Lorentzian of the whole D, which its model record does not keep. At ff_cold, code 0, where the corner is highest, the pair's PMOS alone gives 316.5 kHz, the head 139.7 kHz and the pair's NMOS 19.3 kHz. Because the corner is read on L(f), these do not add up to the 388.6 kHz of the whole.
+The model's group split of the level at 1 MHz puts 25.3 to 56.9 % of it on the PMOS bias (the pair's divider and gate resistors), the largest group at every corner and code but code 15 at tt, ff_cold and ff_hot and code 0 at ff_cold and ff_hot, where the pair's PMOS leads with 34.8, 37.8, 34.7, 40.8 and 39.4 % (whole run). The pair's PMOS makes 13.0 to 40.8 % of the level, where with the 0.13 um PMOS it was the largest group at every corner and code but two. The same run prints each device group's own corner, where that group's part above the Lorentzian alone would meet the Lorentzian of the whole D, which its model record does not keep. At ff_cold, code 0, where the corner is highest, the pair's PMOS alone gives 316.5 kHz, the head 139.7 kHz and the pair's NMOS 19.4 kHz. Because the corner is read on L(f), these do not add up to the 388.7 kHz of the whole.
 
 .. list-table:: Device groups' shares of L(1 MHz) at code 15 (whole run)
    :header-rows: 1
@@ -819,8 +814,8 @@ The model's group split of the level at 1 MHz puts 25.3 to 56.9 % of it on the P
      - Buffer (%)
    * - tt
      - 11.1
-     - 7.4
-     - 34.6
+     - 7.2
+     - 34.8
      - 29.5
      - 0.1
      - 14.4
@@ -831,14 +826,14 @@ The model's group split of the level at 1 MHz puts 25.3 to 56.9 % of it on the P
      - 10.9
      - 7.8
      - 26.6
-     - 36.1
+     - 36.0
      - 0.1
      - 15.9
      - 0.1
      - 2.6
      - 0.1
    * - ss_hot
-     - 13.4
+     - 13.3
      - 8.1
      - 25.9
      - 37.8
@@ -858,12 +853,12 @@ The model's group split of the level at 1 MHz puts 25.3 to 56.9 % of it on the P
      - 2.6
      - 0.2
    * - ff_hot
-     - 12.2
+     - 12.4
      - 7.8
-     - 35.2
-     - 27.4
+     - 34.7
+     - 27.6
      - 0.1
-     - 14.0
+     - 14.1
      - 0.2
      - 3.1
      - 0.2
@@ -893,8 +888,8 @@ ISF samples of the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at tt,
      - Γrms pgp
    * - tt
      - -0.0004
-     - 0.084
-     - 0.0049
+     - 0.083
+     - 0.0050
      - 0.209
      - 0.510
      - 0.520
@@ -908,23 +903,23 @@ ISF samples of the drain (dp), the NMOS gate (gp) and the PMOS gate (pgp) at tt,
    * - ss_hot
      - 0.0021
      - 0.067
-     - 0.0083
+     - 0.0089
      - 0.185
      - 0.418
      - 0.426
    * - ff_cold
      - -0.0024
      - 0.087
-     - 0.0066
+     - 0.0067
      - 0.221
      - 0.330
      - 0.339
    * - ff_hot
-     - -0.0024
+     - -0.0031
      - 0.080
-     - -0.0013
+     - -0.0012
      - 0.218
-     - 0.291
+     - 0.290
      - 0.302
 
 The resolution of the DC terms is given by a run with zero-charge kicks on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs (zero-charge kick run of commit 7971eaa, tt, code 15). There the fit reads \|Γdc\| of 0.0077 at dp, 0.0086 at gp and 0.0075 at pgp where the true value is zero, against 0.0092, 0.0089 and 0.0087 on the earlier bias block with the 0.13 um PMOS. The DC terms of dp (at most 0.008 in magnitude at any corner and code) and of gp (0.001 to 0.024 in magnitude) are therefore within a few times the fit's own error and are not taken as resolved (whole run). The PMOS gate's DC term (0.29 to 0.67) stands clear of it. The gate's -0.213 at ff_cold, code 15 belonged to the 16 um pair and is discussed above.
@@ -932,7 +927,7 @@ The resolution of the DC terms is given by a run with zero-charge kicks on the f
 Noise shares and slow nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The shares are of L(1 MHz) by node and may add to more than 100 %, because each node's part above the Lorentzian is its own. With the 0.18 um PMOS the PMOS bias carries the largest share at code 8 at every corner, 33.2 to 56.0 %, and the drain node (dp) comes close to it at ff_cold and ff_hot with 33.4 and 32.4 % (whole run). With the 0.13 um PMOS the drain node led at every corner (whole run of commit cce51ec).
+The shares are of L(1 MHz) by node and may add to more than 100 %, because each node's part above the Lorentzian is its own. With the 0.18 um PMOS the PMOS bias carries the largest share at code 8 at every corner, 32.9 to 56.0 %, and the drain node (dp) comes close to it at ff_cold and ff_hot with 33.5 and 32.9 % (whole run). With the 0.13 um PMOS the drain node led at every corner (whole run of commit cce51ec).
 
 .. list-table:: Shares of L(1 MHz) and slow-node figures at code 8 (whole run)
    :header-rows: 1
@@ -955,9 +950,9 @@ The shares are of L(1 MHz) by node and may add to more than 100 %, because each 
      - 39.3
      - 1.2
      - 3.4
-     - 100.28
+     - 100.39
      - -50.2
-     - -124.55
+     - -124.54
    * - ss_cold
      - 5.9
      - 8.3
@@ -965,12 +960,12 @@ The shares are of L(1 MHz) by node and may add to more than 100 %, because each 
      - 56.0
      - 0.7
      - 4.0
-     - 95.82
+     - 95.83
      - -38.4
      - -125.68
    * - ss_hot
      - 3.7
-     - 22.4
+     - 22.3
      - 16.3
      - 53.1
      - 0.9
@@ -980,26 +975,26 @@ The shares are of L(1 MHz) by node and may add to more than 100 %, because each 
      - -124.75
    * - ff_cold
      - 13.2
-     - 33.4
+     - 33.5
      - 15.7
      - 33.5
      - 0.7
      - 3.5
-     - 110.58
+     - 110.49
      - -60.4
-     - -124.44
+     - -124.45
    * - ff_hot
      - 9.1
-     - 32.4
-     - 20.7
-     - 33.2
+     - 32.9
+     - 20.5
+     - 32.9
      - 1.1
      - 3.6
-     - 106.58
-     - -52.7
-     - -123.25
+     - 106.49
+     - -52.6
+     - -123.26
 
-At code 15 the tank holds the least fixed capacitance, df/dI rises to -79.9 to -92.5 MHz/mA and the head's share to 11.8 to 17.2 % (whole run). The loop-filter column is the phase noise that the bench's own loop filter on vtune (10 kΩ into 20 pF) adds through Kvco, and the model prints it with code 8's Kvco.
+At code 15 the tank holds the least fixed capacitance, df/dI rises to -79.9 to -92.4 MHz/mA and the head's share to 11.8 to 17.2 % (whole run). The loop-filter column is the phase noise that the bench's own loop filter on vtune (10 kΩ into 20 pF) adds through Kvco, and the model prints it with code 8's Kvco.
 
 The tank bench splits the carrier's change with the drain amplitude among the blocks, from a second run of each block at a swing 4 % larger. At code 15 the carrier falls by 1.12 to 1.80 MHz per 10 mV of drain amplitude over the five corners (1.42 at tt), and the pair carries 113 to 129 % of it and the varactor -12 to -20 % (whole run). At tt, codes 0 and 8 give 0.80 and 1.14 MHz, the buffer -6.7 to 0.4 % and the bank at most -1 % (df/dA run). The df/dA run was made on the earlier bias block with the 0.13 um PMOS and the 16 um coupling MIMs, and it has not been repeated with the 14 um coupling or the 0.18 um PMOS. The pair's capacitance is what follows the swing, and the varactor already works against it. Four attempts to lower df/dA, three on the varactor's bias point and one on the pair's PMOS bias, were recorded in the df/dA run and none was kept (Known shortfalls).
 
@@ -1009,7 +1004,7 @@ Special cases
 Corners and crossings
 ~~~~~~~~~~~~~~~~~~~~~
 
-The five corners of the specification fix the supply and the passives to the process. The crossings that they leave out (ff at 1.08 V and 85 °C, ss with bcs passives at both temperatures, ff with wcs passives at both temperatures) were run once outside CI on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs (crossings run of commit 08c202e), and every figure held at every crossing. The closest were the swing ratio at 0.964 (ss with bcs passives, -20 °C) against 0.9, code 0 at 2.275 GHz (ss with bcs passives, -20 °C) against 2.30 GHz, code 15 at 2.709 GHz (ff with wcs passives, -20 °C) against 2.60 GHz, the least upper-resonance ratio at 2.975 (ff with wcs passives, 85 °C) against 2.85, and the pair's headroom at 0.190 V (ss with bcs passives, -20 °C) against 0.15 V. Start-up took at most 139.3 ns (ss with bcs passives, -20 °C) against 200 ns. The bank's switch drivers were widened after this run (commit e40e223, see Code steps). They set only how fast a bit switches, and the crossings were not rerun for them. The crossings were run on the 40 kΩ filter and have not been repeated with the 80 kΩ filter. Between the whole runs of commits 893c955 and 3e95832, whose circuits differ in the line filter alone, start-up at ss_hot, code 0 went from 78.25 to 188.38 ns, so the start-up figure at the crossings is not known for the present filter.
+The five corners of the specification fix the supply and the passives to the process. The crossings that they leave out (ff at 1.08 V and 85 °C, ss with bcs passives at both temperatures, ff with wcs passives at both temperatures) were run once outside CI on the filtered head line with the 0.18 um PMOS and the 14 um coupling MIMs (crossings run of commit 08c202e), and every figure held at every crossing. The closest were the swing ratio at 0.964 (ss with bcs passives, -20 °C) against 0.9, code 0 at 2.275 GHz (ss with bcs passives, -20 °C) against 2.30 GHz, code 15 at 2.709 GHz (ff with wcs passives, -20 °C) against 2.60 GHz, the least upper-resonance ratio at 2.975 (ff with wcs passives, 85 °C) against 2.85, and the pair's headroom at 0.190 V (ss with bcs passives, -20 °C) against 0.15 V. Start-up took at most 139.3 ns (ss with bcs passives, -20 °C) against 200 ns. The bank's switch drivers were widened after this run (commit e40e223, see Code steps). They set only how fast a bit switches, and the crossings were not rerun for them. The crossings were run on the 40 kΩ filter and have not been repeated with the 80 kΩ filter. Between the whole runs of commits 893c955 and 3e95832, whose circuits differ in the line filter alone, start-up at ss_hot, code 0 went from 78.25 to 188.38 ns, and the start-up boost brought it to 150.00 ns (whole run), so the start-up figure at the crossings is not known for the present bias block.
 
 The kit's varicap model holds a well-to-substrate diode whose built-in potential falls below zero above about 50 °C, so every testbench holds that one junction at 27 °C. The diode loads only vtune.
 
@@ -1031,7 +1026,7 @@ Every sample draws each device's deviation from the kit's mismatch sections with
      - 8
      -
      -
-     - 73.59 to 83.61 ns
+     - 68.73 to 70.70 ns
    * - Start-up at ss_cold, code 0 (mismatch run)
      - 32
      - 150.05 ns
@@ -1078,7 +1073,7 @@ Every sample draws each device's deviation from the kit's mismatch sections with
      - 0.590 % (0.057)
      - 0.502 to 0.653 %
 
-Every sample meets every row that names its figure. On the 40 kΩ filter the start-up time at ss_cold, then the slowest corner, spread by 28 ns under mismatch and stayed at least 37 ns inside the 200 ns limit (mismatch run). With the 80 kΩ filter the whole run gives 144.30 ns at ss_cold, code 0, and 188.38 ns at ss_hot, code 0, the slowest. The 32 samples at ss_cold have not been rerun with that filter. Eight samples at ss_cold on a scratch copy with it reached 161.6 ns at worst (The head's noise below the offset and the 1/f\ :sup:`3` corner), and eight samples at ss_hot on a scratch copy of commit 3e95832 gave 180.17 to 196.52 ns, 3.5 ns inside the limit (Gate peak during start-up). The latch changes that would shorten start-up at ss_hot raise the gate's peak during start-up at ff_cold past 1.5 V, and none was kept. On the earlier bias block with the 0.13 um PMOS it spread from 29.5 to 93.8 ns, and the filtered line's slower start has narrowed the spread. The tank's ratios and the MOS-share gap move by less than 0.01 and 0.4 points. The model samples spread by 0.27 dB at 1 MHz and 58 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) are among the sampled devices.
+Every sample meets every row that names its figure. On the 40 kΩ filter the start-up time at ss_cold, then the slowest corner, spread by 28 ns under mismatch and stayed at least 37 ns inside the 200 ns limit (mismatch run). The 32 samples at ss_cold have not been rerun with the 80 kΩ filter or the start-up boost. With both, eight samples each at ss_hot and ss_cold (`signoff sim signoff/oralo.toml startup --corner ss_hot` and `--corner ss_cold` on scratch copies of commit 59b4f56, codes 0 and 15, 600 ns runs) started in 142.88 to 154.73 ns at ss_hot and 120.08 to 141.19 ns at ss_cold, against 150.00 and 129.52 ns without mismatch, and their amplitude moved by at most 0.037 % over the last 100 ns. Their largest gate voltage over start-up was 1.2232 to 1.2353 V at ss_hot and 1.4264 to 1.4435 V at ss_cold. On the earlier bias block with the 0.13 um PMOS start-up spread from 29.5 to 93.8 ns. The tank's ratios and the MOS-share gap move by less than 0.01 and 0.4 points. The model samples spread by 0.27 dB at 1 MHz and 58 kHz in the corner at tt, code 8. The mirrors added by the filtered line (gain stage, latch and one-shot copies) and the start-up boost are among the sampled devices.
 
 Code steps
 ~~~~~~~~~~
@@ -1124,50 +1119,91 @@ The step 15 to 0 misses the amplitude requirement at one phase. Its least amplit
 Bypass timing at start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The one-shot keeps the filter's bypass closed from the supply ramp, so the line settles through the bypass during start-up and is filtered once the oscillator runs. The long start-up run repeats the start-up bench at code 15 for 900 ns from the 10 ns supply ramp, so that the bypass opens inside the run, and reads the amplitude as half the peak-to-peak differential drain voltage in 0.5 ns windows.
+The one-shot keeps the filter's bypass closed from the supply ramp, so the line settles through the bypass during start-up and is filtered once the oscillator runs. The start-up boost ends about 150 ns after the start-up latch lets go, and the feed settles the line alone through the bypass for the 250 ns or so before it opens. The long start-up run repeats the start-up bench at codes 0 and 15 for 900 ns from the 10 ns supply ramp, so that the bypass opens well inside the run, and reads the amplitude as half the peak-to-peak differential drain voltage in 0.5 ns windows.
 
-.. list-table:: Start-up at code 15 through the opening of the bypass (long start-up run)
+.. list-table:: Start-up through the opening of the bypass (long start-up run)
    :header-rows: 1
-   :widths: 16 17 17 17 14 19
+   :widths: 12 8 14 16 16 12 22
 
    * - Corner
+     - Code
      - Bypass opens (ns)
      - Amplitude in the 50 ns before (V)
      - Amplitude in the last 100 ns (V)
      - Change (%)
      - Start-up against the last 20 ns (ns)
    * - tt
-     - 460
-     - 0.5764
-     - 0.5761
-     - -0.05
-     - 113.4
-   * - ss_cold
-     - 509
-     - 0.5877
-     - 0.5876
-     - -0.01
-     - 117.6
-   * - ss_hot
-     - 499
-     - 0.5691
-     - 0.5690
+     - 0
+     - 481
+     - 0.5577
+     - 0.5576
      - -0.03
-     - 77.0
+     - 69.3
+   * - tt
+     - 15
+     - 480
+     - 0.5756
+     - 0.5754
+     - -0.02
+     - 69.4
+   * - ss_cold
+     - 0
+     - 544
+     - 0.5383
+     - 0.5382
+     - -0.02
+     - 127.3
+   * - ss_cold
+     - 15
+     - 543
+     - 0.5869
+     - 0.5869
+     - -0.01
+     - 130.2
+   * - ss_hot
+     - 0
+     - 528
+     - 0.5063
+     - 0.5062
+     - -0.01
+     - 150.0
+   * - ss_hot
+     - 15
+     - 528
+     - 0.5683
+     - 0.5682
+     - -0.02
+     - 145.9
    * - ff_cold
-     - 428
-     - 0.5835
-     - 0.5827
-     - -0.15
-     - 114.1
+     - 0
+     - 443
+     - 0.5916
+     - 0.5911
+     - -0.08
+     - 59.5
+   * - ff_cold
+     - 15
+     - 442
+     - 0.5826
+     - 0.5822
+     - -0.08
+     - 57.2
    * - ff_hot
-     - 436
-     - 0.5516
-     - 0.5507
-     - -0.16
-     - 113.9
+     - 0
+     - 451
+     - 0.5544
+     - 0.5538
+     - -0.09
+     - 50.1
+   * - ff_hot
+     - 15
+     - 451
+     - 0.5506
+     - 0.5501
+     - -0.09
+     - 48.8
 
-The bypass opens 428 to 509 ns after the start of the ramp, well after the oscillator has started, and the amplitude moves by at most 0.16 % when it opens (ff_hot). The start-up time taken against the amplitude after the opening, with the start-up row's 2 % tolerance, is 77.0 to 117.6 ns against 200 ns, and 0.0 to 5.8 ns later than the start-up bench's own figures at code 15 in the whole run of commit 05f08de (76.97 to 111.97 ns), which take the final amplitude from a 260 ns run. The whole run of commit 893c955, with the wider bank drivers on the same filter, gave 76.99 to 111.63 ns at code 15. The long run was made on the 40 kΩ filter. With the 80 kΩ filter the whole run gives 74.36 to 179.40 ns at code 15, and the long run has not been repeated with it, nor made at code 0.
+The bypass opens 442 to 544 ns after the start of the ramp, well after the oscillator has started, and the amplitude moves by at most 0.09 % when it opens (ff_hot). The start-up time taken against the amplitude after the opening, with the start-up row's 2 % tolerance, is 48.8 to 150.0 ns against 200 ns, and within 0.7 ns of the start-up bench's own figures in the whole run (48.79 to 150.00 ns), which take the final amplitude from the last 20 ns of a 600 ns run. The long run was made at commit 59b4f56, on the 80 kΩ filter with the start-up boost. On the 40 kΩ filter without the boost (long start-up run of commit 05f08de, code 15 only, its record as committed in fca491d) the bypass opened at 428 to 509 ns and the amplitude moved by up to 0.16 %.
 
 Transformer Q
 ~~~~~~~~~~~~~
@@ -1223,14 +1259,14 @@ Known shortfalls
 
 The sign-off's list of unmet items holds the following.
 
-* The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -79.95 to -92.89 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
-* The design budget of at most about 30 pF on the head's line is missed. The line carries about 170 pF (the head's gate and 150 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 80 kΩ and the capacitance makes up the time constant that the 1/f\ :sup:`3` corner needs (see Head path). Start-up stays within 188.38 ns, and within 83.61 ns under mismatch at tt (whole run).
+* The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -79.97 to -92.82 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
+* The design budget of at most about 30 pF on the head's line is missed. The line carries about 170 pF (the head's gate and 150 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 80 kΩ and the capacitance makes up the time constant that the 1/f\ :sup:`3` corner needs (see Head path). The line's settling after the start-up latch lets go is shortened by the start-up boost, and start-up stays within 150.00 ns, and within 70.70 ns under mismatch at tt (whole run).
 * The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.1 to 25.0 points over the corners (22.1 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
-* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit ef9141a, with no other load, took 41.3 minutes of wall time and 250.1 CPU-minutes, against the budget of 150 CPU-minutes, and that of commit 08c202e, before the bank's drivers were widened, 34.8 minutes (CPU time record). The ``make signoff`` of the whole run of commit 893c955, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 41.1 minutes of wall time and 256.0 CPU-minutes with no other load, with 1720 s in the oscillator's spec stage and 706 s in its faults stage (CPU time record). The whole run took about 37 minutes of wall time, with 1795 s in the oscillator's spec stage and 401 s in its faults stage, but two scratch start-up simulations ran beside it and its CPU time was not measured, so it gives no figure against the budget. The model bench took 762 to 782 s a corner in the whole run, the longest bench. At about 240 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
+* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit ef9141a, with no other load, took 41.3 minutes of wall time and 250.1 CPU-minutes, against the budget of 150 CPU-minutes, and that of commit 08c202e, before the bank's drivers were widened, 34.8 minutes (CPU time record). The ``make signoff`` of the whole run of commit 893c955, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 41.1 minutes of wall time and 256.0 CPU-minutes with no other load, with 1720 s in the oscillator's spec stage and 706 s in its faults stage (CPU time record). The ``make signoff`` of the whole run took 45.9 minutes of wall time and 318.3 CPU-minutes, with 2233 s in the oscillator's spec stage and 478 s in its faults stage, and no other run beside it until its last two minutes. Its start-up runs, now 600 ns long so that the amplitude is judged once the line has settled, took 790 to 902 s a corner and 658 to 804 s a mismatch sample, the longest benches, and the model bench 663 to 714 s a corner. At about 240 to 320 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
 * The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.499 (Code steps). Three attempts on the bank's plate pull-downs and switch drivers moved the dip between phases without lifting it clear of 0.5 (code-step attempts).
 * A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 5e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
 
-The design budget of -111 dBc/Hz at 1 MHz and the design's rule that the drains' top stays below vtop, both missed with the 0.13 um PMOS, are met in the whole run, with -112.09 dBc/Hz at worst (ff_hot, code 15) and at least 9.2 mV between vtop and the drains' top (see Phase noise per code and corner and Power and swing).
+The design budget of -111 dBc/Hz at 1 MHz and the design's rule that the drains' top stays below vtop, both missed with the 0.13 um PMOS, are met in the whole run, with -112.12 dBc/Hz at worst (ff_hot, code 15) and at least 9.2 mV between vtop and the drains' top (see Phase noise per code and corner and Power and swing).
 
 
 Layout

@@ -345,6 +345,11 @@ The first bias block drawn to the plan (rhigh of 0.5 MΩ at tt, the head's own 2
      - moderate
      - The 170 pF line halves the latch's slew; 1.43 V.
      - vgs_peak_startup (start-up bench)
+   * - M14
+     - Start-up at ss_hot took 250 ns against settled amplitude. The boost's review found its mismatch step inside a 400 ns run's drift window, and diodes joined without sink after dips.
+     - serious
+     - Boost, 600 ns run, sink-gated joins.
+     - startup rows
 
 Found sound in the same review: the gate current's shift within 0.5 % at every corner, the filter's loss, the gain stage's headroom at ss_cold (about 0.85 V needed), its supply dependence (about 4 MHz/V of pushing), the mismatch of the added mirrors (about 0.35 to 0.5 % sigma), the latch and one-shot on 10 ns and 1 ms supply ramps with no stuck state, the steering switches' leakage and edge overlap, and the CI time. The review also found the 1/f^3 corner improving, from the head's own 1/f part; the whole run showed the opposite (M11), because the white floor fell further. The 1 ms ramp was checked by hand only; no bench runs it.
 

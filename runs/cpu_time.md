@@ -44,3 +44,7 @@ The head step is now followed for 80 ns and the PMOS bias step for 40 ns, after 
 ## CI run of commit ef9141a
 
 `bash .ci/run` in a fresh clone of commit ef9141a, with an empty HOME and CI=true and no other run on the machine, took 15004 s of user and system time (250.1 CPU-minutes) and 2481 s of wall time (41.3 minutes) on 2026-12-25 from 00:23 UTC. The oscillator's spec stage took 1648 s and its faults stage 760 s. It ended with SIGNOFF OPEN for the oscillator, whose only open item was the listed miss joined_centre_taps, and SIGNOFF PASS for the pair, the bank and the varactor. The plan's 30 minutes are missed by 11.3 minutes. Against the CI run of commit 08c202e (34.8 minutes, 239.2 CPU-minutes) the faults stage grew by about 6 minutes, as in the whole run of commit 893c955, and why was not looked into.
+
+## Whole run of commit 59b4f56
+
+`make signoff` in the work tree, with the start-up boost and start-up runs of 600 ns instead of 260 ns, started at 2026-12-25 17:31 UTC and took 19099 s of user and system time (318.3 CPU-minutes) and 2751 s of wall time (45.9 minutes). No other run shared the 8 cores until its last two minutes, in which the drawn blocks' configurations ran beside five long start-up runs and three mismatch samples. The oscillator's spec stage took 2233 s and its faults stage 478 s. The start-up bench took 790 to 902 s a corner and 658 to 804 s a mismatch sample, against 354 to 436 s and 366 to 400 s in the whole run of commit 3e95832, and its eight mismatch samples took 95.4 minutes in all.
