@@ -19,7 +19,7 @@ xmfeed feed feed vdd vdd sg13_lv_pmos w=272u l=2u ng=136 as=51.8p ad=51.7p ps=32
 * the head's gate current, 12 na at ff_hot, flows through the filter resistor and moves the head current by
 * 0.44 % at ff_cold with 80 kohm when the bypass opens (0.5 % allowed), so r stays there
 xrfilter feed line vss rhigh w=0.5u l=24.6u
-* 150 pf of mim beside the head's own 20 pf; more lengthens start-up, already 188 ns at ss_hot
+* 150 pf of mim beside the head's own 20 pf; more slows the latch's pull-down at start-up
 * the line's capacitance is returned to vdd, so supply steps do not move the head's vsg
 xcline1 line vdd cap_cmim w=100u l=100u
 xcline2 line vdd cap_cmim w=100u l=100u
@@ -92,15 +92,16 @@ xmhold sense start vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps
 xmstart line start vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * start-up boost
-* after the supply ramp the line settles on the feed's conductance, which with 170 pF is 100 ns at ss_hot,
-* so three more units of feed diode and sink join the feed until about 150 ns after the latch lets go
-* the boost pair balances on its own node, so its join carries no current and adds no offset
+* after the supply ramp the line settles on the feed's conductance, about 100 ns at ss_hot with 170 pf,
+* so three more units of feed diode and sink join the feed until about 150 ns after the latch lets go,
+* which takes it to about 40 to 50 ns
+* the boost pair balances on its own node, so its join carries only the pair's mismatch current
 xmfeedb boostfeed boostfeed vdd vdd sg13_lv_pmos w=816u l=2u ng=408 as=155.4p ad=155.1p ps=974.4u pd=971.1u
 xmsinkb boostfeed boostgate vss vss sg13_lv_nmos w=144u l=2u ng=72 as=27.5p ad=27.4p ps=172u pd=171.4u
 * joined to feed, not to the line, so the open join's leakage lands on the diode's low impedance
 xmjoinn boostfeed join feed vss sg13_lv_nmos w=200u l=0.13u ng=100 as=38p ad=38p ps=238u pd=238u
 xmjoinp boostfeed join_n feed vdd sg13_lv_pmos w=200u l=0.13u ng=100 as=38p ad=38p ps=238u pd=238u
-* a second bypass, twice as wide as the first, so the line's settling is not held by the switches' resistance
+* a second bypass, twice as wide as the first, because the first's resistance alone would set the boosted settling
 xmbyp2n feed join line vss sg13_lv_nmos w=160u l=0.13u ng=80 as=30.4p ad=30.4p ps=190.4u pd=190.4u
 xmbyp2p feed join_n line vdd sg13_lv_pmos w=160u l=0.13u ng=80 as=30.4p ad=30.4p ps=190.4u pd=190.4u
 * the boost sink's gate follows copy while boostgate_on is high and is held at vss after
