@@ -30,10 +30,11 @@ def main():
         peaks.append(peak)
         print(f"vgs_peak_startup_code{code}_v = {peak:.4f}")
         print(f"# code {code}: the largest |Vgs| or |Vgd| is at {where}, {when * 1e9:.1f} ns after the ramp's start")
+        differential = run.drain_differential()
         try:
             settled, amplitude = waveform.settling_time(
-                run.time, run.drain_differential(), oscillator.LEAST_OSCILLATION, tolerance=0.02)
-            drift = waveform.amplitude_drift(run.time, run.drain_differential())
+                run.time, differential, oscillator.LEAST_OSCILLATION, tolerance=0.02)
+            drift = waveform.amplitude_drift(run.time, differential)
         except waveform.MeasureError as error:
             print(f"# code {code} gave no start-up time: {error}")
             continue
