@@ -1262,7 +1262,7 @@ The sign-off's list of unmet items holds the following.
 * The design aim of about -60 MHz/mA or less for df/dI at code 15 is missed. The model reads -79.97 to -92.82 MHz/mA there from settled steps (whole run). Three attempts on the varactor's bias point and one on the pair's bias fraction were not kept (df/dA run), because the one that reached -54 MHz/mA needs a supply in the varactor block and was not drawn.
 * The design budget of at most about 30 pF on the head's line is missed. The line carries about 170 pF (the head's gate and 150 pF of MIM), because the head's gate current through a filter resistor in the MΩ range moved the head current 1.8 to 2.7 % when the bypass opened, so the resistor is 80 kΩ and the capacitance makes up the time constant that the 1/f\ :sup:`3` corner needs (see Head path). The line's settling after the start-up latch lets go is shortened by the start-up boost, and start-up stays within 150.00 ns, and within 70.70 ns under mismatch at tt (whole run).
 * The design budget of MOS shares of the two windings' capacitance, equal within 3 points, is missed. The gap is 20.1 to 25.0 points over the corners (22.1 at tt, whole run). Closing it by moving capacitance between MIM and MOS takes code 15 below 2.60 GHz and code 8 out of its band. The upper-resonance rows that the budget protects are met at every corner.
-* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit ef9141a, with no other load, took 41.3 minutes of wall time and 250.1 CPU-minutes, against the budget of 150 CPU-minutes, and that of commit 08c202e, before the bank's drivers were widened, 34.8 minutes (CPU time record). The ``make signoff`` of the whole run of commit 893c955, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 41.1 minutes of wall time and 256.0 CPU-minutes with no other load, with 1720 s in the oscillator's spec stage and 706 s in its faults stage (CPU time record). The ``make signoff`` of the whole run took 45.9 minutes of wall time and 318.3 CPU-minutes, with 2233 s in the oscillator's spec stage and 478 s in its faults stage, and no other run beside it until its last two minutes. Its start-up runs, now 600 ns long so that the amplitude is judged once the line has settled, took 790 to 902 s a corner and 658 to 804 s a mismatch sample, the longest benches, and the model bench 663 to 714 s a corner. At about 240 to 320 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
+* The design's 30 minutes of CI on 8 cores is missed. The CI run (``bash .ci/run``) in a fresh clone of commit ef9141a, with no other load, took 41.3 minutes of wall time and 250.1 CPU-minutes, against the budget of 150 CPU-minutes, that of commit 6640df7, with 600 ns start-up runs, 56.8 minutes and 409.4 CPU-minutes, and that of commit 08c202e, before the bank's drivers were widened, 34.8 minutes (CPU time record). The ``make signoff`` of the whole run of commit 893c955, which covers the layouts, the four configurations and the planted faults but not the unit tests, took 41.1 minutes of wall time and 256.0 CPU-minutes with no other load, with 1720 s in the oscillator's spec stage and 706 s in its faults stage (CPU time record). The ``make signoff`` of the whole run took 45.9 minutes of wall time and 318.3 CPU-minutes, with 2233 s in the oscillator's spec stage and 478 s in its faults stage, and no other run beside it until its last two minutes. Its start-up runs, now 600 ns long so that the amplitude is judged once the line has settled, took 790 to 902 s a corner and 658 to 804 s a mismatch sample, the longest benches, and the model bench 663 to 714 s a corner. At about 240 to 320 CPU-minutes the run needs 30 minutes of all 8 cores even if perfectly packed, so the aim needs less CPU time.
 * The code-step run's least amplitude share of at least 0.5 is missed by the step 15 to 0 at one phase, which keeps 0.499 (Code steps). Three attempts on the bank's plate pull-downs and switch drivers moved the dip between phases without lifting it clear of 0.5 (code-step attempts).
 * A planted fault with the centre taps joined at the top level is not caught. The common-mode envelope still falls to between 3e-7 and 5e-5 of the kick within 10 ns at the five corners (fault run of the whole run), because the bank's plate pull-downs ground the plates of every bit that is on and the MIMs then damp the windings' common mode. Without the pull-downs the same fault gives 732 at tt. The fault on the gate winding's inductance, which the tank bench catches, stands beside it.
 

@@ -48,3 +48,7 @@ The head step is now followed for 80 ns and the PMOS bias step for 40 ns, after 
 ## Whole run of commit 59b4f56
 
 `make signoff` in the work tree, with the start-up boost and start-up runs of 600 ns instead of 260 ns, started at 2026-12-25 17:31 UTC and took 19099 s of user and system time (318.3 CPU-minutes) and 2751 s of wall time (45.9 minutes). No other run shared the 8 cores until its last two minutes, in which the drawn blocks' configurations ran beside five long start-up runs and three mismatch samples. The oscillator's spec stage took 2233 s and its faults stage 478 s. The start-up bench took 790 to 902 s a corner and 658 to 804 s a mismatch sample, against 354 to 436 s and 366 to 400 s in the whole run of commit 3e95832, and its eight mismatch samples took 95.4 minutes in all.
+
+## CI run of commit 6640df7
+
+`bash .ci/run` in a fresh clone of commit 6640df7 beside the project, with an empty HOME and CI=true and no other run on the machine, took 24563 s of user and system time (409.4 CPU-minutes) and 3407 s of wall time (56.8 minutes) on 2026-12-25 from 19:12 UTC. The oscillator's spec stage took 2932 s and its faults stage 409 s. Its benches ran 30 to 50 % longer than in the whole run of commit 59b4f56 (start-up 846 to 1065 s a corner, model 864 to 926 s, 8 start-up mismatch samples 890 to 1069 s each), and the cause was not looked into.
